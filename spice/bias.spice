@@ -1,0 +1,75 @@
+* ============================================================================
+* bias.spice   beta-multiplier reference, VCM and detector gate bias
+* ============================================================================
+
+.subckt bias vbn vbp vcm vgb vdd vss
+
+* ----------------------------------------------------------------------------
+* core
+* ----------------------------------------------------------------------------
+
+* PMOS mirror, unit of the vbp definition
+xmp1  n1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmp2  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* weak-inversion pair, 1:8
+xmn1  n1  n1  vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2a vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2b vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2c vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2d vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2e vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2f vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2g vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xmn2h vbp n1  ns  vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+
+* reference resistor, 67 kOhm
+xrc   ns  vss vss sky130_fd_pr__res_high_po w=1 l=206
+
+* ----------------------------------------------------------------------------
+* start-up
+* ----------------------------------------------------------------------------
+
+* The pull-up gate sits on vbn, so it is fully on only while the core is
+* dead and keeps to tens of nA once the core runs.
+xmsp  st  vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsn  st  vbn vss vss sky130_fd_pr__nfet_01v8 w=2   l=4  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xmsk  vbp st  vss vss sky130_fd_pr__nfet_01v8 w=1   l=1  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* distribution
+* ----------------------------------------------------------------------------
+
+* vbn diode, unit of the vbn definition
+xmp3  vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmn3  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* VCM, 1 uA into 400 kOhm
+xmp4  vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xrv   vcm vss vss sky130_fd_pr__res_high_po w=1 l=1240
+
+* The resistor drop alone is PTAT and would reach 0.47 V at ff and 70 C.
+* This diode takes a few percent of the current there and almost none cold.
+xmv   vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* ----------------------------------------------------------------------------
+* detector gate bias
+* ----------------------------------------------------------------------------
+
+* PTAT current, five units in series for about 1/5
+xmp5a p5a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmp5b p5b vbp p5a vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmp5c p5c vbp p5b vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmp5d p5d vbp p5c vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmp5e vgb vbp p5d vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* replica, four units equal to the detector's
+xmr1  vgb vgb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmr2  vgb vgb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmr3  vgb vgb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmr4  vgb vgb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+
+* decoupling, keeps RF from the excited gate off the twin
+xcg   vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends bias

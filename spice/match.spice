@@ -1,0 +1,15 @@
+* ============================================================================
+* match.spice   L-section input match, 2.44 GHz
+* ============================================================================
+
+.subckt match rf rfin vss
+
+* shunt capacitor, 50 Ohm side
+xcs   rf   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* The coil sits off the drawn core and the PDK has no inductor model, so it is
+* an ideal inductor with its loss as a series resistor for Q = 15 at 2.44 GHz.
+lcoil rf   coil 10.25n
+rcoil coil rfin 10.48
+
+.ends match

@@ -1,0 +1,88 @@
+# ============================================================================
+# test_post.py   Command line as signoff runs it
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+
+
+def post(*arguments, signoff_dir=None):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if signoff_dir:
+        environment["SIGNOFF_DIR"] = signoff_dir
+    return subprocess.run([sys.executable, "-m", "sutchoprfdet.post", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figure(result):
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    return name, float(value)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_s11_of_rc_port():
+    name, value = figure(post("s11", "tests/cases/rc_port.dat"))
+    assert name == "s11_db"
+    assert value == pytest.approx(-5.1507, abs=1e-3)
+
+
+def test_s11_read_from_run_folder():
+    name, value = figure(post("s11", "rc_port.dat", signoff_dir=str(ROOT / "tests" / "cases")))
+    assert name == "s11_db"
+    assert value == pytest.approx(-5.1507, abs=1e-3)
+
+
+def test_offset_of_square():
+    result = post("offset", "tests/cases/square_uneven.dat",
+                  "--period-us", "20", "--settle-us", "10", "--gain", "10")
+    assert figure(result) == ("offset_uv", pytest.approx(100, rel=1e-5))
+
+
+def test_sensitivity_and_its_swapped_sign():
+    result = post("sensitivity", "tests/cases/detected.txt", "--p-dbm", "-40")
+    assert figure(result) == ("sensitivity_v_per_w", pytest.approx(2000, rel=1e-5))
+    result = post("sensitivity", "tests/cases/detected_swapped.txt", "--p-dbm", "-40")
+    assert figure(result) == ("sensitivity_v_per_w", pytest.approx(-2000, rel=1e-5))
+
+
+# 0.3 V over 1 uW
+def test_responsivity_of_channel():
+    result = post("responsivity", "tests/cases/channel.txt", "--p-dbm", "-30")
+    assert figure(result) == ("responsivity_v_per_w", pytest.approx(3e5, rel=1e-5))
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, message", [
+    (["s11", "tests/cases/truncated_row.dat"],            "truncated_row.dat:5: expected 3 columns"),
+    (["s11", "tests/cases/nan_value.dat"],                "found 'nan'"),
+    (["s11", "tests/cases/empty.dat"],                    "found an empty file"),
+    (["s11", "tests/cases/absent.dat"],                   "found none"),
+    (["offset", "tests/cases/rc_port.dat", "--period-us", "20", "--settle-us", "10", "--gain", "10"],
+     "expected 2 columns, found 3"),
+    (["sensitivity", "tests/cases/detected_no_number.txt", "--p-dbm", "-40"], "for 'v_on'"),
+    (["sensitivity", "tests/cases/detected_missing.txt", "--p-dbm", "-40"],   "found no v_on"),
+])
+def test_garbled_input_exits_non_zero(arguments, message):
+    result = post(*arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_relative_path_outside_run_folder_is_not_found():
+    result = post("s11", "tests/cases/rc_port.dat", signoff_dir="/nonexistent")
+    assert result.returncode != 0
+    assert "/nonexistent/tests/cases/rc_port.dat" in result.stderr
