@@ -25,8 +25,8 @@ xmv2   db    vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=6    nf=4  
 * ----------------------------------------------------------------------------
 xmbnf  vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1 uA into the cascode bias
 xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, sets DA near 0.4 V
-xmna   oa    vbnc  sa    vss   sky130_fd_pr__nfet_01v8     w=16    l=2    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16   $ long L for loop gain
-xmnb   ob    vbnc  sb    vss   sky130_fd_pr__nfet_01v8     w=16    l=2    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16 
+xmna   oa    vbnc  sa    vss   sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9    $ large area, its mismatch is not chopped
+xmnb   ob    vbnc  sb    vss   sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9  
 
 * ----------------------------------------------------------------------------
 * top sources, their chopper and PMOS cascodes
@@ -39,8 +39,8 @@ xmk3   ta    p2b   ub    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  
 xmk4   tb    p2b   ua    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  
 xmbps  vbpc  vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=15   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1 uA out of the cascode bias
 xmbp   vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, top sources keep 0.3 V
-xmpa   oa    vbpc  ua    vdd   sky130_fd_pr__pfet_01v8     w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58 
-xmpb   ob    vbpc  ub    vdd   sky130_fd_pr__pfet_01v8     w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58 
+xmpa   oa    vbpc  ua    vdd   sky130_fd_pr__pfet_01v8     w=32    l=4    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74   $ large area, its mismatch is not chopped
+xmpb   ob    vbpc  ub    vdd   sky130_fd_pr__pfet_01v8     w=32    l=4    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74 
 
 * ----------------------------------------------------------------------------
 * compensation

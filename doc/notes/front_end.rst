@@ -21,8 +21,8 @@ weak inversion and a 67 kOhm res_high_po. Its PMOS mirror units
 follow the team's unit definition directly. VCM is the reference current
 through 403 kOhm of res_high_po, with a small nfet_01v8 diode in parallel
 that clips the PTAT rise at the fast corner. VGB is the gate-source voltage
-of a diode-connected replica of four detector units fed with about 1/5 of the
-reference current through five series mirror units. The replica sits at the
+of a diode-connected replica of four detector units fed with about 1/2 of the
+reference current through two series mirror units. The replica sits at the
 detector's current density but is saturated, while the detector works at
 Vds = 0, so the ratio was set by simulation. The start-up pulls VBP low
 while VBN is low, and its pull-up PMOS has its gate on VBN so that it draws
@@ -57,6 +57,9 @@ output in place of the chopper and pair gates, ran 5 us at 20 ps steps from
 the RF-off operating point, and averaged the last 0.5 us. They were still
 rising by 1 to 2% per 0.5 us, so they read slightly low. The 20 ps step reads
 low as well (section 4.8), so the sensitivity rows are lower bounds.
+
+The table below is from the first cut, whose replica was fed with 1/5 of the
+reference current. Section 4.9 gives the RV of the replica that is now used.
 
 ==================================== ========== ========== ==========
 Figure                               tt 27 C    ss 1.62 V  ff 1.98 V
@@ -144,3 +147,15 @@ sensitivity at -40 dBm read 2,230 V/W at 20 ps, 2,590 V/W at 10 ps and
 roughly halves with the step, so the settled value lies near 3,000 V/W. An RF
 bench must use a step of 5 ps or less, or extrapolate from two steps, before
 it reads within a few percent.
+
+4.9 Lower video resistance
+--------------------------
+
+The first offset runs of the whole channel (30 samples at tt, 109 uV at
+3 sigma) raised the question whether the input chopper's charge, drawn through
+RV, set the residual offset. The replica current was raised from 1/5 to 1/2 of
+the reference, which halved RV (detector bench: 124, 140 and 107 kOhm at 0 C
+at tt, slow and fast). The offset did not move, so charge through RV was not
+the cause, but the lower RV was kept because it also lowers the detector's
+noise and the input chopper's switched-capacitor loss.
+

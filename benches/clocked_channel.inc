@@ -1,0 +1,25 @@
+* ============================================================================
+* clocked_channel.inc   whole channel, 50 kHz clock, RF port terminated
+* ============================================================================
+
+.include spice/channel.spice
+.include spice/core.spice
+.include spice/match.spice
+.include spice/detector.spice
+.include spice/chopper_tg.spice
+.include spice/pairs.spice
+.include spice/chopper_fold.spice
+.include spice/fdda.spice
+.include spice/divider.spice
+.include spice/video_filter.spice
+.include spice/nonoverlap.spice
+.include spice/bias.spice
+
+* The including deck sets duty, the clock's high time in percent.
+.param thigh={20u*duty/100 - 2n}
+
+vdd    vdd  0    {vdd}
+vclk   clk0 0    pulse(0 {vdd} 0 2n 2n {thigh} 20u)
+rclk   clk0 clk  1k
+rsrc   rf   0    50
+xchan  vdd  0    rf clk vop von channel
