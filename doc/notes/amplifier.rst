@@ -1,0 +1,93 @@
+Amplifier design failures
+=========================
+
+Each entry names the run that showed the failure, its cause and the fix.
+Scratch runs used the kit models with the same options as signoff; the rows
+named here were rerun with `signoff sim` on the schematic.
+
+1. pfet_01v8 input pairs have no headroom
+-----------------------------------------
+
+A DC sweep of pfet_01v8 (W = 30 um, L = 10 um, 2.5 uA) put the source at
+1.63 V for a gate at 0.40 V at tt, above the 1.62 V supply of the slow
+corner, because its threshold is near 1.1 V at long L. Both pairs are
+pfet_01v8_lvt. With the n-well at vdd the body effect lifts the signal pair's
+source to about 0.65 V, which lets the folding nodes sit near 0.35 V.
+
+2. Mirror ratios from fingered devices
+--------------------------------------
+
+Scratch runs without `ngbehavior=hsa` gave fingered devices (nf > 1) 10 to 20%
+less current a finger than a single unit, and two sizes (pfet_01v8 w=4 nf=2
+l=4, nfet_01v8 w=6 nf=3 l=4) stopped with a fatal BSIM4 check. Under the
+signoff settings every finger carries the unit's current. All balancing of the
+folding nodes was redone with signoff's .spiceinit.
+
+3. Common-mode feedback out of range
+------------------------------------
+
+The first folding sinks carried more than the pairs and the top sources
+supplied, so the outputs sat at 0 V with the CMFB share turned off, a stable
+dead state. The next cut had too little sink, and the outputs went to the
+rail with the CMFB share at its maximum. The fixed sinks are now eleven
+fingers and the CMFB share two fingers at balance out of four, in the same
+units as the tails (ten fingers) and the top sources (three fingers), so the
+balance holds over the corners. The loop bench prints the output common mode
+(0.37 V slow, 0.41 V tt, 0.45 V fast).
+
+4. Low loop gain from weak-inversion sinks
+------------------------------------------
+
+With the folding nodes near 0.11 V the sinks (nfet_01v8, W/L = 32, weak
+inversion) had gds = 4.3 uS, because 0.11 V is only four thermal voltages.
+The loop gain at 100 Hz was 24 to 33 dB and the closed-loop gain 29.6 to
+29.9 dB. The sinks are now long (W = 22 um, L = 15 um) in strong inversion
+with the folding nodes near 0.35 V, and the loop gain is 44 to 49 dB (loop
+bench, schematic, three corners).
+
+5. Noise over the limit
+-----------------------
+
+The first .noise run read 73 nV/rtHz at 50 kHz at tt. The contribution list
+showed the weak-inversion sinks' channel noise (51 nV/rtHz) and flicker
+(32 nV/rtHz) on top. Moving the sinks to strong inversion (lower gm for the
+same current), the pair to W/L = 32 at 4.5 uA a device, and the divider to
+a 2.58 kOhm unit brought the noise bench to 46 to 49 nV/rtHz at the three
+corners.
+
+6. Slow mirror pole in the CMFB
+-------------------------------
+
+With the CMFB mirror at L = 15 um the common-mode phase margin was 47 degrees
+at the slow corner, because the mirror's gate capacitance and its low gm put a
+pole near 0.9 MHz. The mirror is now L = 6 um, and the loop bench reads 50 to
+52 degrees.
+
+7. Residual offset over the limit, three attempts
+-------------------------------------------------
+
+The offset bench (30 samples a corner, schematic) was missed on the first
+cut. The attempts are listed in order.
+
+- Attempt 1, pairs W = 200 um, L = 1.5 um, NMOS cascodes 32 um^2: 109 uV at
+  tt, with a sigma of 36 uV and the two chopper half periods settled to
+  within 0.01 mV. The residual did not follow the unchopped offset.
+- Attempt 2, RV halved from 270 to 124 kOhm (front-end notes, section 4.9):
+  109 uV at tt again, so charge drawn through RV was not the cause.
+- Cause found: the NMOS and PMOS cascodes sit after the demodulating
+  choppers, so their threshold mismatch moves the folding node by the same
+  amount in both phases and turns into a current error through the folding
+  node's conductance. That error is not chopped.
+- Attempt 3, pairs at L = 2.5 um (lower drain conductance at the folding
+  nodes) and cascodes of 256 um^2 (NMOS) and 128 um^2 (PMOS): 24.6 uV tt,
+  29.6 uV slow, 45.0 uV fast. The row is met on the schematic at every
+  corner, with little margin at the fast corner, where the pairs' output
+  conductance is highest. The stretch row (20 uV) is still missed.
+
+8. Integration method of the offset bench
+-----------------------------------------
+
+Trapezoidal integration makes high-impedance chopper inputs ring from step to
+step (clocking notes, section 3). One offset sample at tt (seed of sample 3)
+was rerun with Gear integration and gave -13.66 uV against -13.67 uV with the
+default, so the offset bench keeps the default method.
