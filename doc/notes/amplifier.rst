@@ -91,3 +91,12 @@ Trapezoidal integration makes high-impedance chopper inputs ring from step to
 step (clocking notes, section 3). One offset sample at tt (seed of sample 3)
 was rerun with Gear integration and gave -13.66 uV against -13.67 uV with the
 default, so the offset bench keeps the default method.
+
+9. Temperature sweep
+--------------------
+
+`make temperature` (detector and loop benches at 0, 27 and 70 C at each
+corner's process and supply, schematic) met every row. The lowest margins
+were the common-mode phase margin of 47.8 degrees at ff, 1.98 V and 0 C, and
+the closed-loop gain of 30.10 dB at ff, 1.98 V and 70 C. The detector's RV
+ran from 81 kOhm (ff, 70 C) to 140 kOhm (ss, 0 C).
