@@ -29,12 +29,12 @@ reason for none) and the row, bench or test that covers it.
      - serious
      - Floating divider between OUTP and OUTN with its midpoint as the CMFB
        sense; the feedback pair works near VCM.
-     - offset row, 30 samples at each corner
+     - offset row, 30 samples at each corner, and offset_low_supply
    * - 3
      - The folding sinks' flicker and channel noise were left out of the
        noise budget.
      - serious
-     - Sinks of 330 um^2 in strong inversion; the first .noise run showed
+     - Sinks of 660 um^2 in strong inversion; the first .noise run showed
        them at 51 nV/rtHz (amplifier notes, entry 5) before the change.
      - noise row at every corner
    * - 4

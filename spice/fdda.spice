@@ -14,9 +14,9 @@ xmtf   tailf vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=4    nf=10 
 * folding sinks
 * ----------------------------------------------------------------------------
 xmsfa  vbs   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=6     l=4    nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16    $ three fingers, as the tails are drawn
-xmsd   vbs   vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=6     l=15   nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16    $ sink unit finger w=2 l=15, strong inversion
-xms1   da    vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=22    l=15   nf=11 ad=3.48   as=3.48   pd=27.48  ps=27.48   $ low gm for noise, 330 um^2 for flicker
-xms2   db    vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=22    l=15   nf=11 ad=3.48   as=3.48   pd=27.48  ps=27.48 
+xmsd   vbs   vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=12    l=15   nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16   $ sink unit finger w=4 l=15, strong inversion
+xms1   da    vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=44    l=15   nf=11 ad=6.96   as=6.96   pd=51.48  ps=51.48   $ Vdsat under 0.25 V, 660 um^2 for flicker
+xms2   db    vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=44    l=15   nf=11 ad=6.96   as=6.96   pd=51.48  ps=51.48 
 xmv1   da    vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=6    nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74   $ CMFB share, two fingers at balance
 xmv2   db    vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=6    nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 
 
@@ -24,7 +24,7 @@ xmv2   db    vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=6    nf=4  
 * NMOS cascodes
 * ----------------------------------------------------------------------------
 xmbnf  vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1 uA into the cascode bias
-xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, sets DA near 0.4 V
+xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, sets DA near 0.4 V
 xmna   oa    vbnc  sa    vss   sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9    $ large area, its mismatch is not chopped
 xmnb   ob    vbnc  sb    vss   sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9  
 
@@ -37,7 +37,7 @@ xmk1   ta    p1b   ua    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  
 xmk2   tb    p1b   ub    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  
 xmk3   ta    p2b   ub    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ CH_top, crossed
 xmk4   tb    p2b   ua    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xmbps  vbpc  vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=15   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1 uA out of the cascode bias
+xmbps  vbpc  vbs   vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=15   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 1 uA out of the cascode bias
 xmbp   vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, top sources keep 0.3 V
 xmpa   oa    vbpc  ua    vdd   sky130_fd_pr__pfet_01v8     w=32    l=4    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74   $ large area, its mismatch is not chopped
 xmpb   ob    vbpc  ub    vdd   sky130_fd_pr__pfet_01v8     w=32    l=4    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74 
@@ -52,8 +52,8 @@ xccb   ob    vss   sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 * common-mode feedback
 * ----------------------------------------------------------------------------
 xmct   cmt   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=6     l=4    nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16    $ three fingers
-xmc1   cmx   cm    cmt   cmt   sky130_fd_pr__pfet_01v8_lvt w=10    l=1    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ output common mode
-xmc2   vcmfb vcm   cmt   cmt   sky130_fd_pr__pfet_01v8_lvt w=10    l=1    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ reference
+xmc1   cmx   cm    cmt   cmt   sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ output common mode, gm held down for CM phase margin
+xmc2   vcmfb vcm   cmt   cmt   sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ reference
 xmc3   cmx   cmx   vss   vss   sky130_fd_pr__nfet_01v8     w=6     l=6    nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  
 xmc4   vcmfb vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=6     l=6    nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16    $ short L keeps the mirror pole high
 

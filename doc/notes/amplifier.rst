@@ -32,7 +32,7 @@ dead state. The next cut had too little sink, and the outputs went to the
 rail with the CMFB share at its maximum. The fixed sinks are now eleven
 fingers and the CMFB share two fingers at balance out of four, in the same
 units as the tails (ten fingers) and the top sources (three fingers), so the
-balance holds over the corners. The loop bench prints the output common mode
+balance holds over the corners. Entry 10 gives the sizes that are now used. The loop bench prints the output common mode
 (0.37 V slow, 0.41 V tt, 0.45 V fast).
 
 4. Low loop gain from weak-inversion sinks
@@ -100,3 +100,31 @@ corner's process and supply, schematic) met every row. The lowest margins
 were the common-mode phase margin of 47.8 degrees at ff, 1.98 V and 0 C, and
 the closed-loop gain of 30.10 dB at ff, 1.98 V and 70 C. The detector's RV
 ran from 81 kOhm (ff, 70 C) to 140 kOhm (ss, 0 C).
+
+10. Crossings of the ranges
+---------------------------
+
+The short benches were run once at ff and 70 C with a 1.62 V supply
+(`signoff sim ... --corner fast --at vdd=1.62`, schematic). Detector, s11,
+loop, noise, startup and nonoverlap met their rows there. The offset bench
+did not: 112 uV with the sizes of entry 7. At the low supply the pairs' n-well
+(at vdd) gives less body effect, the signal pair's source fell to 0.55 V
+while the folding nodes sat at 0.40 V, and each pair unit's drain conductance
+rose to 3 uS. Two changes followed.
+
+- Pairs at W = 40 um, L = 5 um a unit: 61 uV, but the noise bench read
+  56.9 nV/rtHz at the slow corner. Not kept.
+- Sinks with a lower saturation voltage (fingers of W = 4 um, L = 15 um in
+  place of W = 2 um, L = 15 um) and a stronger cascode bias diode, so the
+  folding nodes sit lower: 42.4 uV at the low supply, and 26.1, 29.0 and
+  29.9 uV at tt, slow and fast. The noise bench reads 50.4, 52.5 and
+  49.1 nV/rtHz. Kept, and the case is the row offset_low_supply.
+
+Passives against transistors were run as scratch decks made from the
+signoff run folders with the resistor and capacitor corner swapped (ss with
+res and cap low, ff with res and cap high). S11 read -19.3 and -20.1 dB and
+the non-overlap gap 8.3 and 13.4 ns. The loop's common-mode phase margin
+read 44.7 degrees at ss with res and cap low, under the 45 degree row. The
+CMFB pair was narrowed from W = 10 um to 4 um, which lowers its gm, and the
+margin is now 51.7 degrees there (54.5 to 56.0 degrees at the three corners).
+These passives crossings are not rows, because the corners are locked.

@@ -18,7 +18,7 @@ DC block goes to VSS.
 The bias block is a beta multiplier with an nfet_01v8 pair of ratio 1:8 in
 weak inversion and a 67 kOhm res_high_po. Its PMOS mirror units
 (pfet_01v8 W = 2 um, L = 4 um) carry the reference current, so VBP and VBN
-follow the team's unit definition directly. VCM is the reference current
+follow the unit definition of the other blocks directly. VCM is the reference current
 through 403 kOhm of res_high_po, with a small nfet_01v8 diode in parallel
 that clips the PTAT rise at the fast corner. VGB is the gate-source voltage
 of a diode-connected replica of four detector units fed with about 1/2 of the
