@@ -50,7 +50,7 @@ reason for none) and the row, bench or test that covers it.
        followers and small pairs.
      - serious
      - nfet_01v8_lvt followers, VCM near 0.40 V, pairs of 400 um^2 a device.
-       The loop bench prints the output clip level (0.71 V differential at
+       The loop bench prints the output clip level (0.72 V differential at
        the slow corner, above the 0.5 V of the diode's 1 dB point).
      - loop bench figure clip_v; span row (model, not built yet)
    * - 6

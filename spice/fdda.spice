@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * tail sources
 * ----------------------------------------------------------------------------
-xmts   tails vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=4    nf=10 ad=2.9    as=3.48   pd=22.9   ps=27.48   $ ten bias-unit fingers, about 9 uA
+xmts   tails vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=4    nf=10 ad=2.9    as=3.48   pd=22.9   ps=27.48   $ ten bias-unit fingers, 10 uA
 xmtf   tailf vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=4    nf=10 ad=2.9    as=3.48   pd=22.9   ps=27.48   $ equal tails set the gm ratio
 
 * ----------------------------------------------------------------------------
@@ -24,7 +24,7 @@ xmv2   db    vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=6    nf=4  
 * NMOS cascodes
 * ----------------------------------------------------------------------------
 xmbnf  vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1 uA into the cascode bias
-xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, sets DA near 0.4 V
+xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, folding nodes near 0.3 V
 xmna   oa    vbnc  sa    vss   sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9    $ large area, its mismatch is not chopped
 xmnb   ob    vbnc  sb    vss   sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9  
 
@@ -64,7 +64,7 @@ xmfr   vbf   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  
 xmfd   vbf   vbf   vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58 
 xmfa   vdd   oa    outn  vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ lvt keeps OA low enough at 1.62 V
 xmfb   vdd   ob    outp  vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58 
-xmfsa  outn  vbf   vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=1    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74   $ 2 uA
+xmfsa  outn  vbf   vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=1    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74   $ 4 uA
 xmfsb  outp  vbf   vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=1    nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74 
 
 .ends fdda

@@ -4,7 +4,7 @@
 
 * Each device is two units so that the drawn core can place the pairs in
 * common centroid. The n-well sits at vdd; its body effect lifts the signal
-* pair's sources so that the folding nodes can sit near 0.4 V.
+* pair's sources so that the folding nodes can sit near 0.3 V.
 
 .subckt pairs gsp gsn gfp gfn tails tailf da db vdd
 

@@ -12,7 +12,7 @@ A DC sweep of pfet_01v8 (W = 30 um, L = 10 um, 2.5 uA) put the source at
 1.63 V for a gate at 0.40 V at tt, above the 1.62 V supply of the slow
 corner, because its threshold is near 1.1 V at long L. Both pairs are
 pfet_01v8_lvt. With the n-well at vdd the body effect lifts the signal pair's
-source to about 0.65 V, which lets the folding nodes sit near 0.35 V.
+source to about 0.65 V, which lets the folding nodes sit near 0.3 V.
 
 2. Mirror ratios from fingered devices
 --------------------------------------
@@ -32,7 +32,7 @@ dead state. The next cut had too little sink, and the outputs went to the
 rail with the CMFB share at its maximum. The fixed sinks are now eleven
 fingers and the CMFB share two fingers at balance out of four, in the same
 units as the tails (ten fingers) and the top sources (three fingers), so the
-balance holds over the corners. Entry 10 gives the sizes that are now used. The loop bench prints the output common mode
+balance holds over the corners. The loop bench prints the output common mode
 (0.37 V slow, 0.41 V tt, 0.45 V fast).
 
 4. Low loop gain from weak-inversion sinks
@@ -41,7 +41,7 @@ balance holds over the corners. Entry 10 gives the sizes that are now used. The 
 With the folding nodes near 0.11 V the sinks (nfet_01v8, W/L = 32, weak
 inversion) had gds = 4.3 uS, because 0.11 V is only four thermal voltages.
 The loop gain at 100 Hz was 24 to 33 dB and the closed-loop gain 29.6 to
-29.9 dB. The sinks are now long (W = 22 um, L = 15 um) in strong inversion
+29.9 dB. The sinks are now long (W = 44 um in fingers of 4 um, L = 15 um) in strong inversion
 with the folding nodes near 0.35 V, and the loop gain is 44 to 49 dB (loop
 bench, schematic, three corners).
 
@@ -53,7 +53,7 @@ showed the weak-inversion sinks' channel noise (51 nV/rtHz) and flicker
 (32 nV/rtHz) on top. Moving the sinks to strong inversion (lower gm for the
 same current), the pair to W/L = 32 at 4.5 uA a device, and the divider to
 a 2.58 kOhm unit brought the noise bench to 46 to 49 nV/rtHz at the three
-corners.
+corners. Entry 10 gives the sink sizes that are now used.
 
 6. Slow mirror pole in the CMFB
 -------------------------------

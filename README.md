@@ -60,21 +60,24 @@ fast (ff, 1.98 V, 70 C, low).
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Sensitivity at -40 dBm (V/W) | >= 800 | 2,617 | 2,155 | 2,910 | sensitivity |
+| Sensitivity at -40 dBm (V/W) | >= 800 | 2,620 | 2,155 | 2,910 | sensitivity |
 | Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector |
 | Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -22.2 | -14.4 | -15.4 | s11 |
-| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.10 | loop |
-| Differential phase margin (deg) | >= 60 | 89.0 | 89.1 | 89.0 | loop |
-| Common-mode phase margin (deg) | >= 45 | 49.1 | 50.8 | 50.1 | loop |
-| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 47.4 | 49.4 | 46.5 | noise |
+| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.20 | loop |
+| Differential phase margin (deg) | >= 60 | 88.9 | 89.0 | 88.8 | loop |
+| Common-mode phase margin (deg) | >= 45 | 54.5 | 55.3 | 56.0 | loop |
+| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 50.4 | 52.5 | 49.1 | noise |
 | Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.81 | 1.32 | startup |
-| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 | 24.6 | 29.6 | 45.0 | offset |
-| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 27.1, 25.1 | | | offset_duty_low, offset_duty_high |
-| Channel responsivity at -30 dBm (V/W) | >= 23,880 | 76,021 | 59,489 | 85,113 | channel |
-| Power (uW) | <= 180 at tt | 85.6 | | | power |
+| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 | 26.1 | 29.0 | 29.9 | offset |
+| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 28.7, 26.5 | | | offset_duty_low, offset_duty_high |
+| Residual offset at 1.62 V (uV) | <= 50 | | | 42.4 | offset (row offset_low_supply) |
+| Channel responsivity at -30 dBm (V/W) | >= 23,880 | 76,005 | 59,404 | 86,294 | channel |
+| Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.7 | nonoverlap |
+| Power (uW) | <= 180 at tt | 85.7 | | | power |
 
 The power bench was also run by `signoff sim` at the other corners, outside
-the sign-off, and gave 61.6 uW slow and 124.4 uW fast. The sensitivity and
+the sign-off and before the last resizing of the folding sinks, and gave
+61.6 uW slow and 124.4 uW fast. The sensitivity and
 channel figures are lower bounds, because the 20 ps time step reads the
 detected voltage low (doc/notes/front_end.rst, section 4.8) and because each
 RF-on run starts from the RF-off operating point. The noise figure is an
