@@ -3,18 +3,7 @@ whole channel responsivity at 2.4 GHz and -30 dBm, chopper running
 * channel.sp   OUTP - OUTN with RF on, less RF off, across a chopper edge
 * ============================================================================
 
-.include spice/channel.spice
-.include spice/core.spice
-.include spice/match.spice
-.include spice/detector.spice
-.include spice/chopper_tg.spice
-.include spice/pairs.spice
-.include spice/chopper_fold.spice
-.include spice/fdda.spice
-.include spice/divider.spice
-.include spice/video_filter.spice
-.include spice/nonoverlap.spice
-.include spice/bias.spice
+.include benches/channel_cells.inc
 
 .param prf_dbm=-30
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}

@@ -2,18 +2,7 @@
 * clocked_channel.inc   whole channel, 50 kHz clock, RF port terminated
 * ============================================================================
 
-.include spice/channel.spice
-.include spice/core.spice
-.include spice/match.spice
-.include spice/detector.spice
-.include spice/chopper_tg.spice
-.include spice/pairs.spice
-.include spice/chopper_fold.spice
-.include spice/fdda.spice
-.include spice/divider.spice
-.include spice/video_filter.spice
-.include spice/nonoverlap.spice
-.include spice/bias.spice
+.include benches/channel_cells.inc
 
 * The including deck sets duty, the clock's high time in percent.
 .param thigh={20u*duty/100 - 2n}

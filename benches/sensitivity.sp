@@ -3,18 +3,7 @@ detector sensitivity at 2.4 GHz and -40 dBm
 * sensitivity.sp   VREF - VDET with RF on, less RF off, clock held
 * ============================================================================
 
-.include spice/channel.spice
-.include spice/core.spice
-.include spice/match.spice
-.include spice/detector.spice
-.include spice/chopper_tg.spice
-.include spice/pairs.spice
-.include spice/chopper_fold.spice
-.include spice/fdda.spice
-.include spice/divider.spice
-.include spice/video_filter.spice
-.include spice/nonoverlap.spice
-.include spice/bias.spice
+.include benches/channel_cells.inc
 
 * open-circuit amplitude for the available power
 .param prf_dbm=-40

@@ -1,0 +1,16 @@
+* ============================================================================
+* channel_cells.inc   the channel's levels and leaf cells
+* ============================================================================
+
+.include spice/channel.spice
+.include spice/core.spice
+.include spice/match.spice
+.include spice/detector.spice
+.include spice/chopper_tg.spice
+.include spice/pairs.spice
+.include spice/chopper_fold.spice
+.include spice/fdda.spice
+.include spice/divider.spice
+.include spice/video_filter.spice
+.include spice/nonoverlap.spice
+.include spice/bias.spice
