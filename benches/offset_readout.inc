@@ -1,0 +1,11 @@
+* ============================================================================
+* offset_readout.inc   OUTP - OUTN over 70 us, written for the period mean
+* ============================================================================
+
+.save v(xchan.outp) v(xchan.outn)
+
+.control
+tran 20n 70u 0 50n
+let vout = v(xchan.outp) - v(xchan.outn)
+wrdata offset.dat vout
+.endc
