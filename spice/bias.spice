@@ -59,6 +59,7 @@ xmv   vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 p
 * PTAT current, two units in series for about 1/2
 xmp5a p5a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xmp5b vgb vbp p5a vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
 * replica, four units equal to the detector's
 xmr1  vgb vgb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xmr2  vgb vgb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
