@@ -128,3 +128,45 @@ read 44.7 degrees at ss with res and cap low, under the 45 degree row. The
 CMFB pair was narrowed from W = 10 um to 4 um, which lowers its gm, and the
 margin is now 51.7 degrees there (54.5 to 56.0 degrees at the three corners).
 These passives crossings are not rows, because the corners are locked.
+
+11. Offset term that grows as the supply drops
+----------------------------------------------
+
+The offset at ff, 70 C and 1.62 V (42.4 uV, sigma 13.9 uV, seeds 1 to 30)
+left too little margin for a fresh draw of the extracted core. Each of the
+30 samples was rerun as an operating point that printed the threshold of
+every matched device, and the offsets were regressed on the threshold
+differences. Two terms stood out, both after the demodulators and so not
+chopped.
+
+- The NMOS cascodes (correlation -0.71, 32 uV per mV, 0.30 mV sigma). Their
+  threshold difference moves the cascode sources, and the folding nodes'
+  conductance, mostly the pairs' drain conductance, turns it into current.
+  A 1 mV step in series with one cascode gate, with no mismatch, gave
+  33.2 uV at 1.62 V and 28.5 uV at 1.98 V.
+- The demodulating chopper's switches (correlation +/-0.61 for the straight
+  and crossed switch of one folding node, 0.44 uV per mV, 19 mV sigma at
+  W = 1 um). A difference of on-resistance between the two switches of one
+  node steps that node's voltage at every clock edge, and the demodulator
+  rectifies the step into a current. The on-resistance follows the clock's
+  overdrive, so this term grows as the supply drops.
+
+The switches were widened to W = 4 um and the cascodes doubled to
+W = 128 um, L = 4 um. Pairs lengthened to L = 5 um (same area) gave 36 uV
+alone and raised the closed-loop gain to 30.37 dB, so they were not changed.
+The loop bench read 53.4 to 55.1 degrees of common-mode phase margin and
+gain 30.18 to 30.22 dB, the noise bench 49.3 to 52.6 nV/rtHz.
+
+The table below gives |mean| + 3 sigma of 30 samples from the offset bench
+(`signoff sim ... offset --samples 30`, schematic) for the seeds of the
+sign-off rows and for a second, disjoint set (`--seed 1000`, seeds 10000001
+to 10000030). The standard error of |mean| + 3 sigma from 30 samples is
+about 0.4 sigma, 2 to 3 uV here.
+
+============================ ========== ========== ========== ============
+Seeds                        tt         slow       fast       fast, 1.62 V
+============================ ========== ========== ========== ============
+1 to 30, before (uV)         26.1       29.0       29.9       42.4
+1 to 30 (uV)                 15.0       16.8       18.6       24.6
+10000001 to 10000030 (uV)    14.2       16.3       17.7       23.5
+============================ ========== ========== ========== ============
