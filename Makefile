@@ -6,13 +6,25 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending channel temperature
+.PHONY: check test layout extracted signoff pending channel temperature crossings
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # tests, then sign-off of every configuration
-check: test signoff pending
+check: test layout extracted signoff pending
 
 test:
 	$(PYTHON) -m pytest -q
+
+# drawn core: GDS, then Magic's full DRC and the kit's KLayout deck
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	layout/drc_klayout.sh build/layout/core.gds core
+
+# extracted core with its fingers merged, for the RF benches
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -27,6 +39,13 @@ pending:
 # whole channel at the typical corner, figures printed
 channel:
 	$(SIGNOFF) sim signoff/sutchoprfdet.toml channel --corner tt
+
+# passives crossed against the transistor corners, once outside CI
+CROSSED := slow_passives_low,fast_passives_high
+
+crossings: extracted
+	$(SIGNOFF) sim signoff/crossings/passives.toml detector s11 startup nonoverlap loop noise offset sensitivity channel \
+	  --corner $(CROSSED) --samples 10 --out build/crossings
 
 # detector and amplifier over the temperature range at each corner
 temperature:

@@ -5,10 +5,6 @@
 .include spice/channel.spice
 .include spice/core.spice
 .include spice/match.spice
-.include spice/detector.spice
-.include spice/chopper_tg.spice
-.include spice/pairs.spice
-.include spice/chopper_fold.spice
 .include spice/fdda.spice
 .include spice/divider.spice
 .include spice/video_filter.spice

@@ -5,11 +5,11 @@
 .subckt match rf rfin vss
 
 * shunt capacitor, 50 Ohm side
-xcs   rf   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcs   rf   vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * The coil sits off the drawn core and the PDK has no inductor model, so it is
 * an ideal inductor with its loss as a series resistor for Q = 15 at 2.44 GHz.
-lcoil rf   coil 10.25n
-rcoil coil rfin 10.48
+lcoil rf   coil 9.35n
+rcoil coil rfin 9.556
 
 .ends match

@@ -17,7 +17,8 @@ The input chopper has NMOS switches of W = 0.42 um, L = 0.15 um. At the 0 V and
 0.40 V inputs the PMOS never turns on (its source-gate voltage is at most
 0.40 V), so each PMOS only couples its gate edge into the nodes through its
 overlap capacitance. Its width sets the charge balance with the NMOS channel
-charge. The folding chopper uses NMOS of W = 1 um, L = 0.15 um.
+charge. The folding chopper uses NMOS of W = 4 um, L = 0.15 um (amplifier
+notes, entry 11).
 
 The nonoverlap testbench gave the results below (schematic, six kit loads as
 in the channel).

@@ -1,0 +1,133 @@
+Drawn core
+==========
+
+1. Design
+---------
+
+The cell ``core`` holds the detector and its twin, both input choppers, both
+input pairs and the demodulating chopper. It is drawn by one Magic script,
+layout/core.tcl, from the kit's device generators, with every wire written
+out in the script. `make layout` runs it from the project root, writes
+build/layout/core.gds, runs Magic's full DRC and then the kit's KLayout deck
+on one thread (layout/drc_klayout.sh). Both must report zero. The script
+writes the GDS before it runs the full DRC, because Magic drops the RPM layer
+of the res_high_po resistors from a GDS written after that DRC style has run,
+and the resistors then extract as res_generic_po.
+
+.. image:: ../core_layout.png
+   :width: 600
+
+The detector part (left, 100 x 157 um) places the detector and twin as two
+rows in common centroid, ``D A B A B D`` over ``D B A B A D``, each unit 20
+fingers of 5 um, with dummies whose drain, gate and source are all on VSS.
+Branch A and branch B are mirror images about the vertical axis, so every
+passive is drawn as a side-by-side pair. The DC block and the coupling
+capacitor are four MIM units of 19 and 19.3 um each, because the kit's
+generator stops at 30 um. RFIN enters on the left edge, away from the twin.
+A p+ guard ring on VSS runs round the whole part and separates it from the
+pairs.
+
+The input part (right, 100 x 65 um) holds each pair in its own cross-coupled
+quad with a ring of dummy units tied to VDD: ``1 2 / 2 1`` for the signal
+pair on the left and ``4 3 / 3 4`` for the feedback pair, its mirror image,
+on the right. The gate tracks run in a channel between the unit rows,
+shielded by VDD metal beside, between and below them. Each input chopper
+sits outside its quad and is a mirror image of the other about the pairs'
+axis. The clock lines form a bus along the top edge and come down outside
+the arrays. The demodulating chopper sits on the centre line with mirror
+image DA and DB routes.
+
+The two parts share one VSS net, joined by a metal1 plate from the guard
+ring to the input part's substrate strap. Every port of ``core`` is
+labelled on metal in the top cell, and the internal nets VREF and VDET carry
+plain labels so that the benches can probe them.
+
+2. Checks
+---------
+
+The table below gives the checks of `signoff run signoff/core.toml` on the
+layout of the last commit.
+
+=====================================  ==========================================
+Check                                  Result
+=====================================  ==========================================
+Magic full DRC                         0 errors
+KLayout DRC (sky130A_mr.drc)           0 items
+LVS (Magic and Netgen, by signoff)     match, 16 ports
+Area (LVS bounding box)                38,798 um^2 (203.1 x 191.1 um)
+Extracted wiring capacitance           1,978 fF
+S11 of the extracted core, tt          -21.6 dB
+S11 of the extracted core, slow        -16.2 dB
+S11 of the extracted core, fast        -16.1 dB
+=====================================  ==========================================
+
+Two builds of the same script gave identical extracted netlists, so the
+devices keep their order and their mismatch draws from one extraction to
+the next.
+
+3. Clock coupling onto the pair gates
+-------------------------------------
+
+`python3 layout/coupling.py` prints each clock net's extracted coupling to
+the four pair gates from build/extracted/core.spice. The figures below are
+from the extracted layout of the last commit, in fF. Every difference is
+below the five digits that Magic writes, against the 0.1 fF allowed.
+
+======  ======  ======  ======  ======  ===========  ===========
+Clock   GSP     GSN     GFP     GFN     GSP - GSN    GFP - GFN
+======  ======  ======  ======  ======  ===========  ===========
+P1      0.0201  0.0201  0.0201  0.0201  0.0000       0.0000
+P1B     0.0590  0.0590  0.0590  0.0590  0.0000       0.0000
+P2      0.0727  0.0727  0.0727  0.0727  0.0000       0.0000
+P2B     0.1457  0.1457  0.1457  0.1457  0.0000       0.0000
+======  ======  ======  ======  ======  ===========  ===========
+
+The one deliberate asymmetry in each quad, the gate stubs of the two
+right-hand units set a quarter unit either side of centre, leaves 0.14 fF
+more from GSP than from GSN to the tail node. The tail is common to both
+gates and carries no clock.
+
+4. Drain capacitance and the match
+----------------------------------
+
+The schematic carried a 0.17 pF MIM pad at each detector drain, which set Cd
+near 0.55 pF. The extraction adds 88 fF from the drain to VSS (device rows,
+the coupling capacitor's bottom plate and routing), 14 fF between the two
+drains, about 7 fF of extra drain junction, 44 fF at the gate (reached
+through the 3 pF coupling capacitor) and 21 fF at the node between DC block
+and attenuator, in each branch. The pads were cut to 3.8 x 3.8 um in both
+branches, which takes out 137 fF. S11 of the extracted core then read -9.9,
+-9.2 and -10.7 dB at tt, slow and fast, with the resonance below 2.3 GHz.
+Removing the pads altogether would have left -10.8 dB at the slow corner,
+because the extracted gate and RFIN capacitance (36 fF from RFIN to VSS)
+were not in the estimate. The match outside the core was therefore
+re-centred on the extracted core: a sweep of the coil (9.0 to 10.0 nH, Q
+kept at 15) and the shunt capacitor (14 to 22 um a side) gave the best worst
+case at 9.35 nH and 20 x 20 um, -21.6, -16.2 and -16.1 dB. The schematic
+core alone now reads S11 near -8 dB, so every RF row runs on the extracted
+core.
+
+Magic also reports about 141 fF between the DC block's plates and 160 fF
+between the coupling capacitor's plates, from metal4 over metal3 inside the
+MIM areas, on top of the MIM devices themselves. Both raise their capacitor
+by about 5%, which moves neither S11 nor the detected voltage by more than
+1%. The extraction is capacitance only, so the few ohms of wire in the
+39 ohm RF loop are left out. The half-length metal1 on the detector's
+source and drain strips, chosen to cut the drain capacitance from 142 to
+95 fF, is estimated by hand to add about 0.4 ohm each to drain and source.
+
+5. Extracted netlist for the benches
+------------------------------------
+
+Magic writes every finger as its own MOSFET: 356 in the core, 144 of them
+shorted dummies, against 36 instances in the schematic. `make extracted`
+runs `signoff extract signoff/core.toml` and then layout/merge_fingers.py,
+which writes build/extracted/core_merged.spice with the fingers of each
+connection merged into one device (W, junction areas and perimeters summed,
+nf set to the finger count) and the shorted dummies dropped. Every
+capacitor is kept. ngspice gives the same current for one device of W = 20 um
+with nf = 4 as for four parallel fingers of 5 um (scratch run at tt). The
+merged netlist holds 26 MOSFETs. signoff checks it against the schematic
+before each row that uses it. Merging parallel units into one device draws
+one mismatch value for the sum of their areas, which has the same spread as
+the mean of the separate draws.
