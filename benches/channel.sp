@@ -1,9 +1,14 @@
-whole channel responsivity at 2.4 GHz and -30 dBm, chopper running
+whole channel responsivity at 5 us, 2.4 GHz and -30 dBm, chopper running
 * ============================================================================
-* channel.sp   OUTP - OUTN with RF on, less RF off, across a chopper edge
+* channel.sp   OUTP - OUTN at 5 us, RF on less RF off, chopper edge
 * ============================================================================
 
 .include benches/channel_cells.inc
+
+* At reltol=1e-4 halving the step moves the detected voltage by 1.5%, so this
+* deck tightens the header's tolerances. The large trtol holds the step at its
+* maximum, which the truncation check would otherwise cut to about 4 ps.
+.options reltol=1e-6 vntol=1e-10 trtol=1000
 
 .param prf_dbm=-30
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
@@ -21,8 +26,9 @@ xchan  vdd  0    rf clk vop von channel
 .save v(xchan.outp) v(xchan.outn)
 
 .control
-* RF off, then RF on, both from the RF-off operating point, so that
-* incomplete settling reads low
+* RF off, then RF on, both from the RF-off operating point. The 3 to 5 us
+* window holds about 87% of the settled output, because the closed loop
+* (1.1 to 1.8 us) follows the detector (0.7 us) and its slow 4.4 us tail.
 tran 1n 5u 0 1n
 let vout = v(xchan.outp) - v(xchan.outn)
 meas tran v_off avg vout from=3u to=5u
@@ -30,7 +36,8 @@ set v_off_text = "$&v_off"
 
 alterparam rfon=1
 reset
-tran 20p 5u 0 20p
+tran 10p 5u 0 10p
+rusage trantime
 let vout = v(xchan.outp) - v(xchan.outn)
 meas tran v_on avg vout from=3u to=5u
 echo "v_on = $&v_on" > detected.txt

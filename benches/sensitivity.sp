@@ -3,30 +3,74 @@ detector sensitivity at 2.4 GHz and -40 dBm
 * sensitivity.sp   VREF - VDET with RF on, less RF off, clock held
 * ============================================================================
 
-.include benches/channel_cells.inc
+.include spice/core.spice
+.include spice/match.spice
+.include spice/bias.spice
+
+* The detected voltage is a second-order average that reltol=1e-4 leaves
+* step-dependent, so this deck tightens the header's tolerances. The large
+* trtol holds the step at its maximum, because at these tolerances the
+* truncation check picks about 4 ps for a 0.3% change at three times the CPU.
+.options reltol=1e-6 vntol=1e-10 trtol=1000
 
 * open-circuit amplitude for the available power
 .param prf_dbm=-40
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
 
+* ----------------------------------------------------------------------------
+* supply, bias and held clock
+* ----------------------------------------------------------------------------
 vdd    vdd  0    {vdd}
-vclk   clk0 0    {vdd}
-rclk   clk0 clk  1k
+xbias  vbn  vbp  vcm  vgb  vdd  0  bias
+vp1    p1   0    {vdd}
+vp1b   p1b  0    0
+vp2    p2   0    0
+vp2b   p2b  0    {vdd}
+
+* ----------------------------------------------------------------------------
+* RF source, match and core
+* ----------------------------------------------------------------------------
 vrf    src  0    dc 0 sin(0 {vpk} 2.4g)
 rsrc   src  rf   50
-xchan  vdd  0    rf clk vop von channel
+xmatch rf   rfin 0    match
+xcore  rfin vgb  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
+cwrfin rfin 0    5f
+cwvgb  vgb  0    10f
 
-.save v(xchan.xcore.vref) v(xchan.xcore.vdet)
+* ----------------------------------------------------------------------------
+* amplifier side of the core
+* ----------------------------------------------------------------------------
+* The folding nodes are low-impedance cascode sources in the channel, so
+* holding them at the channel's operating point (tt, clock high) gives the
+* pair gates their load with half of the channel's transistors. The
+* feedback pair's gates sit at VCM, as the loop holds them.
+xmts   tails vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmtf   tailf vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+vda    da   0    0.284
+vdb    db   0    0.284
+
+.save v(xcore.vref) v(xcore.vdet)
 
 .control
-* RF off: the operating point; RF on: a transient started from it, so that
-* incomplete settling reads low
+* RF off: the operating point
 op
-let v_off = v(xchan.xcore.vref) - v(xchan.xcore.vdet)
+let v_off = v(xcore.vref) - v(xcore.vdet)
 set v_off_text = "$&v_off"
-tran 20p 3u 0 20p
-let vd = v(xchan.xcore.vref) - v(xchan.xcore.vdet)
-meas tran v_on avg vd from=2.5u to=3u
+
+* RF on: a transient from that point, long for the gate coupling's 4.4 us tail
+tran 10p 10u 0 10p
+rusage trantime
+let vd = v(xcore.vref) - v(xcore.vdet)
+meas tran v_early avg vd from=8.5u to=9u
+meas tran v_prev  avg vd from=9u   to=9.5u
+meas tran v_on    avg vd from=9.5u to=10u
+
+* unsettled share, the rest of a geometric tail through the last three windows
+let ratio = (v_on - v_prev)/(v_prev - v_early)
+let rest = (v_on - v_prev)*ratio/(1 - ratio)
+let unsettled_pct = 100*rest/(v_on - $v_off_text)
+echo "sensitivity_unsettled_pct = $&unsettled_pct"
+
 echo "v_on = $&v_on" > detected.txt
 echo "v_off = $v_off_text" >> detected.txt
 .endc

@@ -54,9 +54,11 @@ The figures below come from the schematic. The locked figures are from
 operating points are from plain ngspice runs in a scratch folder with the
 signoff header and .spiceinit. The sensitivity runs put 2 pF on each video
 output in place of the chopper and pair gates, ran 5 us at 20 ps steps from
-the RF-off operating point, and averaged the last 0.5 us. They were still
-rising by 1 to 2% per 0.5 us, so they read slightly low. The 20 ps step reads
-low as well (section 4.8), so the sensitivity rows are lower bounds.
+the RF-off operating point at reltol=1e-4, and averaged the last 0.5 us.
+Those tolerances leave the detected voltage dependent on the step, by 1.5%
+for one halving at -30 dBm and by more than 10% at -40 dBm, in either
+direction, so the sensitivity rows of the table are neither converged nor
+bounds. Section 4.8 gives the converged figures of the present benches.
 
 The table below is from the first cut, whose replica was fed with 1/5 of the
 reference current. Section 4.9 gives the RV of the replica that is now used.
@@ -81,7 +83,7 @@ Cd, device and pad (pF)              0.56       0.62       0.51
 RF input resistance at rfin (ohm)    31.0       34.6       28.5
 ==================================== ========== ========== ==========
 
-At tt and 27 C the detected voltage VREF - VDET at 20 ps steps is 0.223 mV
+At tt and 27 C the detected voltage VREF - VDET of those runs was 0.223 mV
 at -40 dBm and 2.49 mV at -30 dBm available power.
 
 4. Design notes
@@ -138,15 +140,116 @@ Every bench now takes VGB from the bias block.
 The resistor drop alone is PTAT and reached 0.467 V at the fast corner. The
 parallel diode brings it to 0.436 V and leaves the slow corner at 0.362 V.
 
-4.8 Transient step
-------------------
+4.8 Convergence of the RF transients
+------------------------------------
 
-At 2.4 GHz a 20 ps step gives only 21 points a carrier cycle. The tt
-sensitivity at -40 dBm read 2,230 V/W at 20 ps, 2,590 V/W at 10 ps and
-2,790 V/W at 5 ps, and 2,410 V/W at 20 ps with Gear integration. The error
-roughly halves with the step, so the settled value lies near 3,000 V/W. An RF
-bench must use a step of 5 ps or less, or extrapolate from two steps, before
-it reads within a few percent.
+The detected voltage is a second-order average of a few hundred microvolts
+under a carrier of millivolts, and at the configuration's reltol=1e-4 the
+Newton tolerance leaves an error that grows with the number of time steps.
+The sensitivity, quasi_static and channel benches therefore carry their own
+`.options reltol=1e-6 vntol=1e-10` after the signoff header. The `option`
+listing of a deck built that way (scratch run optcheck) shows reltol 1e-06,
+vntol 1e-10 and the header's abstol 1e-15, so the deck's line takes effect.
+
+At these tolerances the truncation check picks a mean step of 4.2 ps under a
+20 ps limit and costs 121 s of CPU per microsecond of the sensitivity
+fixture. A large trtol holds the step at its limit instead. The runs below
+are from the sensitivity fixture at tt and -40 dBm on the schematic as it
+stood before the MIM capacitors were split and the match re-centred (0.17 pF
+drain pads, 10.25 nH coil). Each figure is the mean of VREF - VDET.
+
+=================== ======================== ========== ========= ===========
+Run                 Step                     Window     VREF -    CPU of the
+                                             (us)       VDET (uV) transient
+=================== ======================== ========== ========= ===========
+sens_long           truncation check, 4.2 ps 1.5 to 2   264.48    968 s, 8 us
+sens_tr20           20 ps, trtol=1000        1.5 to 2   261.17    37 s, 2 us
+sens_tr10           10 ps, trtol=1000        1.5 to 2   263.80    79 s, 2 us
+sensitivity         10 ps, trtol=1000        9.5 to 10  281.23    375 s, 10 us
+sens_h5             5 ps, trtol=1000         9.5 to 10  282.17    723 s, 10 us
+=================== ======================== ========== ========= ===========
+
+Halving the bench's 10 ps step moves its figure by 0.33%, and 20 to 10 ps
+moved the window by 1.0%. The bench keeps 10 ps, which reads about 0.3% low.
+
+The detected voltage settles in two stages. The video node takes about
+0.5 us, and a tail of 4.4 us follows because the excited gate first follows
+the drain's shift through the 3 pF coupling and returns to VGB through the
+1.2 MOhm gate resistor. In sens_h5 the gate sat 60 uV below VGB at 4.5 to 5 us
+and 12.8 uV below it at 9.5 to 10 us. An exponential fitted to the window
+means of sens_long from 4.5 to 8 us settles at 284.1 uV. The bench therefore
+runs 10 us from the RF-off operating point, reads the last 0.5 us, and prints
+sensitivity_unsettled_pct, the rest of a geometric tail through its last
+three 0.5 us windows.
+
+The quasi-static law (bench quasi_static) takes the RF amplitudes at the
+excited drain and gate from an AC run of the same fixture, and the DC
+conductance and the curvature of the four detector units along the coupling
+from DC sweeps in 1 and 2 mV steps, extrapolated to a zero step. The table
+below compares it at tt with the sensitivity bench on two netlists: the
+schematic of the runs above, and the extracted core with merged fingers that
+the rows now use, with its split MIM capacitors, 0.03 pF drain pads and
+9.35 nH coil.
+
+================================== =============== ===============
+Figure at tt, -40 dBm              earlier         extracted core
+                                   schematic
+================================== =============== ===============
+RF amplitude at the drain (mV)     8.105           7.391
+gate coupling k                    0.942           0.931
+RF amplitude at the twin (mV)      0.00000002      0.080
+RV (kOhm)                          110.7           110.7
+quasi-static sensitivity (V/W)     2,913           2,347
+bench, 9.5 to 10 us (V/W)          2,812           2,295
+bench's unsettled share (%)        0.75            0.81
+bench with its tail added (V/W)    2,833           2,313
+================================== =============== ===============
+
+The schematic's 2,913 V/W is the 2,918 V/W of its run less the 0.17% of the
+zero-step extrapolation, which the deck gained afterwards. The settled
+transient lies 2.8% and 1.4% below the quasi-static law, inside the 3% that
+the check allows. The law holds for small signals only: the zero-current
+condition solved on a DC grid of the device (scratch run grid, 0.5 mV steps
+around VGB) reads 1.3% below it at 8.1 mV of drain amplitude, and the 10 ps
+step reads 0.3% low. With the first scaled to the extracted core's smaller
+amplitude (1.1%), these account for the whole difference there and leave
+1.2% on the earlier schematic, within the uncertainty of its tail. The
+twin's RF, which the extracted coupling raises to 1% of the excited
+amplitude, moves the figure by 0.01%.
+
+The channel bench runs the whole channel at -30 dBm with the clock running.
+At reltol=1e-4 halving its step moved the detected voltage and the output by
+1.6% and 1.4% (runs chan_c20 and chan_c10, 3 us, on the schematic before the
+MIM split, 150 s and 263 s of CPU), so it takes the same tolerances and a
+10 ps step. On the extracted core at tt it reads 62.58 mV in the 3 to 5 us
+window against 0.08 mV with the RF off, or 62,507 V/W, in 514 s of CPU, and
+62.72 mV at 5 ps (run chan_h5, 1,093 s), 0.22% more.
+
+The closed loop (1.1 to 1.8 us) follows the detector and its gate tail, so
+the 3 to 5 us window is not settled. One run of 16 us at tt (chan_long2,
+extracted core, 10 ps, 1,800 s of CPU) read 71.47 mV in the 13 to 15 us
+window, which spans the second chopper edge, still rising by 0.13 mV per
+microsecond ahead of that edge. With that tail added the settled window
+reads about 71.8 mV, so the channel figure is the responsivity at 5 us from
+the RF-off operating point and holds 87% of the settled value. Settling to
+1% takes about 13 us of RF, which does not fit the bench's 15 minutes.
+
+The table below gives both benches at each corner on the extracted core
+(`signoff sim`, schematic of match and bias) with the CPU time of the RF-on
+transient, which is most of each run.
+
+===================================== ========== ========== ==========
+Figure                                tt         slow       fast
+===================================== ========== ========== ==========
+sensitivity at -40 dBm, 10 us (V/W)   2,295      2,127      2,293
+sensitivity, unsettled share (%)      0.81       1.51       0.32
+sensitivity, CPU (s)                  381        412        387
+responsivity at -30 dBm, 5 us (V/W)   62,507     52,156     66,656
+channel, CPU (s)                      514        570        571
+===================================== ========== ========== ==========
+
+The slow corner's larger RV leaves 1.5% of its sensitivity unsettled at
+10 us, which the row's margin covers many times over.
 
 4.9 Lower video resistance
 --------------------------
