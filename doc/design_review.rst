@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they
-could show. A second review of the plan and the specification added the last
-two cases. Each row gives the failing case, its severity, the fix (or the
+could show. A second review of the plan and the specification added cases 12
+and 13. A review of the first cut and of the plan for the drawn core added
+cases 14 to 20. Each row gives the failing case, its severity, the fix (or the
 reason for none) and the row, bench or test that covers it.
 
 .. list-table::
@@ -107,3 +108,77 @@ reason for none) and the row, bench or test that covers it.
      - No RF bench uses .ic. The RF-on transient starts from the RF-off
        operating point, so incomplete settling reads low.
      - sensitivity and channel benches
+   * - 14
+     - At reltol = 1e-4 the detected voltage of an RF transient depends on
+       the time step (-40 dBm read 264, 290 and 328 uV at 20, 5 and
+       2.5 ps), so the RF figures were neither converged nor lower bounds.
+     - serious
+     - The sensitivity, quasi_static and channel decks set reltol = 1e-6
+       and vntol = 1e-10 themselves with a fixed 10 ps step. Halving it
+       moved the sensitivity by 0.33% and the channel by 0.22%, and the
+       settled sensitivity lies 1.4% under the quasi-static law on the
+       extracted core at tt (front-end notes, section 4.8).
+     - sensitivity row on the extracted core; quasi_static bench at every
+       corner
+   * - 15
+     - The channel bench's 3 to 5 us window is not settled, because the
+       closed loop follows the detector and its gate tail.
+     - minor
+     - One 16 us run at tt on the extracted core showed the window holding
+       87% of the settled output. Settling to 1% needs about 13 us of RF,
+       beyond the bench's 15 minutes, so the channel figure is named the
+       responsivity at 5 us from the RF-off operating point.
+     - channel_typical and channel rows; front-end notes, section 4.8
+   * - 16
+     - Extraction adds capacitance at the detector drain and at the node
+       between DC block and attenuator that the schematic leaves out, which
+       detunes the match and lowers the sensitivity.
+     - serious
+     - The extracted capacitance (88 fF drain to VSS, 14 fF drain to drain,
+       44 fF at the gate, 21 fF before the attenuator) was read from the
+       netlist and the drain pads cut from 9 to 3.8 um in both branches.
+       S11 still read -9.2 dB at slow, so the match outside the core was
+       re-centred on the extracted core (layout notes, section 4).
+     - s11 row of signoff/core.toml and of the channel's configuration,
+       extracted, at every corner
+   * - 17
+     - The offset at ff and 1.62 V had 7.6 uV of margin, and extraction
+       reassigns every device's mismatch draw.
+     - serious
+     - The term that grew at the low supply was found by regressing the 30
+       samples on each device's threshold: the NMOS cascodes and the
+       demodulator switches' on-resistance. The switches were widened to
+       4 um and the cascodes doubled (amplifier notes, entry 11). A second,
+       disjoint set of 30 seeds read within 1 uV. Two builds of the layout
+       list their devices in the same order.
+     - offset_low_supply row on the extracted core; second seed set in the
+       amplifier notes
+   * - 18
+     - Clock coupling onto the pair gates sets offset as 2 f R dC V, and the
+       planned array gave the two signal-pair gates different routes.
+     - serious
+     - Each pair in its own cross-coupled quad, the input choppers mirror
+       images, clock lines from outside the arrays, gate routes shielded.
+       The extracted coupling of every clock net to GSP and GSN, and to GFP
+       and GFN, is equal to the five digits that Magic writes.
+     - coupling table in the layout notes (layout/coupling.py); offset rows
+       on the extracted core
+   * - 19
+     - With every finger its own instance the extracted core holds 356
+       MOSFETs, which the RF benches cannot carry inside the CI.
+     - serious
+     - The project's own extracted netlist merges the fingers of each
+       connection by summing W and drops the shorted dummies (26 MOSFETs,
+       every capacitor kept, checked against the schematic by signoff).
+       No `m=` is used.
+     - CI wall time printed by .ci/run; tests/test_merge_fingers.py
+   * - 20
+     - The s11 bench instantiated the detector directly and would have kept
+       the schematic once the core was listed.
+     - serious
+     - Every bench behind an extracted row (sensitivity, offset, s11,
+       channel) instantiates the core, directly or through the channel, and
+       no child of the core is a listed cell of the channel's
+       configuration. The loop, noise, detector, startup and nonoverlap
+       benches include the children's schematics themselves.
+     - notes of each extracted row in the sign-off report
