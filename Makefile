@@ -24,7 +24,8 @@ layout:
 # extracted core with its fingers merged, for the RF benches
 extracted: layout
 	$(SIGNOFF) extract signoff/core.toml
-	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice \
+	  --unit=sky130_fd_pr__nfet_01v8_lvt=20 --unit=sky130_fd_pr__pfet_01v8_lvt=4
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -44,8 +45,9 @@ channel:
 CROSSED := slow_passives_low,fast_passives_high
 
 crossings: extracted
-	$(SIGNOFF) sim signoff/crossings/passives.toml detector s11 startup nonoverlap loop noise offset sensitivity channel \
-	  --corner $(CROSSED) --samples 10 --out build/crossings
+	$(SIGNOFF) sim signoff/crossings/passives.toml detector s11 startup nonoverlap loop noise sensitivity channel \
+	  --corner $(CROSSED) --samples 0 --out build/crossings
+	$(SIGNOFF) sim signoff/crossings/passives.toml offset --corner $(CROSSED) --samples 10 --out build/crossings_offset
 
 # detector and amplifier over the temperature range at each corner
 temperature:

@@ -65,3 +65,15 @@ def test_si_suffix_is_read():
 def test_garbled_parameter_fails():
     with pytest.raises(ValueError, match="key=value"):
         merge_fingers.merged_netlist(".subckt c d g s\nX0 d g s s sky130_fd_pr__nfet_01v8 w=1 l\n.ends\n")
+
+
+def test_units_of_the_schematic_size():
+    text, _, devices, _ = merge_fingers.merged_netlist(EXTRACTED, {"sky130_fd_pr__nfet_01v8_lvt": 2})
+    widths = [dict(word.split("=") for word in device[6:])["w"] for device in merged_devices(text)]
+    assert devices == 3
+    assert [float(w) for w in widths] == [10, 5, 5]
+
+
+def test_bad_unit_option_fails():
+    with pytest.raises(ValueError, match="MODEL=NF"):
+        merge_fingers.unit_option("sky130_fd_pr__nfet_01v8_lvt=none")

@@ -169,13 +169,14 @@ Seeds and netlist                    tt       slow     fast     fast, 1.62 V
 1 to 30, schematic, before (uV)      26.1     29.0     29.9     42.4
 1 to 30, schematic (uV)              15.0     16.8     18.6     24.6
 10000001 to 10000030, schematic (uV) 14.2     16.3     17.7     23.5
-1 to 30, extracted core (uV)         14.6     18.0     17.4     25.1
-10000001 to 10000030, extracted (uV) 13.4     18.2     15.6     23.9
+1 to 30, extracted core (uV)         15.2     16.9     18.6     24.9
+10000001 to 10000030, extracted (uV) 13.8     17.7     16.5     24.3
 ==================================== ======== ======== ======== ============
 
 The last two rows are from the same bench with the drawn core extracted
-(merged fingers, layout notes, section 5) and the rest of the channel on the
-schematic. The extracted core draws fresh mismatch values, and both sets
+(fingers merged into the schematic's units, layout notes, section 5) and the
+rest of the channel on the schematic, the first from the sign-off run of the
+configuration. The extracted core draws fresh mismatch values, and both sets
 stay within about one standard error of the schematic's figures.
 
 12. Passive corners crossed, on the drawn core
@@ -184,28 +185,28 @@ stay within about one standard error of the schematic's figures.
 `make crossings` runs the benches once, outside CI, at two corners of the
 configuration signoff/crossings/passives.toml: ss, 1.62 V and 0 C with
 resistors and capacitors low, and ff, 1.98 V and 70 C with them high. The
-core is the extracted one with merged fingers, the rest is schematic, and
-the offset uses ten seeds. Every row was met. The table gives the figures of
-that run.
+core is the extracted one with its fingers merged into the schematic's
+units, the rest is schematic, and the offset uses ten seeds. Every row was
+met. The table gives the figures of that run.
 
 ====================================== ================== ==================
 Figure                                 ss, passives low   ff, passives high
 ====================================== ================== ==================
 video resistance at 0 C (kOhm)         105.8              141.2
-worst S11 in band (dB)                 -20.9              -17.9
+worst S11 in band (dB)                 -18.0              -19.5
 start-up, smallest reference (uA)      1.08               0.98
 non-overlap (ns)                       8.34               13.46
 closed-loop gain (dB)                  30.25              30.18
 phase margin (deg)                     88.3               88.7
 common-mode phase margin (deg)         50.4               57.7
 noise at 50 kHz (nV/rtHz)              45.9               56.4
-offset, ten seeds (uV)                 26.6               15.7
-sensitivity at -40 dBm (V/W)           2,574              1,896
-channel responsivity at 5 us (V/W)     73,386             48,964
+offset, ten seeds (uV)                 21.5               17.7
+sensitivity at -40 dBm (V/W)           2,747              1,986
+channel responsivity at 5 us (V/W)     78,157             51,246
 ====================================== ================== ==================
 
 The noise at ff with high resistors comes closest to its row (56.4 against
 60 nV/rtHz), because the divider's resistors carry most of the 25 nV/rtHz
 of its budget and rise with the resistor corner. The offset of ten seeds at
-ss with low passives (sigma 8.2 uV) is an estimate with a standard error of
+ss with low passives (sigma 7.0 uV) is an estimate with a standard error of
 about a quarter of its value.

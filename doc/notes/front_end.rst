@@ -186,70 +186,75 @@ The quasi-static law (bench quasi_static) takes the RF amplitudes at the
 excited drain and gate from an AC run of the same fixture, and the DC
 conductance and the curvature of the four detector units along the coupling
 from DC sweeps in 1 and 2 mV steps, extrapolated to a zero step. The table
-below compares it at tt with the sensitivity bench on two netlists: the
-schematic of the runs above, and the extracted core with merged fingers that
-the rows now use, with its split MIM capacitors, 0.03 pF drain pads and
-9.35 nH coil.
+below compares it at tt with the sensitivity bench on three netlists: the
+schematic of the runs above, and the extracted core (split MIM capacitors,
+0.03 pF drain pads, 9.35 nH coil) with its fingers merged first into one
+device a connection and then into units of the schematic's size, which the
+rows now use (layout notes, section 5).
 
-================================== =============== ===============
-Figure at tt, -40 dBm              earlier         extracted core
-                                   schematic
-================================== =============== ===============
-RF amplitude at the drain (mV)     8.105           7.391
-gate coupling k                    0.942           0.931
-RF amplitude at the twin (mV)      0.00000002      0.080
-RV (kOhm)                          110.7           110.7
-quasi-static sensitivity (V/W)     2,913           2,347
-bench, 9.5 to 10 us (V/W)          2,812           2,295
-bench's unsettled share (%)        0.75            0.81
-bench with its tail added (V/W)    2,833           2,313
-================================== =============== ===============
+================================== ============ ============ ============
+Figure at tt, -40 dBm              earlier      extracted,   extracted,
+                                   schematic    one device   units
+================================== ============ ============ ============
+RF amplitude at the drain (mV)     8.105        7.391        7.650
+gate coupling k                    0.942        0.931        0.931
+RF amplitude at the twin (mV)      0.00000002   0.080        0.083
+RV (kOhm)                          110.7        110.7        110.7
+quasi-static sensitivity (V/W)     2,913        2,347        2,513
+bench, 9.5 to 10 us (V/W)          2,812        2,295        2,427
+bench's unsettled share (%)        0.75         0.81         0.84
+bench with its tail added (V/W)    2,833        2,313        2,447
+================================== ============ ============ ============
 
 The schematic's 2,913 V/W is the 2,918 V/W of its run less the 0.17% of the
 zero-step extrapolation, which the deck gained afterwards. The settled
-transient lies 2.8% and 1.4% below the quasi-static law, inside the 3% that
-the check allows. The law holds for small signals only: the zero-current
-condition solved on a DC grid of the device (scratch run grid, 0.5 mV steps
-around VGB) reads 1.3% below it at 8.1 mV of drain amplitude, and the 10 ps
-step reads 0.3% low. With the first scaled to the extracted core's smaller
-amplitude (1.1%), these account for the whole difference there and leave
-1.2% on the earlier schematic, within the uncertainty of its tail. The
-twin's RF, which the extracted coupling raises to 1% of the excited
-amplitude, moves the figure by 0.01%.
+transient lies 2.8%, 1.4% and 2.6% below the quasi-static law, inside the 3%
+that the check allows. The last column's bench figure is from the sign-off
+run of the configuration (`make signoff`). The law holds for small signals
+only: the zero-current condition solved on a DC grid of the device (scratch
+run grid, 0.5 mV steps around VGB) reads 1.3% below it at 8.1 mV of drain
+amplitude, and the 10 ps step reads 0.3% low. These account for most of
+each difference. The twin's RF, which the extracted coupling raises to 1%
+of the excited amplitude, moves the figure by 0.01%.
 
 The channel bench runs the whole channel at -30 dBm with the clock running.
 At reltol=1e-4 halving its step moved the detected voltage and the output by
 1.6% and 1.4% (runs chan_c20 and chan_c10, 3 us, on the schematic before the
 MIM split, 150 s and 263 s of CPU), so it takes the same tolerances and a
-10 ps step. On the extracted core at tt it reads 62.58 mV in the 3 to 5 us
-window against 0.08 mV with the RF off, or 62,507 V/W, in 514 s of CPU, and
-62.72 mV at 5 ps (run chan_h5, 1,093 s), 0.22% more.
+10 ps step. On the extracted core merged into one device a connection it
+read 62.58 mV at tt in the 3 to 5 us window against 0.08 mV with the RF off,
+or 62,507 V/W, in 514 s of CPU, and 62.72 mV at 5 ps (run chan_h5, 1,093 s),
+0.22% more.
 
 The closed loop (1.1 to 1.8 us) follows the detector and its gate tail, so
 the 3 to 5 us window is not settled. One run of 16 us at tt (chan_long2,
-extracted core, 10 ps, 1,800 s of CPU) read 71.47 mV in the 13 to 15 us
+extracted core merged into one device a connection, 10 ps, 1,800 s of CPU)
+read 71.47 mV in the 13 to 15 us
 window, which spans the second chopper edge, still rising by 0.13 mV per
 microsecond ahead of that edge. With that tail added the settled window
 reads about 71.8 mV, so the channel figure is the responsivity at 5 us from
 the RF-off operating point and holds 87% of the settled value. Settling to
 1% takes about 13 us of RF, which does not fit the bench's 15 minutes.
 
-The table below gives both benches at each corner on the extracted core
-(`signoff sim`, schematic of match and bias) with the CPU time of the RF-on
-transient, which is most of each run.
+The table below gives both benches at each corner on the extracted core in
+units of the schematic's size, from the sign-off run of the configuration
+(`make signoff`, eight runs at a time on 8 cores), with the CPU time of the
+RF-on transient, which is most of each run.
 
 ===================================== ========== ========== ==========
 Figure                                tt         slow       fast
 ===================================== ========== ========== ==========
-sensitivity at -40 dBm, 10 us (V/W)   2,295      2,127      2,293
-sensitivity, unsettled share (%)      0.81       1.51       0.32
-sensitivity, CPU (s)                  381        412        387
-responsivity at -30 dBm, 5 us (V/W)   62,507     52,156     66,656
-channel, CPU (s)                      514        570        571
+sensitivity at -40 dBm, 10 us (V/W)   2,427      2,262      2,409
+sensitivity, unsettled share (%)      0.84       1.62       0.34
+sensitivity, CPU (s)                  458        460        429
+responsivity at -30 dBm, 5 us (V/W)   66,031     55,261     69,987
+channel, CPU (s)                      585        585        593
 ===================================== ========== ========== ==========
 
-The slow corner's larger RV leaves 1.5% of its sensitivity unsettled at
-10 us, which the row's margin covers many times over.
+The slow corner's larger RV leaves 1.6% of its sensitivity unsettled at
+10 us, which the row's margin covers many times over. The settled share of
+the channel figure was measured on the first merge only, and the two merges
+differ by 6% in the figure itself.
 
 4.9 Lower video resistance
 --------------------------

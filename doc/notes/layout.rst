@@ -122,12 +122,35 @@ source and drain strips, chosen to cut the drain capacitance from 142 to
 Magic writes every finger as its own MOSFET: 356 in the core, 144 of them
 shorted dummies, against 36 instances in the schematic. `make extracted`
 runs `signoff extract signoff/core.toml` and then layout/merge_fingers.py,
-which writes build/extracted/core_merged.spice with the fingers of each
-connection merged into one device (W, junction areas and perimeters summed,
-nf set to the finger count) and the shorted dummies dropped. Every
-capacitor is kept. ngspice gives the same current for one device of W = 20 um
-with nf = 4 as for four parallel fingers of 5 um (scratch run at tt). The
-merged netlist holds 26 MOSFETs. signoff checks it against the schematic
-before each row that uses it. Merging parallel units into one device draws
-one mismatch value for the sum of their areas, which has the same spread as
-the mean of the separate draws.
+which writes build/extracted/core_merged.spice. The fingers of each
+connection are merged into devices of the schematic's unit (20 fingers for
+the detector's nfet_01v8_lvt, 4 for the pairs' pfet_01v8_lvt), with W,
+junction areas and perimeters summed and nf set to the fingers merged, and
+the shorted dummies are dropped. Every capacitor is kept. The merged netlist
+holds 36 MOSFETs, and signoff checks it against the schematic before each
+row that uses it.
+
+ngspice gives one device of W = 20 um and nf = 4 the DC current of four
+parallel fingers of 5 um (scratch run at tt). At RF the two differ. The kit's
+models set rbodymod = 1, whose body resistances do not scale with the
+device, so the loss of an instance follows its width. A scratch AC run at
+2.4 GHz of 400 um of detector with its 3 pF coupling read a drain
+conductance of 12 uS as 80 separate fingers, 105 uS as four units of 20
+fingers and 392 uS as one device of 80 fingers, with the same capacitance
+within 1%. The first merge, one device a connection, therefore lowered the
+detector's RF amplitude by 4.5% and its quasi-static sensitivity by 9%
+against signoff's own extraction. Units of the schematic's size keep the
+loss that the schematic was designed with. The table below compares the
+three netlists of the same layout at tt (benches s11 and quasi_static).
+
+=============================== ============= ============= =============
+Figure at tt                    every finger  schematic     one device a
+                                (signoff)     units (rows)  connection
+=============================== ============= ============= =============
+worst S11 in band (dB)          -21.6         -22.1         -22.6
+RF amplitude at the drain (mV)  7.74          7.65          7.39
+quasi-static sensitivity (V/W)  2,573         2,513         2,347
+=============================== ============= ============= =============
+
+Each merged unit draws one mismatch value for its area, as the schematic's
+unit does.

@@ -51,72 +51,98 @@ A clock taken from a divide-by-two flip-flop meets it.
 
 ## 3. Results
 
-The figures below are from one `signoff run signoff/sutchoprfdet.toml`
-made on 2026-12-23 before the closing CI run, on the schematic (transistors
-with junction areas and estimated wire loads). None is from an extracted
-layout yet, and none from the model, which is not written yet. Corners: tt
-(1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and
-fast (ff, 1.98 V, 70 C, low).
+The core (detector and twin, both input choppers, both input pairs and the
+demodulating chopper) is drawn in Magic by layout/core.tcl and occupies
+38,798 um^2 (203.1 x 191.1 um, the LVS figure core.area_um2). Its own
+configuration, signoff/core.toml, passes DRC (Magic's full rules and the
+kit's KLayout deck), LVS and extraction, with S11 of the extracted core and
+its match at -21.6, -16.2 and -16.1 dB (tt, slow, fast) and its planted
+layout fault caught: SIGNOFF PASS.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Sensitivity at -40 dBm (V/W) | >= 800 | 2,620 | 2,155 | 2,910 | sensitivity |
-| Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector |
-| Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -22.2 | -14.4 | -15.4 | s11 |
-| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.20 | loop |
-| Differential phase margin (deg) | >= 60 | 88.9 | 89.0 | 88.8 | loop |
-| Common-mode phase margin (deg) | >= 45 | 54.5 | 55.3 | 56.0 | loop |
-| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 50.4 | 52.5 | 49.1 | noise |
-| Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.81 | 1.32 | startup |
-| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 | 26.1 | 29.0 | 29.9 | offset |
-| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 28.7, 26.5 | | | offset_duty_low, offset_duty_high |
-| Residual offset at 1.62 V (uV) | <= 50 | | | 42.4 | offset (row offset_low_supply) |
-| Channel responsivity at -30 dBm (V/W) | >= 23,880 | 76,005 | 59,404 | 86,294 | channel |
-| Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.7 | nonoverlap |
-| Power (uW) | <= 180 at tt | 85.7 | | | power |
+The figures below are from one `make signoff` on 2026-12-24, before the
+closing CI run. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
+and capacitors high) and fast (ff, 1.98 V, 70 C, low). The column "Netlist"
+says what was simulated. "Extracted core" means the drawn core, extracted
+with capacitance only and its fingers merged into the schematic's units
+(doc/notes/layout.rst, section 5), inside the schematic of the blocks that
+are not drawn. The sign-off report marks every row "met on the schematic",
+because those other blocks are schematic. Its notes list the blocks
+simulated from their SPICE netlists, and no child of the core is among them
+in the benches that instantiate the core.
 
-The power bench was also run by `signoff sim` at the other corners, outside
-the sign-off and before the last resizing of the folding sinks, and gave
-61.6 uW slow and 124.4 uW fast. The sensitivity and
-channel figures are lower bounds, because the 20 ps time step reads the
-detected voltage low (doc/notes/front_end.rst, section 4.8) and because each
-RF-on run starts from the RF-off operating point. The noise figure is an
-estimate from .noise, since ngspice has no periodic noise analysis. The
-stretch goal of 20 uV offset is missed at every corner. The span and model
-agreement rows are not measured, because the model does not exist yet.
+| Figure | Limit | tt | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Sensitivity at -40 dBm (V/W) | >= 800 | 2,427 | 2,262 | 2,409 | sensitivity | extracted core |
+| Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector | schematic |
+| Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -22.1 | -16.1 | -16.5 | s11 | extracted core |
+| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.18 | loop | schematic |
+| Differential phase margin (deg) | >= 60 | 88.5 | 88.7 | 88.4 | loop | schematic |
+| Common-mode phase margin (deg) | >= 45 | 53.4 | 54.0 | 55.1 | loop | schematic |
+| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 50.5 | 52.6 | 49.3 | noise | schematic |
+| Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.81 | 1.32 | startup | schematic |
+| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 15.2 | 16.9 | 18.6 | offset | extracted core |
+| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 17.7, 16.8 | | | offset_duty_low, offset_duty_high | extracted core |
+| Residual offset at 1.62 V (uV) | <= 50 | | | 24.9 | offset (row offset_low_supply) | extracted core |
+| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 66,031 | 55,261 | 69,987 | channel | extracted core |
+| Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.8 | nonoverlap | schematic |
+| Power (uW) | <= 180 at tt | 85.7 | | | power | extracted core |
+
+The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks and
+take a 10 ps step. Halving the step moved the sensitivity by 0.33% and the
+channel figure by 0.22%, and the settled sensitivity lies 2.6% under the
+quasi-static law at tt (doc/notes/front_end.rst, section 4.8). The
+sensitivity bench reads the last 0.5 us of 10 us, with 0.8, 1.6 and 0.3% of
+its tail still to come at tt, slow and fast. The channel figure is the
+responsivity at 5 us from the RF-off operating point, which a 16 us run at
+tt showed to be 87% of the settled output. Capacitance-only extraction
+leaves out the few ohms of wire in the RF loop, so the extracted sensitivity
+may read 5 to 10% high. The loop, noise, detector, startup and nonoverlap
+benches use the schematic of the blocks they need, since their rows do not
+depend on the core's layout. The noise figure is an estimate from .noise,
+since ngspice has no periodic noise analysis. The stretch goal of 20 uV
+offset is met at every corner, but not at the 1.62 V crossing. The span and
+model agreement rows are not measured, because the model does not exist
+yet.
+
+Crossings of the passive corners against the transistor corners, run once
+by `make crossings`, met every row (doc/notes/amplifier.rst, entry 12).
 
 ## 4. Using it
 
 Two commands cover the usual work. The first runs the whole channel at the
 typical corner and prints its figures. The second is the test command that
-CI runs: the pytest cases, then `signoff run` on every configuration in
-signoff/, then the pending list.
+CI runs: the pytest cases, the drawn core with its DRC and extraction, then
+`signoff run` on every configuration in signoff/, then the pending list.
 
 ```
 make channel
 make check
 ```
 
-`make temperature` reruns the detector and loop benches at 0, 27 and 70 C at
-each corner.
+`make layout` draws the core into build/layout/core.gds and runs both DRC
+decks, and `make extracted` extracts it and writes the merged netlist that
+the channel's rows simulate. `make crossings` runs the benches at the passive
+corners crossed against the transistor corners, and `make temperature`
+reruns the detector and loop benches at 0, 27 and 70 C at each corner. The
+quasi-static detector law is printed by
+`signoff sim signoff/sutchoprfdet.toml quasi_static --corner tt`.
 
 ## 5. Tools
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with
-numpy and pytest, and `signoff`, the sign-off command of this machine. Only a
-run whose last line is SIGNOFF PASS is signed off. While items stand in
-signoff/pending the run ends SIGNOFF OPEN. Until the core is drawn and
-extracted, the rows that the specification judges on extracted transistors
-(sensitivity, offset, s11) read "met on the schematic" and are not signed off.
-Every package that the specification names is served here.
+The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A kit
+under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the
+sign-off command of this machine. Only a run whose last line is SIGNOFF PASS
+is signed off. While items stand in signoff/pending the run ends SIGNOFF
+OPEN. Every package that the specification names is served here.
 
 ## 6. Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, with core and channel as the levels above |
+| layout/ | the Magic script of the core, its KLayout DRC run, the finger merge, the clock-coupling table and the layout picture's generator |
 | benches/ | one ngspice deck a bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel and the core, the locked limits, the crossings configuration and the pending list |
 | sutchoprfdet/ | measurement code called by the benches |
-| tests/ | pytest cases; tests/cases holds inputs written here |
-| doc/ | design review table and design notes |
+| tests/ | pytest cases; tests/cases holds inputs written here; tests/faults the planted faults |
+| doc/ | design review table, design notes and the layout picture (generated by layout/render.py) |
