@@ -116,7 +116,7 @@ reason for none) and the row, bench or test that covers it.
      - The sensitivity, quasi_static and channel decks set reltol = 1e-6
        and vntol = 1e-10 themselves with a fixed 10 ps step. Halving it
        moved the sensitivity by 0.33% and the channel by 0.22%, and the
-       settled sensitivity lies 1.4% under the quasi-static law on the
+       settled sensitivity lies 2.6% under the quasi-static law on the
        extracted core at tt (front-end notes, section 4.8).
      - sensitivity row on the extracted core; quasi_static bench at every
        corner
@@ -168,9 +168,11 @@ reason for none) and the row, bench or test that covers it.
        MOSFETs, which the RF benches cannot carry inside the CI.
      - serious
      - The project's own extracted netlist merges the fingers of each
-       connection by summing W and drops the shorted dummies (26 MOSFETs,
-       every capacitor kept, checked against the schematic by signoff).
-       No `m=` is used.
+       connection into devices of the schematic's unit by summing W and
+       drops the shorted dummies (36 MOSFETs, every capacitor kept, checked
+       against the schematic by signoff). No `m=` is used. One device a
+       connection was tried first and raised the detector's RF loss through
+       the kit's body-resistance network (layout notes, section 5).
      - CI wall time printed by .ci/run; tests/test_merge_fingers.py
    * - 20
      - The s11 bench instantiated the detector directly and would have kept
