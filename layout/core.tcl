@@ -94,6 +94,21 @@ proc det_place {device name x y flip args} {
     select clear
 }
 
+# 2 x 2 MIM units of side a, columns c0 and c1, rows y0 and y1: each
+# column's top plates joined on metal 4, the bottom plates on one metal 3 frame
+proc det_mim_quad {side flip name a c0 c1 y0 y1} {
+    set h [expr {$a / 2.0}]
+    set n 0
+    foreach c [list $c0 $c1] {
+        foreach y [list $y0 $y1] {
+            incr n
+            det_place sky130_fd_pr__cap_mim_m3_1 $name$n [det_x $side $c] $y $flip w $a l $a
+        }
+        det_mrect m4 $side [expr {$c - $h + 0.925}] [expr {$y0 + $h - 0.3}] [expr {$c + $h + 0.535}] [expr {$y1 - $h + 0.3}]
+    }
+    det_mrect m3 $side [expr {$c1 - $h - 0.93}] [expr {$y0 - $h - 0.2}] [expr {$c0 + $h + 0.93}] [expr {$y1 + $h + 0.2}]
+}
+
 proc det_label {name layer x1 y1 x2 y2 index} {
     det_box $x1 $y1 $x2 $y2
     label $name c $layer
@@ -321,18 +336,11 @@ proc draw_detector {} {
         set low [string tolower $branch]
 
         # DC block: bottom plates on RFIN (A) or VSS (B), top plates on na/nb
-        set a $blk_side
-        set h [expr {$a / 2.0}]
-        set n 0
+        set h [expr {$blk_side / 2.0}]
+        det_mim_quad $side $flip cb$low $blk_side $blk_c0 $blk_c1 $blk_y0 $blk_y1
         foreach c [list $blk_c0 $blk_c1] {
-            foreach y [list $blk_y0 $blk_y1] {
-                incr n
-                det_place sky130_fd_pr__cap_mim_m3_1 cb$low$n [det_x $side $c] $y $flip w $a l $a
-            }
-            det_mrect m4 $side [expr {$c - $h + 0.925}] [expr {$blk_y0 + $h - 0.3}] [expr {$c + $h + 0.535}] [expr {$blk_y1 - $h + 0.3}]
             det_mrect m4 $side [expr {$c - $h + 0.925}] [expr {$blk_y1 + $h - 0.3}] [expr {$c + $h + 0.535}] [expr {$blk_y1 + $h + 0.7}]
         }
-        det_mrect m3 $side [expr {$blk_c1 - $h - 0.93}] [expr {$blk_y0 - $h - 0.2}] [expr {$blk_c0 + $h + 0.93}] [expr {$blk_y1 + $h + 0.2}]
         det_mrect m3 $side [expr {$blk_c0 + $h + 0.93}] [expr {$blk_y0 - 5.0}] $half [expr {$blk_y1 + 5.0}]
         det_mrect m4 $side [expr {$blk_c1 - $h + 0.925}] [expr {$blk_y1 + $h + 0.5}] [expr {$ra_dx + $ra_w / 2.0}] [expr {$blk_y1 + $h + 2.5}]
 
@@ -358,18 +366,11 @@ proc draw_detector {} {
         det_mstack $side [expr {$hx + 2.3}] [expr {$bus1 + 0.1}] [expr {$hx + 3.5}] [expr {$bus2 - 0.1}] 2 4
 
         # coupling cap: bottom plates on da/db, top plates on ga/gb
-        set a $cc_side
-        set h [expr {$a / 2.0}]
-        set n 0
+        set h [expr {$cc_side / 2.0}]
+        det_mim_quad $side $flip cc$low $cc_side $cc_c0 $cc_c1 $cc_y0 $cc_y1
         foreach c [list $cc_c0 $cc_c1] {
-            foreach y [list $cc_y0 $cc_y1] {
-                incr n
-                det_place sky130_fd_pr__cap_mim_m3_1 cc$low$n [det_x $side $c] $y $flip w $a l $a
-            }
-            det_mrect m4 $side [expr {$c - $h + 0.925}] [expr {$cc_y0 + $h - 0.3}] [expr {$c + $h + 0.535}] [expr {$cc_y1 - $h + 0.3}]
             det_mrect m4 $side [expr {$c - $h + 0.925}] [expr {$bus2 - 0.1}] [expr {$c + $h + 0.535}] [expr {$cc_y0 - $h + 0.3}]
         }
-        det_mrect m3 $side [expr {$cc_c1 - $h - 0.93}] [expr {$cc_y0 - $h - 0.2}] [expr {$cc_c0 + $h + 0.93}] [expr {$cc_y1 + $h + 0.2}]
         det_mrect m4 $side [expr {$cc_c1 - $h + 0.925}] $bus1 [expr {$cc_c0 + $h + 0.535}] $bus2
 
         # drain pad and video cap: bottom plates on VSS
