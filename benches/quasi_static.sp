@@ -3,9 +3,7 @@ quasi-static detector law at 2.4 GHz and -40 dBm
 * quasi_static.sp   small-signal detected voltage from AC and DC runs
 * ============================================================================
 
-.include spice/core.spice
-.include spice/match.spice
-.include spice/bias.spice
+.include benches/core_fixture.inc
 
 .options reltol=1e-6 vntol=1e-10
 
@@ -13,27 +11,9 @@ quasi-static detector law at 2.4 GHz and -40 dBm
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param coupling=0
 
-* ----------------------------------------------------------------------------
-* fixture of the sensitivity bench
-* ----------------------------------------------------------------------------
-vdd    vdd  0    {vdd}
-xbias  vbn  vbp  vcm  vgb  vdd  0  bias
-vp1    p1   0    {vdd}
-vp1b   p1b  0    0
-vp2    p2   0    0
-vp2b   p2b  0    {vdd}
-
+* RF source of the sensitivity bench, as an AC source
 vrf    src  0    dc 0 ac {vpk}
 rsrc   src  rf   50
-xmatch rf   rfin 0    match
-xcore  rfin vgb  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
-cwrfin rfin 0    5f
-cwvgb  vgb  0    10f
-
-xmts   tails vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmtf   tailf vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-vda    da   0    0.284
-vdb    db   0    0.284
 
 * ----------------------------------------------------------------------------
 * detector device alone, driven along the gate-drain coupling

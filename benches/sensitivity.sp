@@ -3,9 +3,7 @@ detector sensitivity at 2.4 GHz and -40 dBm
 * sensitivity.sp   VREF - VDET with RF on, less RF off, clock held
 * ============================================================================
 
-.include spice/core.spice
-.include spice/match.spice
-.include spice/bias.spice
+.include benches/core_fixture.inc
 
 * The detected voltage is a second-order average that reltol=1e-4 leaves
 * step-dependent, so this deck tightens the header's tolerances. The large
@@ -18,36 +16,10 @@ detector sensitivity at 2.4 GHz and -40 dBm
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
 
 * ----------------------------------------------------------------------------
-* supply, bias and held clock
-* ----------------------------------------------------------------------------
-vdd    vdd  0    {vdd}
-xbias  vbn  vbp  vcm  vgb  vdd  0  bias
-vp1    p1   0    {vdd}
-vp1b   p1b  0    0
-vp2    p2   0    0
-vp2b   p2b  0    {vdd}
-
-* ----------------------------------------------------------------------------
-* RF source, match and core
+* RF source
 * ----------------------------------------------------------------------------
 vrf    src  0    dc 0 sin(0 {vpk} 2.4g)
 rsrc   src  rf   50
-xmatch rf   rfin 0    match
-xcore  rfin vgb  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
-cwrfin rfin 0    5f
-cwvgb  vgb  0    10f
-
-* ----------------------------------------------------------------------------
-* amplifier side of the core
-* ----------------------------------------------------------------------------
-* The folding nodes are low-impedance cascode sources in the channel, so
-* holding them at the channel's operating point (tt, clock high) gives the
-* pair gates their load with half of the channel's transistors. The
-* feedback pair's gates sit at VCM, as the loop holds them.
-xmts   tails vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmtf   tailf vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-vda    da   0    0.284
-vdb    db   0    0.284
 
 .save v(xcore.vref) v(xcore.vdet)
 

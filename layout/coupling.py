@@ -6,22 +6,15 @@
 usage: python3 layout/coupling.py [build/extracted/core.spice]
 """
 
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-SUFFIX = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+from merge_fingers import spice_number
+
 CLOCKS = ("p1", "p1b", "p2", "p2b")
 GATES = ("gsp", "gsn", "gfp", "gfn")
 LIMIT_FF = 0.1
-
-
-def capacitance_ff(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fapn]?)", text.lower())
-    if not match:
-        raise ValueError(f"expected a capacitance, found {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) * 1e15
 
 
 def coupling_ff(lines):
@@ -29,7 +22,7 @@ def coupling_ff(lines):
     for line in lines:
         words = line.split()
         if len(words) >= 4 and words[0][0] in "Cc":
-            pairs[frozenset(words[1:3])] += capacitance_ff(words[3])
+            pairs[frozenset(words[1:3])] += spice_number(words[3]) * 1e15
     return pairs
 
 

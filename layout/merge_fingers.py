@@ -5,7 +5,7 @@
 
 Magic writes every finger as its own MOSFET. Fingers with the same model,
 length and terminals are written back in devices of the schematic unit's
-finger count for that model (--unit=MODEL=NF, all of them in one device for
+finger count for that model (--unit MODEL=NF, all of them in one device for
 a model not named), with W, the junction areas and perimeters summed and nf
 set to the fingers merged. ngspice gives such a device the DC current of its
 parallel fingers. The kit's body-resistance network is one per instance,
@@ -15,9 +15,10 @@ Dummies whose drain, gate and source are one net are dropped, as LVS drops
 them. Every other line, the parasitic capacitors included, is copied
 unchanged.
 
-usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice [--unit=MODEL=NF ...]
+usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice [--unit MODEL=NF ...]
 """
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -116,24 +117,25 @@ def merged_netlist(text, unit_fingers=None):
 def unit_option(text):
     model, _, count = text.partition("=")
     if not model or not count.isdigit() or int(count) < 1:
-        raise ValueError(f"expected --unit=MODEL=NF, found {text!r}")
+        raise argparse.ArgumentTypeError(f"expected MODEL=NF, found {text!r}")
     return model, int(count)
 
 
 def main(argv):
-    paths = [word for word in argv[1:] if not word.startswith("--unit")]
-    units = dict(unit_option(word.split("=", 1)[1]) for word in argv[1:] if word.startswith("--unit="))
-    if len(paths) != 2:
-        sys.exit(__doc__.strip().splitlines()[-1])
-    source = Path(paths[0])
-    text = source.read_text()
+    parser = argparse.ArgumentParser(description="merge extracted fingers into units")
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    parser.add_argument("--unit", type=unit_option, action="append", default=[],
+                        help="MODEL=NF, fingers a merged device of that model")
+    arguments = parser.parse_args(argv[1:])
+    text = arguments.extracted.read_text()
     if ".subckt" not in text.lower():
-        sys.exit(f"expected a .subckt in {source}, found none")
-    merged, fingers, devices, dropped = merged_netlist(text, units)
+        sys.exit(f"expected a .subckt in {arguments.extracted}, found none")
+    merged, fingers, devices, dropped = merged_netlist(text, dict(arguments.unit))
     if devices == 0:
-        sys.exit(f"expected MOSFETs in {source}, found none")
-    Path(paths[1]).write_text(merged)
-    print(f"{source}: {fingers} fingers, {devices} devices, {dropped} dummies dropped")
+        sys.exit(f"expected MOSFETs in {arguments.extracted}, found none")
+    arguments.merged.write_text(merged)
+    print(f"{arguments.extracted}: {fingers} fingers, {devices} devices, {dropped} dummies dropped")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # test_merge_fingers.py   Finger merging of the extracted core
 # ============================================================================
 
+import argparse
 import importlib.util
 from pathlib import Path
 
@@ -75,5 +76,7 @@ def test_units_of_the_schematic_size():
 
 
 def test_bad_unit_option_fails():
-    with pytest.raises(ValueError, match="MODEL=NF"):
+    with pytest.raises(argparse.ArgumentTypeError, match="MODEL=NF"):
         merge_fingers.unit_option("sky130_fd_pr__nfet_01v8_lvt=none")
+    with pytest.raises(SystemExit):
+        merge_fingers.main(["merge_fingers.py", "in.spice", "out.spice", "--unit"])

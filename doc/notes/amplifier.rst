@@ -187,13 +187,14 @@ configuration signoff/crossings/passives.toml: ss, 1.62 V and 0 C with
 resistors and capacitors low, and ff, 1.98 V and 70 C with them high. The
 core is the extracted one with its fingers merged into the schematic's
 units, the rest is schematic, and the offset uses ten seeds. Every row was
-met. The table gives the figures of that run.
+met. The table gives the figures of that run, except S11, which was rerun
+alone after its bench gained the wire-load estimates at RFIN and VGB.
 
 ====================================== ================== ==================
 Figure                                 ss, passives low   ff, passives high
 ====================================== ================== ==================
 video resistance at 0 C (kOhm)         105.8              141.2
-worst S11 in band (dB)                 -18.0              -19.5
+worst S11 in band (dB)                 -17.0              -19.1
 start-up, smallest reference (uA)      1.08               0.98
 non-overlap (ns)                       8.34               13.46
 closed-loop gain (dB)                  30.25              30.18

@@ -56,9 +56,9 @@ KLayout DRC (sky130A_mr.drc)           0 items
 LVS (Magic and Netgen, by signoff)     match, 16 ports
 Area (LVS bounding box)                38,798 um^2 (203.1 x 191.1 um)
 Extracted wiring capacitance           1,978 fF
-S11 of the extracted core, tt          -21.6 dB
-S11 of the extracted core, slow        -16.2 dB
-S11 of the extracted core, fast        -16.1 dB
+S11 of the extracted core, tt          -20.0 dB
+S11 of the extracted core, slow        -15.7 dB
+S11 of the extracted core, fast        -16.5 dB
 =====================================  ==========================================
 
 Two builds of the same script gave identical extracted netlists, so the
@@ -103,7 +103,10 @@ because the extracted gate and RFIN capacitance (36 fF from RFIN to VSS)
 were not in the estimate. The match outside the core was therefore
 re-centred on the extracted core: a sweep of the coil (9.0 to 10.0 nH, Q
 kept at 15) and the shunt capacitor (14 to 22 um a side) gave the best worst
-case at 9.35 nH and 20 x 20 um, -21.6, -16.2 and -16.1 dB. The schematic
+case at 9.35 nH and 20 x 20 um, -21.6, -16.2 and -16.1 dB. With the
+wire-load estimates at RFIN and VGB (5 and 10 fF) that the benches now share
+through benches/core_fixture.inc, the same match reads -20.0, -15.7 and
+-16.5 dB. The schematic
 core alone now reads S11 near -8 dB, so every RF row runs on the extracted
 core.
 
@@ -141,7 +144,8 @@ within 1%. The first merge, one device a connection, therefore lowered the
 detector's RF amplitude by 4.5% and its quasi-static sensitivity by 9%
 against signoff's own extraction. Units of the schematic's size keep the
 loss that the schematic was designed with. The table below compares the
-three netlists of the same layout at tt (benches s11 and quasi_static).
+three netlists of the same layout at tt (benches s11, before it gained the
+wire-load estimates, and quasi_static).
 
 =============================== ============= ============= =============
 Figure at tt                    every finger  schematic     one device a

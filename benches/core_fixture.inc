@@ -1,0 +1,37 @@
+* ============================================================================
+* core_fixture.inc   match, core and bias with the clock held
+* ============================================================================
+
+.include spice/core.spice
+.include spice/match.spice
+.include spice/bias.spice
+
+* ----------------------------------------------------------------------------
+* supply, bias and held clock
+* ----------------------------------------------------------------------------
+vdd    vdd  0    {vdd}
+xbias  vbn  vbp  vcm  vgb  vdd  0  bias
+vp1    p1   0    {vdd}
+vp1b   p1b  0    0
+vp2    p2   0    0
+vp2b   p2b  0    {vdd}
+
+* ----------------------------------------------------------------------------
+* match and core, RF at node rf
+* ----------------------------------------------------------------------------
+xmatch rf   rfin 0    match
+xcore  rfin vgb  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
+cwrfin rfin 0    5f
+cwvgb  vgb  0    10f
+
+* ----------------------------------------------------------------------------
+* amplifier side of the core
+* ----------------------------------------------------------------------------
+* The folding nodes are low-impedance cascode sources in the channel, so
+* holding them at the channel's operating point (tt, clock high) gives the
+* pair gates their load with half of the channel's transistors. The
+* feedback pair's gates sit at VCM, as the loop holds them.
+xmts   tails vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmtf   tailf vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+vda    da   0    0.284
+vdb    db   0    0.284

@@ -56,11 +56,13 @@ demodulating chopper) is drawn in Magic by layout/core.tcl and occupies
 38,798 um^2 (203.1 x 191.1 um, the LVS figure core.area_um2). Its own
 configuration, signoff/core.toml, passes DRC (Magic's full rules and the
 kit's KLayout deck), LVS and extraction, with S11 of the extracted core and
-its match at -21.6, -16.2 and -16.1 dB (tt, slow, fast) and its planted
+its match at -20.0, -15.7 and -16.5 dB (tt, slow, fast) and its planted
 layout fault caught: SIGNOFF PASS.
 
 The figures below are from one `make signoff` on 2026-12-24, before the
-closing CI run. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
+closing CI run, except S11, which is from `signoff sim ... s11` after its
+bench gained the 5 and 10 fF wire-load estimates at RFIN and VGB that the
+sensitivity bench carries. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
 and capacitors high) and fast (ff, 1.98 V, 70 C, low). The column "Netlist"
 says what was simulated. "Extracted core" means the drawn core, extracted
 with capacitance only and its fingers merged into the schematic's units
@@ -74,7 +76,7 @@ in the benches that instantiate the core.
 |---|---|---|---|---|---|---|
 | Sensitivity at -40 dBm (V/W) | >= 800 | 2,427 | 2,262 | 2,409 | sensitivity | extracted core |
 | Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector | schematic |
-| Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -22.1 | -16.1 | -16.5 | s11 | extracted core |
+| Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -20.5 | -15.6 | -17.0 | s11 | extracted core |
 | Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.18 | loop | schematic |
 | Differential phase margin (deg) | >= 60 | 88.5 | 88.7 | 88.4 | loop | schematic |
 | Common-mode phase margin (deg) | >= 45 | 53.4 | 54.0 | 55.1 | loop | schematic |
