@@ -477,10 +477,6 @@ proc input::frame {x y mx my} {
     set ox $x; set oy $y; set fx $mx; set fy $my
 }
 
-proc input::grid {v} {
-    return [expr {int(round($v * 200.0))}]
-}
-
 # computed centres go on a 0.01 um grid, so that even widths stay on grid
 proc input::snap {v} {
     return [expr {round($v * 100.0) / 100.0}]
@@ -488,10 +484,10 @@ proc input::snap {v} {
 
 proc input::setbox {x1 y1 x2 y2} {
     variable ox; variable oy; variable fx; variable fy
-    set a [grid [expr {$ox + $fx * $x1}]]
-    set b [grid [expr {$ox + $fx * $x2}]]
-    set c [grid [expr {$oy + $fy * $y1}]]
-    set d [grid [expr {$oy + $fy * $y2}]]
+    set a [det_u [expr {$ox + $fx * $x1}]]
+    set b [det_u [expr {$ox + $fx * $x2}]]
+    set c [det_u [expr {$oy + $fy * $y1}]]
+    set d [det_u [expr {$oy + $fy * $y2}]]
     box values [expr {min($a, $b)}] [expr {min($c, $d)}] \
                  [expr {max($a, $b)}] [expr {max($c, $d)}]
 }
@@ -560,8 +556,8 @@ proc input::tapcol {kind x y1 y2} {
 proc input::place {cell x y name} {
     variable ox; variable oy; variable fx; variable fy
     set orient [dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} "$fx,$fy"]
-    set px [grid [expr {$ox + $fx * $x}]]
-    set py [grid [expr {$oy + $fy * $y}]]
+    set px [det_u [expr {$ox + $fx * $x}]]
+    set py [det_u [expr {$oy + $fy * $y}]]
     box values $px $py $px $py
     getcell $cell $orient child 0 0 parent $px $py
     identify $name
@@ -1028,24 +1024,10 @@ proc draw_input {} {
 
 namespace eval core {}
 
-proc core::grid {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-proc core::setbox {x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-               [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-}
-
-proc core::fill {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # child origin at (x, y)
 proc core::place {cell name x y} {
-    set px [grid $x]
-    set py [grid $y]
+    set px [det_u $x]
+    set py [det_u $y]
     box values $px $py $px $py
     getcell $cell child 0 0 parent $px $py
     identify $name
@@ -1053,7 +1035,7 @@ proc core::place {cell name x y} {
 
 # index 0 gives a plain net label
 proc core::text {name layer x1 y1 x2 y2 index} {
-    setbox $x1 $y1 $x2 $y2
+    det_box $x1 $y1 $x2 $y2
     label $name c $layer
     if {$index > 0} {
         port make $index
@@ -1121,11 +1103,11 @@ proc draw_core {} {
     set in_inner [expr {$in_line - $in_line_w / 2.0}]
     set in_outer [expr {$in_line + $in_line_w / 2.0}]
     foreach net {vref vdet} sign {1 -1} {
-        core::fill metal2 [expr {$det_width - 0.3}] [expr {$axis + $sign * $det_inner}] \
+        det_rect metal2 [expr {$det_width - 0.3}] [expr {$axis + $sign * $det_inner}] \
                           [expr {$jog_x + $jog_w / 2.0}] [expr {$axis + $sign * $det_outer}]
-        core::fill metal2 [expr {$jog_x - $jog_w / 2.0}] [expr {$axis + $sign * $det_inner}] \
+        det_rect metal2 [expr {$jog_x - $jog_w / 2.0}] [expr {$axis + $sign * $det_inner}] \
                           [expr {$jog_x + $jog_w / 2.0}] [expr {$axis + $sign * $in_outer}]
-        core::fill metal2 [expr {$jog_x - $jog_w / 2.0}] [expr {$axis + $sign * $in_inner}] \
+        det_rect metal2 [expr {$jog_x - $jog_w / 2.0}] [expr {$axis + $sign * $in_inner}] \
                           [expr {$in_edge + 0.3}] [expr {$axis + $sign * $in_outer}]
         core::text $net metal2 [expr {$jog_x - $jog_w / 2.0}] [expr {$axis + $sign * ($det_outer + 0.2)}] \
                                [expr {$jog_x + $jog_w / 2.0}] [expr {$axis + $sign * ($in_inner - 0.2)}] 0
@@ -1137,7 +1119,7 @@ proc draw_core {} {
 
     # Both parts tap the substrate, so their grounds are joined here in metal 1,
     # away from the jogs, to leave a single substrate net.
-    core::fill metal1 [expr {$det_width - 1.0}] [expr {$axis + $in_bottom + 0.1}] \
+    det_rect metal1 [expr {$det_width - 1.0}] [expr {$axis + $in_bottom + 0.1}] \
                       [expr {$in_edge + 0.6}] [expr {$axis - $in_line - 2.0}]
 
     # ------------------------------------------------------------------
