@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout extracted signoff pending channel temperature crossings
+.PHONY: check test layout extracted signoff pending channel span temperature crossings
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -49,9 +49,19 @@ crossings: extracted
 	  --corner $(CROSSED) --samples 0 --out build/crossings
 	$(SIGNOFF) sim signoff/crossings/passives.toml offset --corner $(CROSSED) --samples 10 --out build/crossings_offset
 
-# detector and amplifier over the temperature range at each corner
-temperature:
-	@for corner in tt slow fast; do \
-	  $(SIGNOFF) sim signoff/sutchoprfdet.toml detector --corner $$corner --at temp=0,27,70 || exit 1; \
-	  $(SIGNOFF) sim signoff/sutchoprfdet.toml loop --corner $$corner --at temp=0,27,70 || exit 1; \
-	done
+# model over input power at each corner, extracted transistors at tt
+SWEEPS      := signoff/sweeps/sweeps.toml
+SPAN_POINTS := -45,-35,-25,-20,-15
+
+span: extracted
+	rm -rf build/span
+	-$(SIGNOFF) sim $(SWEEPS) model_law --corner tt,slow,fast -j 3 --out build/span/model
+	-$(SIGNOFF) sim $(SWEEPS) point --corner tt --at prf_dbm=$(SPAN_POINTS) -j 5 --out build/span/points
+	$(PYTHON) doc/sweeps.py span build/span doc/span.csv doc/span.png
+
+# model and amplifier from 0 to 70 C at each corner
+temperature: extracted
+	rm -rf build/temperature
+	-$(SIGNOFF) sim $(SWEEPS) model_law --corner tt,slow,fast --at temp=0,27,70 -j 5 --out build/temperature/model
+	-$(SIGNOFF) sim signoff/sutchoprfdet.toml loop --corner tt,slow,fast --at temp=0,27,70 -j 5 --out build/temperature/blocks
+	$(PYTHON) doc/sweeps.py temperature build/temperature doc/temperature.csv doc/temperature.png

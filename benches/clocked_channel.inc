@@ -2,8 +2,6 @@
 * clocked_channel.inc   whole channel, 50 kHz clock, RF port terminated
 * ============================================================================
 
-.include benches/channel_cells.inc
-
 * The including deck sets duty, the clock's high time in percent.
 .param thigh={20u*duty/100 - 2n}
 

@@ -2,17 +2,15 @@
 * core_fixture.inc   match, core and bias with the clock held
 * ============================================================================
 
-.include spice/core.spice
-.include spice/match.spice
-.include spice/bias.spice
-
 * ----------------------------------------------------------------------------
 * supply, bias and held clock
 * ----------------------------------------------------------------------------
+* phase1 = 0 opens every input switch.
+.param phase1=1
 vdd    vdd  0    {vdd}
 xbias  vbn  vbp  vcm  vgb  vdd  0  bias
-vp1    p1   0    {vdd}
-vp1b   p1b  0    0
+vp1    p1   0    {vdd*phase1}
+vp1b   p1b  0    {vdd*(1 - phase1)}
 vp2    p2   0    0
 vp2b   p2b  0    {vdd}
 

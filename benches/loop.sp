@@ -71,6 +71,7 @@ ac dec 40 10 100meg
 let tdm = -(v(fbp)-v(fbn))/(v(fbpi)-v(fbni))
 let tdm_db = db(tdm)
 let tdm_deg = 180/pi*cph(tdm)
+wrdata loop_dm.dat tdm_db tdm_deg
 meas ac loop_gain_db find tdm_db at=100
 meas ac crossover_hz when tdm_db=0
 meas ac tdm_deg_x find tdm_deg when tdm_db=0

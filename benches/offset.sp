@@ -4,6 +4,7 @@ residual offset of the chopped channel
 * ============================================================================
 
 .param duty=50
+.include benches/channel_cells.inc
 .include benches/clocked_channel.inc
 
 .include benches/offset_readout.inc

@@ -4,6 +4,7 @@ residual offset with the clock duty at the high end of its tolerance
 * ============================================================================
 
 .param duty=50.1
+.include benches/channel_cells.inc
 .include benches/clocked_channel.inc
 
 .include benches/offset_readout.inc

@@ -4,6 +4,7 @@ residual offset with the clock duty at the low end of its tolerance
 * ============================================================================
 
 .param duty=49.9
+.include benches/channel_cells.inc
 .include benches/clocked_channel.inc
 
 .include benches/offset_readout.inc

@@ -4,6 +4,7 @@ supply power of the whole channel
 * ============================================================================
 
 .param duty=50
+.include benches/channel_cells.inc
 .include benches/clocked_channel.inc
 
 .save i(vdd) v(vdd)

@@ -3,6 +3,7 @@ match and detector input reflection, port AC analysis
 * s11.sp   port impedance of match, core and bias, 2.3 to 2.6 GHz
 * ============================================================================
 
+.include benches/core_cells.inc
 .include benches/core_fixture.inc
 
 * 50 Ohm port

@@ -3,6 +3,7 @@ detector sensitivity at 2.4 GHz and -40 dBm
 * sensitivity.sp   VREF - VDET with RF on, less RF off, clock held
 * ============================================================================
 
+.include benches/core_cells.inc
 .include benches/core_fixture.inc
 
 * The detected voltage is a second-order average that reltol=1e-4 leaves

@@ -21,6 +21,22 @@ def sensitivity_v_per_w(v_on, v_off, p_dbm):
     return delta_v / available_power_w(p_dbm)
 
 
+def settled(v_early, v_prev, v_last, v_off, still_pct=0.01):
+    """Detected voltage with the rest of a geometric tail through three equal
+    windows added, and that rest in percent of the result."""
+    step_prev = v_prev - v_early
+    step_last = v_last - v_prev
+    if abs(step_last) <= still_pct / 100 * abs(v_last - v_off):
+        return v_last, 0.0
+    ratio = step_last / step_prev if step_prev != 0 else math.inf
+    if not 0 < ratio < 0.95:
+        raise ValueError(f"expected a settling tail, found window steps {step_prev:.6g} and "
+                         f"{step_last:.6g} V")
+    rest = step_last * ratio / (1 - ratio)
+    v_settled = v_last + rest
+    return v_settled, 100 * rest / (v_settled - v_off)
+
+
 # ----------------------------------------------------------------------------
 # Offset
 # ----------------------------------------------------------------------------
@@ -63,6 +79,55 @@ def worst_offset(offsets_uv):
     sigma = np.std(x, ddof=1)
     index = int(np.argmax(np.abs(x)))
     return abs(mu) + 3 * sigma, x[index], index
+
+
+def chopper_ripple(time_s, v_diff, period_s, settle_s, start=0.5, stop=0.95):
+    """Signed amplitude of the chopper square wave: first half-period less
+    second, halved, from the settled part of each half over whole periods."""
+    time_s = np.asarray(time_s, dtype=float)
+    v_diff = np.asarray(v_diff, dtype=float)
+    half_s = period_s / 2
+    first = math.ceil(settle_s / period_s - 1e-6)
+    last = math.floor(time_s[-1] / period_s + 1e-6)
+    if last <= first:
+        raise ValueError(f"expected a whole period between {settle_s:.6g} s and the record's "
+                         f"end at {time_s[-1]:.6g} s")
+
+    amplitudes = []
+    for k in range(first, last):
+        t0 = k * period_s
+        high = integral(time_s, v_diff, t0 + start * half_s, t0 + stop * half_s)
+        low = integral(time_s, v_diff, t0 + half_s + start * half_s, t0 + half_s + stop * half_s)
+        amplitudes.append((high - low) / (2 * (stop - start) * half_s))
+    return float(np.mean(amplitudes))
+
+
+# ----------------------------------------------------------------------------
+# Amplifier transfer
+# ----------------------------------------------------------------------------
+
+def clip_input(v_in, v_out, line_v=2e-3, compression=0.01):
+    """Small-signal gain, output at zero input and the input at which the
+    output falls `compression` of the signal under its small-signal line."""
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    x = v_in - v_in[0]
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("expected the input to rise through the sweep")
+    near = x <= line_v
+    if np.count_nonzero(near) < 3:
+        raise ValueError(f"expected three or more points within {line_v:.6g} V of the start")
+    gain, v_zero = np.polyfit(x[near], v_out[near], 1)
+    if not gain > 0:
+        raise ValueError(f"expected a positive gain, found {gain:.6g}")
+    shortfall = (gain * x + v_zero - v_out) / (gain * np.maximum(x, 1e-12))
+    over = np.nonzero((shortfall > compression) & (x > line_v))[0]
+    if over.size == 0:
+        raise ValueError(f"expected the transfer to compress by {compression:.3g} within "
+                         f"{x[-1]:.6g} V of input")
+    i = over[0]
+    x_clip = np.interp(compression, shortfall[i - 1:i + 1], x[i - 1:i + 1])
+    return float(gain), float(v_zero), float(x_clip)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,230 @@
+# ============================================================================
+# model.py   Error and noise model of the channel
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+ELECTRON_CHARGE = 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / ELECTRON_CHARGE
+
+
+def dbm_to_w(p_dbm):
+    return 1e-3 * 10 ** (np.asarray(p_dbm, dtype=float) / 10)
+
+
+def w_to_dbm(p_w):
+    return 10 * np.log10(np.asarray(p_w, dtype=float) / 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Detector law
+# ----------------------------------------------------------------------------
+# Along its gate-drain coupling the subthreshold device carries
+#   I(v) = Is (exp(a v) - exp(b v)),   a - b = 1 / VT,
+# so its conductance is g = Is (a - b) and its curvature c = Is (a^2 - b^2),
+# and a + b = c / g. Under an RF amplitude A the drain settles where the
+# current averages to zero:
+#   V0 = VT ln(I0(b A) / I0(a A)),
+# whose small-signal limit is the quasi-static law V0 = -(c / g) A^2 / 4.
+
+@dataclass(frozen=True)
+class Branch:
+    a: float          # 1/V
+    b: float          # 1/V
+    alpha: float      # RF amplitude at the drain per root watt, V/sqrt(W)
+
+
+def exponents(c_over_g, vt):
+    a = (c_over_g + 1 / vt) / 2
+    b = (c_over_g - 1 / vt) / 2
+    return a, b
+
+
+def log_i0(x):
+    return np.log(np.i0(x))
+
+
+def shift(amplitude, a, b):
+    return (log_i0(b * amplitude) - log_i0(a * amplitude)) / (a - b)
+
+
+def shift_small(amplitude, a, b):
+    return -(a + b) * amplitude ** 2 / 4
+
+
+def detected(p_w, excited, twin):
+    # VREF - VDET, the twin's small RF pick-up subtracted
+    root_p = np.sqrt(p_w)
+    return (shift(twin.alpha * root_p, twin.a, twin.b)
+            - shift(excited.alpha * root_p, excited.a, excited.b))
+
+
+def sensitivity(excited, twin):
+    # gamma0, the small-signal limit of detected / P
+    return ((excited.a + excited.b) * excited.alpha ** 2
+            - (twin.a + twin.b) * twin.alpha ** 2) / 4
+
+
+def law_error_db(p_w, excited, twin):
+    # input-power error of a reading through gamma0
+    return 10 * np.log10(detected(p_w, excited, twin) / (sensitivity(excited, twin) * p_w))
+
+
+# ----------------------------------------------------------------------------
+# Input chopper load
+# ----------------------------------------------------------------------------
+# Each half period the chopper swaps the signal pair's gates between VREF and
+# VDET, so each branch delivers 2 f Cg Vd on average through RV + Riso.
+
+def load_transfer(f_chop, c_gate, r_video, r_iso):
+    return 1 / (1 + 4 * f_chop * c_gate * (r_video + r_iso))
+
+
+# ----------------------------------------------------------------------------
+# Amplifier
+# ----------------------------------------------------------------------------
+
+def gain_error_db(gain, nominal_db=30.0):
+    return 20 * math.log10(gain) - nominal_db
+
+
+def clip_level(gain, clip_input_v, ripple_v):
+    # output of the higher chopper phase when it starts to clip
+    return gain * clip_input_v + abs(ripple_v)
+
+
+def video_ripple(ripple_v, f_chop, f_video):
+    # a square wave of amplitude r through one pole at f_video
+    tau = 1 / (2 * math.pi * f_video)
+    return abs(ripple_v) * math.tanh(1 / (4 * f_chop * tau))
+
+
+# ----------------------------------------------------------------------------
+# Offset and noise
+# ----------------------------------------------------------------------------
+
+def residual_offset(offsets_v):
+    x = np.asarray(offsets_v, dtype=float)
+    if x.size < 2:
+        raise ValueError(f"expected at least 2 offset samples, found {x.size}")
+    return abs(np.mean(x)) + 3 * np.std(x, ddof=1)
+
+
+def detector_density(temp_c, r_video, r_iso):
+    # thermal noise of both branches, V/rtHz
+    return math.sqrt(2 * 4 * BOLTZMANN * (temp_c + 273.15) * (r_video + r_iso))
+
+
+def noise_bandwidth(freq_hz, h):
+    # equivalent noise bandwidth of |h|, normalised to its lowest frequency
+    f = np.asarray(freq_hz, dtype=float)
+    power = (np.asarray(h, dtype=float) / h[0]) ** 2
+    if f.size < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError("expected a rising frequency scale of two or more points")
+    return f[0] * power[0] + np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))
+
+
+def corner_frequency(freq_hz, h):
+    f = np.asarray(freq_hz, dtype=float)
+    level = np.asarray(h, dtype=float) / h[0]
+    below = np.nonzero(level < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("expected the response to fall 3 dB inside the sweep")
+    i = below[0]
+    x = np.log(f[i - 1:i + 1])
+    y = level[i - 1:i + 1]
+    return float(np.exp(np.interp(1 / math.sqrt(2), y[::-1], x[::-1])))
+
+
+def video_noise(density_v_rthz, bandwidth_hz):
+    return density_v_rthz * math.sqrt(bandwidth_hz)
+
+
+# ----------------------------------------------------------------------------
+# Span
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Channel:
+    excited: Branch
+    twin: Branch
+    load: float           # input chopper load transfer
+    gain: float           # closed-loop gain, V/V
+    clip_v: float         # clip level at OUTP - OUTN
+    ripple_v: float       # chopper ripple amplitude at OUTP - OUTN
+    offset_v: float       # residual offset, input-referred
+    noise_v: float        # rms noise in the video bandwidth, input-referred
+
+
+def output(p_w, channel):
+    return channel.gain * channel.load * detected(p_w, channel.excited, channel.twin)
+
+
+def solve_dbm(function, target, low_dbm=-120.0, high_dbm=20.0):
+    # bisection of a rising function of power in dBm
+    low, high = function(low_dbm) - target, function(high_dbm) - target
+    if not (low < 0 < high):
+        raise ValueError(f"expected the target {target:.6g} between {low_dbm} and {high_dbm} dBm")
+    for _ in range(100):
+        middle_dbm = (low_dbm + high_dbm) / 2
+        if function(middle_dbm) < target:
+            low_dbm = middle_dbm
+        else:
+            high_dbm = middle_dbm
+    return (low_dbm + high_dbm) / 2
+
+
+def floor_dbm(channel):
+    level = channel.offset_v + channel.noise_v
+    return solve_dbm(lambda p: channel.load * detected(dbm_to_w(p), channel.excited, channel.twin),
+                     level)
+
+
+def compression_dbm(channel, error_db=-1.0):
+    return solve_dbm(lambda p: -law_error_db(dbm_to_w(p), channel.excited, channel.twin),
+                     -error_db)
+
+
+def clip_dbm(channel):
+    headroom = channel.clip_v - abs(channel.ripple_v)
+    if headroom <= 0:
+        raise ValueError(f"expected the ripple {channel.ripple_v:.6g} V under the clip level "
+                         f"{channel.clip_v:.6g} V")
+    return solve_dbm(lambda p: output(dbm_to_w(p), channel), headroom)
+
+
+@dataclass(frozen=True)
+class Span:
+    floor_dbm: float
+    compression_dbm: float
+    clip_dbm: float
+
+    @property
+    def top_dbm(self):
+        return min(self.compression_dbm, self.clip_dbm)
+
+    @property
+    def top_set_by(self):
+        return "diode compression" if self.compression_dbm <= self.clip_dbm else "amplifier clip"
+
+    @property
+    def span_db(self):
+        return self.top_dbm - self.floor_dbm
+
+
+def span(channel):
+    return Span(floor_dbm(channel), compression_dbm(channel), clip_dbm(channel))
+
+
+def agreement_db(model_v, transistor_v):
+    if not (model_v > 0 and transistor_v > 0):
+        raise ValueError(f"expected positive detected voltages, found model {model_v:.6g} V "
+                         f"and transistors {transistor_v:.6g} V")
+    return 20 * math.log10(model_v / transistor_v)

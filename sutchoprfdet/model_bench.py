@@ -1,0 +1,322 @@
+# ============================================================================
+# model_bench.py   Block runs of the channel model, then its figures
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sutchoprfdet import measure, model
+from sutchoprfdet.spice_output import read_figures, read_wrdata, require
+
+# Ten mismatch draws of the model's own, apart from the offset rows' seeds
+# 1 to 30.
+MODEL_OFFSET_SEEDS = tuple(range(7001, 7011))
+
+F_CHOP_HZ = 50e3
+PERIOD_S = 1 / F_CHOP_HZ
+SETTLE_S = 30e-6
+AGREEMENT_DBM = -35.0
+
+DECKS = Path("benches/model")
+
+ERROR_LINE = re.compile(r"^\s*(error\b|error:|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                        r"no such vector|undefined parameter|unable to open|could not find a valid "
+                        r"modelname|too (few|many) parameters|not a valid .* line", re.I)
+
+
+class BlockFailed(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+class Runner:
+    def __init__(self, root, out_dir, header_path, netlist_path):
+        self.root = Path(root)
+        self.out_dir = Path(out_dir)
+        self.header = Path(header_path).read_text()
+        self.netlist_path = Path(netlist_path)
+
+    def seeded_header(self, seed):
+        text, switches = re.subn(r"(?m)^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1",
+                                 self.header)
+        text, seeds = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+        if switches != 1 or seeds != 1:
+            raise BlockFailed("expected one MC_MM_SWITCH=0 and one seed option in the header, "
+                              f"found {switches} and {seeds}")
+        return text
+
+    def deck_text(self, deck, preamble):
+        lines = (self.root / deck).read_text().splitlines()
+        body = []
+        for line in lines[1:]:
+            words = line.split()
+            if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+                line = f".include {self.root / words[1]}"
+            body.append(line)
+        return "\n".join([lines[0], ".include header.spice", f".include {self.netlist_path}",
+                          *preamble, *body]) + "\n"
+
+    def run(self, name, deck, seed=None, preamble=()):
+        folder = self.out_dir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = self.header if seed is None else self.seeded_header(seed)
+        (folder / "header.spice").write_text(header)
+        (folder / "run.sp").write_text(self.deck_text(deck, preamble))
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        text = (folder / "run.log").read_text(errors="replace")
+        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+        if result.returncode != 0 or errors:
+            detail = errors[0] if errors else f"exit status {result.returncode}"
+            raise BlockFailed(f"{name}: {detail} (see {folder / 'run.log'})")
+        return folder
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+
+def curvature(law):
+    # second difference at 0 V, 1 and 2 mV steps, extrapolated to a zero step
+    v, current = law[:, 0], law[:, 1]
+    i = int(np.argmin(np.abs(v)))
+    h = v[i + 1] - v[i]
+    if abs(v[i]) > h / 100 or i < 2 or i + 2 >= v.size:
+        raise BlockFailed("expected the law's sweep to pass through 0 V with two steps each side")
+    fine = (current[i + 1] - 2 * current[i] + current[i - 1]) / h ** 2
+    wide = (current[i + 2] - 2 * current[i] + current[i - 2]) / (2 * h) ** 2
+    return fine + (fine - wide) / 3
+
+
+def law_fit_error_pct(law, a, b, conductance, span_v=0.05):
+    v, current = law[:, 0], law[:, 1]
+    inside = np.abs(v) <= span_v
+    fitted = conductance / (a - b) * (np.exp(a * v) - np.exp(b * v))
+    return 100 * np.max(np.abs(fitted[inside] - current[inside])) / np.max(np.abs(current[inside]))
+
+
+def detector_block(runner, temp_c):
+    folder = runner.run("detector", DECKS / "detector.sp")
+    names = ["amplitude_a_v", "amplitude_b_v", "power_w", "coupling_a", "coupling_b",
+             "conductance_s", "probe_total_ohm", "probe_video_ohm", "gate_p_f", "gate_n_f"]
+    figures = dict(zip(names, require(read_figures(folder / "detector.txt", known=names), names)))
+    law_a = read_wrdata(folder / "law_a.dat", columns=2)
+    law_b = read_wrdata(folder / "law_b.dat", columns=2)
+
+    vt = model.thermal_voltage(temp_c)
+    g = figures["conductance_s"]
+    if not g > 0:
+        raise BlockFailed(f"expected a positive drain conductance, found {g:.6g} S")
+    root_p = math.sqrt(figures["power_w"])
+    branches = []
+    for law, amplitude in ((law_a, figures["amplitude_a_v"]), (law_b, figures["amplitude_b_v"])):
+        a, b = model.exponents(curvature(law) / g, vt)
+        branches.append(model.Branch(a, b, amplitude / root_p))
+
+    return {
+        "excited": branches[0],
+        "twin": branches[1],
+        "vt": vt,
+        "r_video": 1 / g,
+        "r_video_circuit": figures["probe_video_ohm"],
+        "r_iso": figures["probe_total_ohm"] - figures["probe_video_ohm"],
+        "c_gate": (figures["gate_p_f"] + figures["gate_n_f"]) / 2,
+        "coupling": figures["coupling_a"],
+        "amplitude_40dbm": figures["amplitude_a_v"],
+        "law_fit_pct": law_fit_error_pct(law_a, branches[0].a, branches[0].b, g),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Amplifier: offset set, clip and noise
+# ----------------------------------------------------------------------------
+
+def offset_block(runner):
+    samples = []
+    for seed in MODEL_OFFSET_SEEDS:
+        folder = runner.run(f"offset_seed_{seed}", DECKS / "offset.sp", seed=seed)
+        data = read_wrdata(folder / "offset.dat", columns=2)
+        mean_v = measure.period_mean(data[:, 0], data[:, 1], PERIOD_S, SETTLE_S)
+        ripple_v = measure.chopper_ripple(data[:, 0], data[:, 1], PERIOD_S, SETTLE_S)
+        samples.append((seed, mean_v, ripple_v))
+    return samples
+
+
+def clip_block(runner, seed):
+    folder = runner.run(f"clip_seed_{seed}", DECKS / "clip.sp", seed=seed)
+    phases = []
+    for name in ("clip_p1.dat", "clip_p2.dat"):
+        data = read_wrdata(folder / name, columns=4)
+        phases.append(measure.clip_input(data[:, 1], data[:, 3]))
+    gain = (phases[0][0] + phases[1][0]) / 2
+    ripple_v = (phases[0][1] - phases[1][1]) / 2
+    clip_input_v = min(phases[0][2], phases[1][2])
+    return gain, ripple_v, clip_input_v
+
+
+def noise_block(runner):
+    folder = runner.run("noise", DECKS / "noise.sp")
+    names = ["amplifier_v_rthz", "resistor_v_rthz", "resistor_4ktr_v_rthz", "vop_source_ohm"]
+    amplifier, resistor, expected, source_ohm = require(read_figures(folder / "noise.txt", known=names),
+                                                        names)
+    if abs(resistor / expected - 1) > 0.02:
+        raise BlockFailed(f"noise: the known resistor gives {resistor / expected:.4f} of 4kTR")
+    transfer = read_wrdata(folder / "transfer.dat", columns=4)
+    freq_hz, h_video = transfer[:, 0], transfer[:, 3]
+    return (amplifier, model.noise_bandwidth(freq_hz, h_video),
+            model.corner_frequency(freq_hz, h_video), source_ohm)
+
+
+# ----------------------------------------------------------------------------
+# Transistor transient
+# ----------------------------------------------------------------------------
+
+def transient_block(runner, name, preamble=()):
+    folder = runner.run(name, DECKS / "transient.sp", preamble=preamble)
+    names = ["v_off", "v_early", "v_prev", "v_on"]
+    v_off, v_early, v_prev, v_on = require(read_figures(folder / "transient.txt", known=names), names)
+    v_settled, rest_pct = measure.settled(v_early, v_prev, v_on, v_off)
+    return v_settled - v_off, v_on - v_off, rest_pct
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise BlockFailed(f"expected a finite {name}, found {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_curve(path, channel, span):
+    low = math.floor(span.floor_dbm) - 10
+    high = math.ceil(span.top_dbm) + 10
+    p_dbm = np.arange(low, high + 0.25, 0.5)
+    p_w = model.dbm_to_w(p_dbm)
+    with open(path, "w") as file:
+        file.write("# written by sutchoprfdet/model_bench.py from the model of one corner\n")
+        file.write("p_dbm,detected_v,output_v,error_db\n")
+        for p, w in zip(p_dbm, p_w):
+            detected = model.detected(w, channel.excited, channel.twin)
+            error = model.law_error_db(w, channel.excited, channel.twin)
+            file.write(f"{p:.2f},{detected:.6e},{model.output(w, channel):.6e},{error:.5f}\n")
+
+
+def run_model(runner, temp_c, with_transient):
+    detector = detector_block(runner, temp_c)
+    show("rv_kohm", detector["r_video"] / 1e3)
+    show("rv_circuit_kohm", detector["r_video_circuit"] / 1e3)
+    show("riso_kohm", detector["r_iso"] / 1e3)
+    show("gate_coupling", detector["coupling"])
+    show("law_fit_error_pct", detector["law_fit_pct"])
+    excited, twin = detector["excited"], detector["twin"]
+    gamma0 = model.sensitivity(excited, twin)
+    show("sensitivity_qs_v_per_w", gamma0)
+    show("drain_amplitude_40dbm_mv", 1e3 * detector["amplitude_40dbm"])
+
+    load = model.load_transfer(F_CHOP_HZ, detector["c_gate"], detector["r_video"], detector["r_iso"])
+    show("switched_gate_pf", 1e12 * detector["c_gate"])
+    show("load_transfer", load)
+
+    samples = offset_block(runner)
+    worst_seed, _, worst_ripple_v = max(samples, key=lambda sample: abs(sample[2]))
+    gain, ripple_v, clip_input_v = clip_block(runner, worst_seed)
+    show("gain_db", 20 * math.log10(gain))
+    show("gain_error_db", model.gain_error_db(gain))
+    show("worst_ripple_seed", worst_seed)
+    show("ripple_transient_mv", 1e3 * abs(worst_ripple_v))
+    show("ripple_mv", 1e3 * abs(ripple_v))
+    clip_v = model.clip_level(gain, clip_input_v, ripple_v)
+    show("clip_level_mv", 1e3 * clip_v)
+    show("clip_input_mv", 1e3 * clip_input_v)
+
+    offsets_v = [mean_v / gain for _, mean_v, _ in samples]
+    offset_v = model.residual_offset(offsets_v)
+    show("offset_model_uv", 1e6 * offset_v)
+
+    amplifier, bandwidth_hz, corner_hz, source_ohm = noise_block(runner)
+    detector_noise = model.detector_density(temp_c, detector["r_video"], detector["r_iso"])
+    density = math.hypot(amplifier, detector_noise)
+    noise_v = model.video_noise(density, bandwidth_hz)
+    show("noise_amplifier_nv_rthz", 1e9 * amplifier)
+    show("noise_detector_nv_rthz", 1e9 * detector_noise)
+    show("video_corner_hz", corner_hz)
+    show("vop_source_kohm", source_ohm / 1e3)
+    show("noise_bandwidth_hz", bandwidth_hz)
+    show("noise_video_uv", 1e6 * noise_v)
+    show("ripple_video_mv", 1e3 * model.video_ripple(ripple_v, F_CHOP_HZ, corner_hz))
+
+    channel = model.Channel(excited, twin, load, gain, clip_v, ripple_v, offset_v, noise_v)
+    span = model.span(channel)
+    show("floor_dbm", span.floor_dbm)
+    show("top_compression_dbm", span.compression_dbm)
+    show("top_clip_dbm", span.clip_dbm)
+    show("top_dbm", span.top_dbm)
+    print(f"span top set by {span.top_set_by}", flush=True)
+    show("span_db", span.span_db)
+    write_curve(runner.out_dir / "model_curve.csv", channel, span)
+
+    if with_transient:
+        model_v = float(model.detected(model.dbm_to_w(AGREEMENT_DBM), excited, twin))
+        transistor_v, last_window_v, rest_pct = transient_block(
+            runner, "transient", preamble=[f".param prf_dbm={AGREEMENT_DBM}"])
+        show("detected_model_uv", 1e6 * model_v)
+        show("detected_transistor_uv", 1e6 * transistor_v)
+        show("detected_last_window_uv", 1e6 * last_window_v)
+        show("transistor_unsettled_pct", rest_pct)
+        show("agreement_db", model.agreement_db(model_v, transistor_v))
+
+
+def run_point(runner):
+    if not re.search(r"(?m)^\.param prf_dbm=", runner.header):
+        raise BlockFailed("expected the input power as prf_dbm from the run (--at prf_dbm=...)")
+    transistor_v, last_window_v, rest_pct = transient_block(runner, "transient")
+    show("detected_transistor_uv", 1e6 * transistor_v)
+    show("detected_last_window_uv", 1e6 * last_window_v)
+    show("transistor_unsettled_pct", rest_pct)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sutchoprfdet.model_bench")
+    parser.add_argument("mode", nargs="?", default="model", choices=["model", "point"],
+                        help="the whole model, or one transistor point at the run's prf_dbm")
+    parser.add_argument("--no-transient", action="store_true",
+                        help="leave out the -35 dBm transistor transient and its agreement")
+    arguments = parser.parse_args(argv)
+
+    try:
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
+                 "SPICE_USERINIT_DIR"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BlockFailed(f"expected the sign-off environment, found no {', '.join(missing)}")
+        runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                        os.environ["SIGNOFF_NETLIST"])
+        if arguments.mode == "point":
+            run_point(runner)
+        else:
+            run_model(runner, float(os.environ["SIGNOFF_TEMP"]), not arguments.no_transient)
+    except (BlockFailed, ValueError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
