@@ -51,9 +51,14 @@ reason for none) and the row, bench or test that covers it.
        followers and small pairs.
      - serious
      - nfet_01v8_lvt followers, VCM near 0.40 V, pairs of 400 um^2 a device.
-       The loop bench prints the output clip level (0.72 V differential at
-       the slow corner, above the 0.5 V of the diode's 1 dB point).
-     - loop bench figure clip_v; span row (model, not built yet)
+       The model takes the clip level from a closed-loop DC sweep of the
+       channel in each held clock phase at the worst of its ten seeds
+       (0.60 V differential at slow, ripple included) and sets the span's
+       top at the lower of clip and diode compression. The clip sets it at
+       slow and fast (-20.4 and -19.2 dBm, 0.9 and 0.5 dB under the diode's
+       1 dB point) and the diode at tt; the span is 30.5 dB at slow.
+     - span row (model bench, every corner), which prints the clip level and
+       which limit sets the top
    * - 6
      - Reading the offset at the filter output would see the filter's
        initial charge.
@@ -78,8 +83,13 @@ reason for none) and the row, bench or test that covers it.
      - The plan's detected 12 mV top was the -0.7 dB point, not the 1 dB
        point.
      - minor
-     - The model will use the exact Bessel-function law.
-     - span row (model, not built yet)
+     - The model solves the exact zero-current condition on the device's
+       own simulated DC current along its gate-drain coupling. For an
+       exponential device this is the Bessel-function law, whose 1 dB point
+       lies at 2.02 n VT with the gate tied to the drain (pytest case).
+       Transients of the extracted core at five powers from -45 to -15 dBm
+       at tt lie within 0.11 dB of it (make span).
+     - span row; tests/test_model.py; doc/span.png
    * - 10
      - The video node carries about 7 pF, so it settles more slowly than
        planned.
@@ -113,13 +123,15 @@ reason for none) and the row, bench or test that covers it.
        the time step (-40 dBm read 264, 290 and 328 uV at 20, 5 and
        2.5 ps), so the RF figures were neither converged nor lower bounds.
      - serious
-     - The sensitivity, quasi_static and channel decks set reltol = 1e-6
-       and vntol = 1e-10 themselves with a fixed 10 ps step. Halving it
-       moved the sensitivity by 0.33% and the channel by 0.22%, and the
-       settled sensitivity lies 2.6% under the quasi-static law on the
-       extracted core at tt (front-end notes, section 4.8).
-     - sensitivity row on the extracted core; quasi_static bench at every
-       corner
+     - The sensitivity, channel and model transient decks set
+       reltol = 1e-6 and vntol = 1e-10 themselves with a fixed 10 ps step.
+       Halving it moved the sensitivity by 0.33% and the channel by 0.22%.
+       The model's detector law is the quasi-static law at small signal, and
+       its detected voltage at -35 dBm agrees with the extracted core's
+       settled transient within 0.2 dB (0.08, 0.01 and 0.18 dB at tt, slow
+       and fast).
+     - sensitivity row on the extracted core; agreement row (model bench)
+       at every corner
    * - 15
      - The channel bench's 3 to 5 us window is not settled, because the
        closed loop follows the detector and its gate tail.
@@ -128,7 +140,10 @@ reason for none) and the row, bench or test that covers it.
        87% of the settled output. Settling to 1% needs about 13 us of RF,
        beyond the bench's 15 minutes, so the channel figure is named the
        responsivity at 5 us from the RF-off operating point.
-     - channel_typical and channel rows; front-end notes, section 4.8
+     - channel_typical and channel rows; front-end notes, section 4.8. The
+       model's -35 dBm transient adds the rest of its geometric tail through
+       three 0.5 us windows to its 10 us value and prints that rest
+       (1.6% at slow), so the agreement row compares settled figures.
    * - 16
      - Extraction adds capacitance at the detector drain and at the node
        between DC block and attenuator that the schematic leaves out, which
@@ -173,7 +188,9 @@ reason for none) and the row, bench or test that covers it.
        against the schematic by signoff). No `m=` is used. One device a
        connection was tried first and raised the detector's RF loss through
        the kit's body-resistance network (layout notes, section 5).
-     - CI wall time printed by .ci/run; tests/test_merge_fingers.py
+     - CI wall time printed by .ci/run; tests/test_merge_fingers.py; the
+       model bench, with its ten offset seeds and one 10 us transient, took
+       10 minutes at slow against its 15
    * - 20
      - The s11 bench instantiated the detector directly and would have kept
        the schematic once the core was listed.

@@ -26,50 +26,126 @@ def w_to_dbm(p_w):
 # ----------------------------------------------------------------------------
 # Detector law
 # ----------------------------------------------------------------------------
-# Along its gate-drain coupling the subthreshold device carries
-#   I(v) = Is (exp(a v) - exp(b v)),   a - b = 1 / VT,
-# so its conductance is g = Is (a - b) and its curvature c = Is (a^2 - b^2),
-# and a + b = c / g. Under an RF amplitude A the drain settles where the
-# current averages to zero:
-#   V0 = VT ln(I0(b A) / I0(a A)),
-# whose small-signal limit is the quasi-static law V0 = -(c / g) A^2 / 4.
+# Under an RF amplitude A the drain settles at the shift V0 where the device's
+# current along its gate-drain coupling averages to zero over a cycle:
+#   mean over theta of I(V0 + A cos theta) = 0.
+# I is the device's own DC current, drawn as a natural cubic spline through
+# its simulated sweep. For small A this gives the quasi-static law
+#   V0 = -(c / g) A^2 / 4
+# with g and c the slope and curvature of I at 0 V. For a subthreshold device
+# with I = Is (exp(a v) - exp(b v)) and a - b = 1 / VT it gives
+#   V0 = VT ln(I0(b A) / I0(a A)).
+
+PHASES = np.linspace(0, 2 * math.pi, 256, endpoint=False)
+
 
 @dataclass(frozen=True)
-class Branch:
-    a: float          # 1/V
-    b: float          # 1/V
-    alpha: float      # RF amplitude at the drain per root watt, V/sqrt(W)
+class Law:
+    v: np.ndarray          # V
+    current: np.ndarray    # A
+    second: np.ndarray     # spline second derivative, A/V^2
+
+
+def spline_law(v, current):
+    v = np.asarray(v, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if v.size < 5 or np.any(np.diff(v) <= 0):
+        raise ValueError("expected a rising sweep of five or more points")
+    # tridiagonal system of the second derivatives, zero at both ends
+    h = np.diff(v)
+    slope = np.diff(current) / h
+    lower, diagonal, upper = h[:-1], 2 * (h[:-1] + h[1:]), h[1:]
+    rhs = 6 * np.diff(slope)
+    for i in range(1, diagonal.size):
+        factor = lower[i] / diagonal[i - 1]
+        diagonal[i] -= factor * upper[i - 1]
+        rhs[i] -= factor * rhs[i - 1]
+    inner = np.zeros(diagonal.size)
+    inner[-1] = rhs[-1] / diagonal[-1]
+    for i in range(diagonal.size - 2, -1, -1):
+        inner[i] = (rhs[i] - upper[i] * inner[i + 1]) / diagonal[i]
+    return Law(v, current, np.concatenate(([0.0], inner, [0.0])))
+
+
+def law_current(law, x):
+    x = np.asarray(x, dtype=float)
+    slack = 1e-9 * (law.v[-1] - law.v[0])
+    if np.any(x < law.v[0] - slack) or np.any(x > law.v[-1] + slack):
+        raise ValueError(f"expected the swing within the law's {law.v[0]:.3g} to {law.v[-1]:.3g} V")
+    i = np.clip(np.searchsorted(law.v, x) - 1, 0, law.v.size - 2)
+    h = law.v[i + 1] - law.v[i]
+    left = (law.v[i + 1] - x) / h
+    right = (x - law.v[i]) / h
+    return (left * law.current[i] + right * law.current[i + 1]
+            + ((left ** 3 - left) * law.second[i] + (right ** 3 - right) * law.second[i + 1]) * h ** 2 / 6)
+
+
+def law_slope_and_curvature(law, step=1e-4):
+    g = (law_current(law, step) - law_current(law, -step)) / (2 * step)
+    c = (law_current(law, step) - 2 * law_current(law, 0.0) + law_current(law, -step)) / step ** 2
+    return float(g), float(c)
+
+
+def zero_current_shift(amplitude, law):
+    if amplitude == 0:
+        return 0.0
+    low, high = law.v[0] + amplitude, law.v[-1] - amplitude
+    if not low < high:
+        raise ValueError(f"expected an amplitude inside the law's sweep, found {amplitude:.4g} V")
+    average = lambda v0: np.mean(law_current(law, v0 + amplitude * np.cos(PHASES)))
+    if not (average(low) < 0 < average(high)):
+        raise ValueError(f"expected a zero-current shift inside the law's sweep at {amplitude:.4g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if average(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def shift(amplitude, law):
+    return np.vectorize(lambda a: zero_current_shift(a, law), otypes=[float])(amplitude)
+
+
+def shift_small(amplitude, law):
+    g, c = law_slope_and_curvature(law)
+    return -(c / g) * np.asarray(amplitude, dtype=float) ** 2 / 4
+
+
+def exponential_shift(amplitude, a, b):
+    return (np.log(np.i0(b * amplitude)) - np.log(np.i0(a * amplitude))) / (a - b)
 
 
 def exponents(c_over_g, vt):
-    a = (c_over_g + 1 / vt) / 2
-    b = (c_over_g - 1 / vt) / 2
-    return a, b
+    # a, b of the exponential device with the same curvature over slope
+    return (c_over_g + 1 / vt) / 2, (c_over_g - 1 / vt) / 2
 
 
-def log_i0(x):
-    return np.log(np.i0(x))
+@dataclass(frozen=True)
+class Branch:
+    law: Law
+    alpha: float      # RF amplitude at the drain per root watt, V/sqrt(W)
 
-
-def shift(amplitude, a, b):
-    return (log_i0(b * amplitude) - log_i0(a * amplitude)) / (a - b)
-
-
-def shift_small(amplitude, a, b):
-    return -(a + b) * amplitude ** 2 / 4
+    @property
+    def max_power_w(self):
+        # the largest power whose swing and shift stay inside the sweep
+        return (0.3 * (self.law.v[-1] - self.law.v[0]) / self.alpha) ** 2 if self.alpha else math.inf
 
 
 def detected(p_w, excited, twin):
     # VREF - VDET, the twin's small RF pick-up subtracted
     root_p = np.sqrt(p_w)
-    return (shift(twin.alpha * root_p, twin.a, twin.b)
-            - shift(excited.alpha * root_p, excited.a, excited.b))
+    return shift(twin.alpha * root_p, twin.law) - shift(excited.alpha * root_p, excited.law)
 
 
 def sensitivity(excited, twin):
     # gamma0, the small-signal limit of detected / P
-    return ((excited.a + excited.b) * excited.alpha ** 2
-            - (twin.a + twin.b) * twin.alpha ** 2) / 4
+    terms = []
+    for branch in (excited, twin):
+        g, c = law_slope_and_curvature(branch.law)
+        terms.append(c / g * branch.alpha ** 2 / 4)
+    return terms[0] - terms[1]
 
 
 def law_error_db(p_w, excited, twin):
@@ -167,7 +243,7 @@ def output(p_w, channel):
     return channel.gain * channel.load * detected(p_w, channel.excited, channel.twin)
 
 
-def solve_dbm(function, target, low_dbm=-120.0, high_dbm=20.0):
+def solve_dbm(function, target, low_dbm=-100.0, high_dbm=20.0):
     # bisection of a rising function of power in dBm
     low, high = function(low_dbm) - target, function(high_dbm) - target
     if not (low < 0 < high):
@@ -181,15 +257,19 @@ def solve_dbm(function, target, low_dbm=-120.0, high_dbm=20.0):
     return (low_dbm + high_dbm) / 2
 
 
+def highest_dbm(channel):
+    return float(w_to_dbm(min(channel.excited.max_power_w, channel.twin.max_power_w)))
+
+
 def floor_dbm(channel):
     level = channel.offset_v + channel.noise_v
     return solve_dbm(lambda p: channel.load * detected(dbm_to_w(p), channel.excited, channel.twin),
-                     level)
+                     level, high_dbm=highest_dbm(channel))
 
 
 def compression_dbm(channel, error_db=-1.0):
     return solve_dbm(lambda p: -law_error_db(dbm_to_w(p), channel.excited, channel.twin),
-                     -error_db)
+                     -error_db, high_dbm=highest_dbm(channel))
 
 
 def clip_dbm(channel):
@@ -197,7 +277,11 @@ def clip_dbm(channel):
     if headroom <= 0:
         raise ValueError(f"expected the ripple {channel.ripple_v:.6g} V under the clip level "
                          f"{channel.clip_v:.6g} V")
-    return solve_dbm(lambda p: output(dbm_to_w(p), channel), headroom)
+    high_dbm = highest_dbm(channel)
+    if output(dbm_to_w(high_dbm), channel) < headroom:
+        # the output stays under the clip wherever the law is known
+        return math.inf
+    return solve_dbm(lambda p: output(dbm_to_w(p), channel), headroom, high_dbm=high_dbm)
 
 
 @dataclass(frozen=True)

@@ -87,23 +87,14 @@ class Runner:
 # Detector
 # ----------------------------------------------------------------------------
 
-def curvature(law):
-    # second difference at 0 V, 1 and 2 mV steps, extrapolated to a zero step
-    v, current = law[:, 0], law[:, 1]
-    i = int(np.argmin(np.abs(v)))
-    h = v[i + 1] - v[i]
-    if abs(v[i]) > h / 100 or i < 2 or i + 2 >= v.size:
-        raise BlockFailed("expected the law's sweep to pass through 0 V with two steps each side")
-    fine = (current[i + 1] - 2 * current[i] + current[i - 1]) / h ** 2
-    wide = (current[i + 2] - 2 * current[i] + current[i - 2]) / (2 * h) ** 2
-    return fine + (fine - wide) / 3
-
-
-def law_fit_error_pct(law, a, b, conductance, span_v=0.05):
-    v, current = law[:, 0], law[:, 1]
-    inside = np.abs(v) <= span_v
-    fitted = conductance / (a - b) * (np.exp(a * v) - np.exp(b * v))
-    return 100 * np.max(np.abs(fitted[inside] - current[inside])) / np.max(np.abs(current[inside]))
+def law_fit_error_pct(law, vt, span_v=0.05):
+    # distance of the device from the exponential form of the same slope and curvature
+    g, c = model.law_slope_and_curvature(law)
+    a, b = model.exponents(c / g, vt)
+    v = law.v[np.abs(law.v) <= span_v]
+    measured = model.law_current(law, v)
+    fitted = g / (a - b) * (np.exp(a * v) - np.exp(b * v))
+    return 100 * np.max(np.abs(fitted - measured)) / np.max(np.abs(measured))
 
 
 def detector_block(runner, temp_c):
@@ -120,9 +111,8 @@ def detector_block(runner, temp_c):
         raise BlockFailed(f"expected a positive drain conductance, found {g:.6g} S")
     root_p = math.sqrt(figures["power_w"])
     branches = []
-    for law, amplitude in ((law_a, figures["amplitude_a_v"]), (law_b, figures["amplitude_b_v"])):
-        a, b = model.exponents(curvature(law) / g, vt)
-        branches.append(model.Branch(a, b, amplitude / root_p))
+    for table, amplitude in ((law_a, figures["amplitude_a_v"]), (law_b, figures["amplitude_b_v"])):
+        branches.append(model.Branch(model.spline_law(table[:, 0], table[:, 1]), amplitude / root_p))
 
     return {
         "excited": branches[0],
@@ -134,7 +124,7 @@ def detector_block(runner, temp_c):
         "c_gate": (figures["gate_p_f"] + figures["gate_n_f"]) / 2,
         "coupling": figures["coupling_a"],
         "amplitude_40dbm": figures["amplitude_a_v"],
-        "law_fit_pct": law_fit_error_pct(law_a, branches[0].a, branches[0].b, g),
+        "law_fit_pct": law_fit_error_pct(branches[0].law, vt),
     }
 
 
@@ -202,7 +192,7 @@ def show(name, value):
 
 def write_curve(path, channel, span):
     low = math.floor(span.floor_dbm) - 10
-    high = math.ceil(span.top_dbm) + 10
+    high = min(math.ceil(span.top_dbm) + 10, math.floor(model.highest_dbm(channel)))
     p_dbm = np.arange(low, high + 0.25, 0.5)
     p_w = model.dbm_to_w(p_dbm)
     with open(path, "w") as file:

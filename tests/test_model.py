@@ -18,10 +18,23 @@ N_SLOPE = 1.4
 VT = model.thermal_voltage(27.0)
 
 
+def exponential_table(a, b, conductance=9e-6):
+    v = np.arange(-600, 601) * 0.5e-3
+    return v, conductance / (a - b) * (np.exp(a * v) - np.exp(b * v))
+
+
+# diode-connected subthreshold device with the gate at the drain
+A_IDEAL = 1 / (N_SLOPE * VT)
+B_IDEAL = A_IDEAL - 1 / VT
+LAW_IDEAL = model.spline_law(*exponential_table(A_IDEAL, B_IDEAL))
+
+
+def ideal_law():
+    return LAW_IDEAL, A_IDEAL, B_IDEAL
+
+
 def ideal_branch(alpha):
-    # diode-connected subthreshold device with the gate at the drain
-    a = 1 / (N_SLOPE * VT)
-    return model.Branch(a, a - 1 / VT, alpha)
+    return model.Branch(ideal_law()[0], alpha)
 
 
 def channel(clip_v, ripple_v=0.05, offset_v=20e-6, noise_v=4e-6):
@@ -40,21 +53,35 @@ def test_exponents_give_curvature_over_conductance_and_one_over_vt():
 
 
 def test_law_meets_its_small_signal_limit():
-    branch = ideal_branch(1.0)
-    amplitude = 1e-3 * VT
-    exact = model.shift(amplitude, branch.a, branch.b)
-    small = model.shift_small(amplitude, branch.a, branch.b)
-    assert exact < 0
-    assert exact == pytest.approx(small, rel=1e-5)
-    # quasi-static law: -(2 - n) A^2 / (4 n VT)
-    assert small == pytest.approx(-(2 - N_SLOPE) * amplitude ** 2 / (4 * N_SLOPE * VT), rel=1e-12)
+    law, a, b = ideal_law()
+    for amplitude in (1e-3 * VT, 0.05 * VT):
+        exact = model.zero_current_shift(amplitude, law)
+        assert exact < 0
+        assert exact == pytest.approx(float(model.shift_small(amplitude, law)), rel=2e-3)
+        # quasi-static law: -(2 - n) A^2 / (4 n VT)
+        assert float(model.shift_small(amplitude, law)) == pytest.approx(
+            -(2 - N_SLOPE) * amplitude ** 2 / (4 * N_SLOPE * VT), rel=1e-4)
+
+
+def test_law_of_an_exponential_device_is_the_bessel_law():
+    law, a, b = ideal_law()
+    for amplitude in (0.2 * VT, 1.0 * VT, 2.0 * N_SLOPE * VT, 3.0 * N_SLOPE * VT):
+        assert model.zero_current_shift(amplitude, law) == pytest.approx(
+            model.exponential_shift(amplitude, a, b), rel=1e-5)
 
 
 def test_law_at_two_n_vt_from_tabled_bessel_values():
-    branch = ideal_branch(1.0)
+    law, a, b = ideal_law()
     amplitude = 2.0 * N_SLOPE * VT
     expected = VT * math.log(I0_OF_0P8 / I0_OF_2)
-    assert model.shift(amplitude, branch.a, branch.b) == pytest.approx(expected, rel=1e-6)
+    assert model.exponential_shift(amplitude, a, b) == pytest.approx(expected, rel=1e-6)
+    assert model.zero_current_shift(amplitude, law) == pytest.approx(expected, rel=1e-5)
+
+
+def test_law_refuses_a_swing_outside_its_sweep():
+    law, _, _ = ideal_law()
+    with pytest.raises(ValueError):
+        model.zero_current_shift(0.35, law)
 
 
 def test_one_db_point_lies_just_above_two_n_vt():
@@ -66,14 +93,16 @@ def test_one_db_point_lies_just_above_two_n_vt():
     # at 2.0 n VT the tabled values give -0.982 dB
     at_two = model.dbm_to_w(model.w_to_dbm((2.0 * N_SLOPE * VT) ** 2))
     assert model.law_error_db(at_two, ch.excited, ch.twin) == pytest.approx(
-        10 * math.log10(math.log(I0_OF_0P8 / I0_OF_2) / -0.84), abs=1e-5)
+        10 * math.log10(math.log(I0_OF_0P8 / I0_OF_2) / -0.84), abs=2e-4)
 
 
 def test_sensitivity_subtracts_the_twin():
-    excited = model.Branch(30.0, -10.0, 2.0)
-    twin = model.Branch(30.0, -10.0, 0.5)
-    assert model.sensitivity(excited, twin) == pytest.approx((20 * 4 - 20 * 0.25) / 4)
-    assert model.sensitivity(twin, excited) == pytest.approx(-(20 * 4 - 20 * 0.25) / 4)
+    law, a, b = ideal_law()
+    excited = model.Branch(law, 2.0)
+    twin = model.Branch(law, 0.5)
+    gamma = (a + b) * (4 - 0.25) / 4
+    assert model.sensitivity(excited, twin) == pytest.approx(gamma, rel=1e-4)
+    assert model.sensitivity(twin, excited) == pytest.approx(-gamma, rel=1e-4)
 
 
 # ----------------------------------------------------------------------------
@@ -226,15 +255,13 @@ class CannedRunner(model_bench.Runner):
         return self.folder
 
 
-def write_law(path, conductance, a, b):
-    v = np.arange(-100, 101) * 1e-3
-    current = conductance / (a - b) * (np.exp(a * v) - np.exp(b * v))
-    path.write_text("".join(f" {x:.6e}  {y:.6e}\n" for x, y in zip(v, current)))
+def write_law(path):
+    v, current = exponential_table(A_IDEAL, B_IDEAL)
+    path.write_text("".join(f" {x:.9e}  {y:.9e}\n" for x, y in zip(v, current)))
 
 
 def detector_outputs(folder):
     folder.mkdir()
-    branch = ideal_branch(1.0)
     (folder / "detector.txt").write_text(
         "amplitude_a_v = 7.65e-03\n"
         "amplitude_b_v = 1.0e-05\n"
@@ -246,19 +273,20 @@ def detector_outputs(folder):
         "probe_video_ohm = 111111.1\n"
         "gate_p_f = 6.4e-13\n"
         "gate_n_f = 6.6e-13\n")
-    write_law(folder / "law_a.dat", 9.0e-6, branch.a, branch.b)
-    write_law(folder / "law_b.dat", 9.0e-6, branch.a, branch.b)
+    write_law(folder / "law_a.dat")
+    write_law(folder / "law_b.dat")
     return CannedRunner(folder)
 
 
 def test_detector_block_reads_its_outputs(tmp_path):
     detector = model_bench.detector_block(detector_outputs(tmp_path / "detector"), 27.0)
-    branch = ideal_branch(1.0)
     assert detector["r_video"] == pytest.approx(1 / 9.0e-6)
     assert detector["r_iso"] == pytest.approx(20e3)
     assert detector["c_gate"] == pytest.approx(0.65e-12)
     assert detector["excited"].alpha == pytest.approx(7.65e-3 / math.sqrt(1e-7))
-    assert detector["excited"].a == pytest.approx(branch.a, rel=1e-4)
+    assert model.sensitivity(detector["excited"], detector["twin"]) == pytest.approx(
+        (A_IDEAL + B_IDEAL) * (detector["excited"].alpha ** 2 - detector["twin"].alpha ** 2) / 4,
+        rel=1e-4)
     assert detector["law_fit_pct"] < 0.01
 
 

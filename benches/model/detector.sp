@@ -67,16 +67,16 @@ let id = -i(vs)
 let g = (id[3] - id[1])/2e-3
 echo "conductance_s = $&g" >> detector.txt
 
-* current along each branch's coupling, 1 mV steps to 100 mV
+* current along each branch's coupling, 0.5 mV steps to 300 mV
 alterparam coupling = $ka_text
 reset
-dc vs -100m 100m 1m
+dc vs -300m 300m 0.5m
 let id_a = -i(vs)
 wrdata law_a.dat id_a
 
 alterparam coupling = $kb_text
 reset
-dc vs -100m 100m 1m
+dc vs -300m 300m 0.5m
 let id_b = -i(vs)
 wrdata law_b.dat id_b
 

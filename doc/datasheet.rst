@@ -1,0 +1,410 @@
+==========================================================
+sutchoprfdet: 2.4 GHz RF power detector, chopped readout
+==========================================================
+
+1. Description
+==============
+
+sutchoprfdet measures the power of a 2.4 GHz carrier for the transmit
+power-control loop of a low-power radio on SKY130 at 1.8 V. A zero-bias
+nfet_01v8_lvt detector, diode-connected at RF through a MIM capacitor and held
+in subthreshold by a replica bias, turns the RF power into a DC voltage
+between VREF and VDET. Its unexcited twin carries no RF, and neither branch
+carries DC current, so device mismatch gives the detected voltage no offset.
+A chopped fully differential difference amplifier (FDDA) with 30 dB of gain
+and a 1 kHz RC video filter follow. The untrimmed residual input-referred
+offset is at most 50 uV at every corner, which sets the smallest power that
+the loop can hold.
+
+The IP contains no synthesized logic. The non-overlap clock generator is a
+transistor-level block with its own row and planted fault, so no digital
+flow is run.
+
+2. Block diagram
+================
+
+The signal path, clock and bias are shown below. The core (detector, both
+input choppers, both input pairs and the demodulating chopper) is the drawn
+and extracted block.
+
+::
+
+  RF --[match]-- RFIN --[detector + twin]-- VDET, VREF --[CH_in]--+
+                                                                  |   signal pair
+                                FBP, FBN --[CH_fb]-- feedback pair+-- DA, DB --[CH_fold]-- cascodes -- OA, OB
+                                   ^                                            (CH_top at the top sources)
+                                   |                                                         |
+                                   +---- floating divider <-- OUTP, OUTN <-- lvt followers <-+
+                                                                   |
+                                                      video filter, 1 kHz --> VOP, VON
+  CLK (50 kHz) --> non-overlap generator --> P1 P1B P2 P2B      bias: beta multiplier, start-up, VCM, VGB replica
+
+3. Ports
+========
+
+The channel subcircuit (spice/channel.spice) has the ports below.
+
+====== ========= ===============================================================
+Port   Direction Description
+====== ========= ===============================================================
+VDD    supply    1.62 to 1.98 V
+VSS    supply    ground, the only substrate tap
+RF     input     2.400 to 2.4835 GHz from a 50 ohm source, DC-blocked inside
+CLK    input     50 kHz chopper clock, CMOS levels, duty cycle 50.0 +/- 0.1 %
+VOP    output    filtered output, positive side, common mode near 0.40 V
+VON    output    filtered output, negative side
+====== ========= ===============================================================
+
+The residual offset follows the clock's duty cycle D as the unchopped offset
+times (2D - 1), so the duty tolerance above is part of the offset figure. A
+clock taken from a divide-by-two flip-flop meets it.
+
+4. Operating conditions
+=======================
+
+Every figure of section 5 holds over the conditions below.
+
+======================== ===================== ===========================
+Condition                Range                 Note
+======================== ===================== ===========================
+supply VDD               1.62 to 1.98 V
+temperature              0 to 70 C
+RF frequency             2.400 to 2.4835 GHz   50 ohm source
+clock                    50 kHz, 50.0 +/- 0.1 % edges of 2 ns through 1 kOhm
+output load, each side   at most 10 pF         section 6
+output load, resistive   at least 300 MOhm     across VOP and VON
+======================== ===================== ===========================
+
+5. Characteristics
+==================
+
+The table gives each figure's least, typical and greatest value over the
+three corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and
+capacitors high) and fast (ff, 1.98 V, 70 C, low). Typical is tt. The column
+"Source" says where a figure comes from: E is the drawn core extracted with
+capacitance only, inside the schematic of the other blocks; S is the
+schematic; M is the Python model, whose parameters come from block
+simulations of the extracted core at the same corner. Figures marked
+"sign-off" come from `make signoff` on 2026-12-24, those marked "span" from
+`make span` and those marked "area" from doc/area.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 8 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Sensitivity at -40 dBm, 2.4 GHz (limit at least 800)
+     - 2,262
+     - 2,427
+     - 2,427
+     - V/W
+     - E
+     - sign-off
+   * - Small-signal sensitivity, quasi-static law
+     - 2,338
+     - 2,515
+     - 2,515
+     - V/W
+     - M
+     - sign-off
+   * - Video resistance at 0 C (limit at most 1000)
+     - 107
+     - 124
+     - 140
+     - kOhm
+     - S
+     - sign-off
+   * - Worst S11, 2.400 to 2.4835 GHz (limit at most -10)
+     - -20.5
+     - -20.5
+     - -15.6
+     - dB
+     - E
+     - sign-off
+   * - Closed-loop gain at 100 Hz (limit 29.5 to 30.5)
+     - 30.18
+     - 30.22
+     - 30.22
+     - dB
+     - S
+     - sign-off
+   * - Differential phase margin (limit at least 60)
+     - 88.4
+     - 88.5
+     - 88.7
+     - deg
+     - S
+     - sign-off
+   * - Common-mode phase margin (limit at least 45)
+     - 53.4
+     - 53.4
+     - 55.1
+     - deg
+     - S
+     - sign-off
+   * - Input noise of the unchopped amplifier at 50 kHz, .noise estimate
+       (limit at most 60)
+     - 49.3
+     - 50.5
+     - 52.6
+     - nV/rtHz
+     - S
+     - sign-off
+   * - Residual offset, abs(mean) + 3 sigma of 30 samples (limit at most
+       50, stretch 20)
+     - 15.2
+     - 15.2
+     - 18.6
+     - uV
+     - E
+     - sign-off
+   * - Residual offset at 49.9 % and 50.1 % clock duty, tt
+     - 16.8
+     -
+     - 17.7
+     - uV
+     - E
+     - sign-off
+   * - Residual offset at ff, 70 C and 1.62 V
+     -
+     -
+     - 24.9
+     - uV
+     - E
+     - sign-off
+   * - Channel responsivity at -30 dBm, OUTP - OUTN at 5 us (limit at
+       least 23,880)
+     - 55,261
+     - 66,031
+     - 69,987
+     - V/W
+     - E
+     - sign-off
+   * - Square-law span within 1 dB (limit at least 22)
+     - 30.5
+     - 31.9
+     - 31.9
+     - dB
+     - M
+     - sign-off
+   * - Span floor, output equal to offset plus noise
+     - -51.2
+     - -51.2
+     - -50.3
+     - dBm
+     - M
+     - sign-off
+   * - Span top, diode at tt, clip at slow and fast
+     - -20.4
+     - -19.4
+     - -19.2
+     - dBm
+     - M
+     - sign-off
+   * - Model over extracted transistors at -35 dBm (limit -0.5 to 0.5)
+     - 0.01
+     - 0.08
+     - 0.18
+     - dB
+     - M, E
+     - sign-off
+   * - Input noise in the video bandwidth, rms
+     - 3.14
+     - 3.29
+     - 3.47
+     - uV
+     - M
+     - sign-off
+   * - Chopper ripple at OUTP - OUTN, amplitude, worst of ten seeds
+     - 43.0
+     - 43.3
+     - 43.4
+     - mV
+     - M
+     - sign-off
+   * - Chopper ripple at VOP - VON, amplitude, worst of ten seeds
+     - 1.12
+     - 1.37
+     - 1.71
+     - mV
+     - M
+     - sign-off
+   * - Clip level at OUTP - OUTN, ripple included
+     - 597
+     - 794
+     - 823
+     - mV
+     - M
+     - sign-off
+   * - Video filter corner
+     - 828
+     - 1,007
+     - 1,256
+     - Hz
+     - M
+     - sign-off
+   * - Source resistance of VOP and of VON
+     - 1.42
+     - 1.58
+     - 1.71
+     - MOhm
+     - M
+     - sign-off
+   * - Smallest bias current after a supply ramp (limit at least 0.25)
+     - 0.81
+     - 1.00
+     - 1.32
+     - uA
+     - S
+     - sign-off
+   * - Gap between the chopper phases (limit at least 2)
+     - 7.8
+     - 10.2
+     - 13.8
+     - ns
+     - S
+     - sign-off
+   * - Supply power, chopper running, no RF (limit at most 180)
+     -
+     - 85.7
+     -
+     - uW
+     - E
+     - sign-off
+   * - Core area, drawn
+     -
+     - 38,798
+     -
+     - um^2
+     - E
+     - sign-off
+   * - Channel area without the coil and pads, estimate
+     -
+     - 164,500
+     -
+     - um^2
+     - S
+     - area
+
+The sensitivity bench reads the last 0.5 us of a 10 us transient from the
+RF-off operating point, with 0.8, 1.6 and 0.3 % of its tail still to come at
+tt, slow and fast. Capacitance-only extraction leaves out the few ohms of
+wire in the RF loop, so the extracted sensitivity may read 5 to 10 % high.
+The noise figures are estimates from .noise, because ngspice has no periodic
+noise analysis. The channel figure is the responsivity 5 us after the RF is
+applied, which a 16 us run at tt showed to be 87 % of the settled output.
+
+The model takes the amplifier's noise at 50 kHz as its chopped baseband
+density, and the detector's as the thermal noise of RV and the isolation
+resistor of both branches. The residual offset in the model is that of its
+own ten seeds (7001 to 7010), which the offset rows do not use, at 15.3,
+15.4 and 19.4 uV at tt, slow and fast.
+
+6. Output
+=========
+
+The output VOUT = V(VOP) - V(VON) rises with RF power as G times the
+detected voltage, where G is 32.3 V/V (30.2 dB). OUTP - OUTN carries the
+signal and a 50 kHz square wave, which is the unchopped offset of the input
+pairs times G (43 mV amplitude at the worst of the model's ten seeds). The
+video filter turns it into a triangle at VOP - VON of 1.1 to 1.7 mV
+amplitude, which is larger than the output at the span's floor (about
+0.6 mV). The output must therefore be read in one of two ways:
+
+- averaged over a whole number of chopper periods (20 us each), or
+- sampled once per period in step with CLK, a quarter period after an
+  edge, where the triangle crosses its mean.
+
+A reading taken at a chopper edge carries the triangle's peak as an error.
+The figure below shows OUTP - OUTN and VOP - VON across chopper edges at tt
+for one mismatch sample; VOP - VON is still settling from its initial charge
+in that 70 us record.
+
+.. image:: chopper_edges.png
+
+VOP and VON each have a source resistance of 1.4 to 1.7 MOhm (model, from
+the video filter's resistors and the amplifier). A resistive load R across
+VOP and VON lowers the gain by the ratio of the two sources to R, so R must
+stay above 300 MOhm for an error below 1 %. A capacitance C from each side
+to ground adds C/2 to the 50 pF across the outputs, so at most 10 pF a side
+keeps the corner within 10 % of its value. Larger loads need a buffer.
+
+7. Dynamic range
+================
+
+The span is the range of input power over which the reading through the
+small-signal sensitivity stays within 1 dB. Its floor is where the output
+equals the residual offset plus the rms noise in the video bandwidth. Its
+top is the lower of the diode's 1 dB compression point and the power at
+which the output, with its ripple, reaches the amplifier's clip level (the
+output at which the held-phase transfer falls 1 % short of its line, at the
+worst of the ten seeds). The table gives the model's figures at each corner.
+
+====== ========== =========== ============ ============ ============
+Corner Floor      Top (diode) Top (clip)   Top set by   Span
+====== ========== =========== ============ ============ ============
+tt     -51.2 dBm  -19.4 dBm   -19.2 dBm    diode        31.9 dB
+slow   -50.9 dBm  -19.5 dBm   -20.4 dBm    clip         30.5 dB
+fast   -50.3 dBm  -18.7 dBm   -19.2 dBm    clip         31.1 dB
+====== ========== =========== ============ ============ ============
+
+The figure below shows the detected voltage VREF - VDET of the model at each
+corner with the tt square law and its 1 dB band, and the extracted
+transistors at tt from transients at five powers (make span). The
+transistors lie within 0.11 dB of the model from -45 to -15 dBm.
+
+.. image:: span.png
+
+8. Temperature
+==============
+
+`make temperature` runs the model's block runs and the loop bench at 0, 27
+and 70 C at each corner's process and supply. Over that range the span stays
+between 28.0 and 31.9 dB (lowest at slow and 70 C, where the clip sets the
+top), the residual offset of the model's ten seeds between 15.0 and 19.4 uV,
+the gain between 30.15 and 30.20 dB and RV between 80 and 140 kOhm. The detector's small-signal sensitivity falls by about 26 % from 0
+to 70 C, mostly through the square law's 1/VT. The
+results are in doc/temperature.csv.
+
+.. image:: temperature.png
+
+9. Area and power
+=================
+
+The drawn core measures 203.1 by 191.1 um (38,798 um^2, the LVS figure).
+The other blocks are not drawn. doc/area.py estimates them from their device
+footprints, with the MIM arrays at 1.2 times their area and the other devices
+at the drawn core's ratio of routed area to device footprint (4.1). The
+channel then comes to about 0.16 mm^2 without the coil and pads, of which
+the video filter's 50 pF takes 0.055 mm^2. The coil (9.35 nH, Q 15) is
+simulated as an inductor with series resistance and is not part of the
+estimate.
+
+The channel draws 85.7 uW from 1.8 V at tt with the chopper running and no
+RF, from a transient over whole chopper periods on the extracted core.
+
+10. Curves
+==========
+
+S11 of the extracted core with its match, at each corner:
+
+.. image:: s11.png
+
+Differential loop gain and phase of the amplifier, choppers held, driving the
+video filter (schematic):
+
+.. image:: loop.png
+
+Residual offset of the 30 mismatch samples at each corner (extracted core):
+
+.. image:: offset_histogram.png
+
+Layout of the core:
+
+.. image:: core_layout.png

@@ -60,9 +60,9 @@ its match at -20.0, -15.7 and -16.5 dB (tt, slow, fast) and its planted
 layout fault caught: SIGNOFF PASS.
 
 The figures below are from one `make signoff` on 2026-12-24, before the
-closing CI run, except S11, which is from `signoff sim ... s11` after its
-bench gained the 5 and 10 fF wire-load estimates at RFIN and VGB that the
-sensitivity bench carries. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
+closing CI run. The datasheet (doc/datasheet.rst) gives every figure with
+its least, typical and greatest value, the output's ripple and load, the
+area and the main curves. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
 and capacitors high) and fast (ff, 1.98 V, 70 C, low). The column "Netlist"
 says what was simulated. "Extracted core" means the drawn core, extracted
 with capacitance only and its fingers merged into the schematic's units
@@ -88,6 +88,8 @@ in the benches that instantiate the core.
 | Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 66,031 | 55,261 | 69,987 | channel | extracted core |
 | Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.8 | nonoverlap | schematic |
 | Power (uW) | <= 180 at tt | 85.7 | | | power | extracted core |
+| Square-law span within 1 dB (dB) | >= 22 | 31.9 | 30.5 | 31.1 | model | model |
+| Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.08 | 0.01 | 0.18 | model | model and extracted core |
 
 The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks and
 take a 10 ps step. Halving the step moved the sensitivity by 0.33% and the
@@ -102,9 +104,20 @@ may read 5 to 10% high. The loop, noise, detector, startup and nonoverlap
 benches use the schematic of the blocks they need, since their rows do not
 depend on the core's layout. The noise figure is an estimate from .noise,
 since ngspice has no periodic noise analysis. The stretch goal of 20 uV
-offset is met at every corner, but not at the 1.62 V crossing. The span and
-model agreement rows are not measured, because the model does not exist
-yet.
+offset is met at every corner, but not at the 1.62 V crossing.
+
+The model (sutchoprfdet/model.py) is run by the command bench `model`,
+which simulates its blocks on the extracted core at the same corner: the
+detector's DC law, RF amplitude, video resistance and switched gate load,
+ten mismatch seeds of its own (7001 to 7010) for the residual offset and
+the chopper ripple, a closed-loop DC sweep of the channel in each held clock
+phase at the worst of those seeds for the gain and clip level, the
+amplifier's .noise and the video filter's response, and one -35 dBm
+transient of the extracted core for the agreement row. The diode's 1 dB
+point sets the span's top at tt and the amplifier's clip level, ripple
+included, at slow and fast. Transients of the extracted core at five powers
+from -45 to -15 dBm at tt (make span) lie within 0.11 dB of the model's
+detected voltage (doc/notes/model.rst).
 
 Crossings of the passive corners against the transistor corners, run once
 by `make crossings`, met every row (doc/notes/amplifier.rst, entry 12).
@@ -124,16 +137,25 @@ make check
 `make layout` draws the core into build/layout/core.gds and runs both DRC
 decks, and `make extracted` extracts it and writes the merged netlist that
 the channel's rows simulate. `make crossings` runs the benches at the passive
-corners crossed against the transistor corners, and `make temperature`
-reruns the detector and loop benches at 0, 27 and 70 C at each corner. The
-quasi-static detector law is printed by
-`signoff sim signoff/sutchoprfdet.toml quasi_static --corner tt`.
+corners crossed against the transistor corners. `make span` runs the model
+at each corner and transients of the extracted core at five powers at tt,
+and writes doc/span.csv and doc/span.png. `make temperature` runs the model
+and the loop bench at 0, 27 and 70 C at each corner and writes
+doc/temperature.csv and doc/temperature.png. Both record failed runs in
+their CSV and end in an error. The model's figures at one corner are
+printed by `signoff sim signoff/sutchoprfdet.toml model --corner tt`.
 
 ## 5. Tools
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A kit
 under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the
-sign-off command of this machine. Only a run whose last line is SIGNOFF PASS
+sign-off command of this machine. The plot generators in doc/ (run by
+`make span`, `make temperature` and `python3 doc/curves.py --run`) also need
+matplotlib, which CI does not install because it runs none of them.
+
+The channel has no synthesized logic. The non-overlap generator is a
+transistor-level block with its own row and planted fault, so no OpenROAD
+flow, Icarus reset test or slack check is run. Only a run whose last line is SIGNOFF PASS
 is signed off. While items stand in signoff/pending the run ends SIGNOFF
 OPEN. Every package that the specification names is served here.
 
@@ -143,8 +165,8 @@ OPEN. Every package that the specification names is served here.
 |---|---|
 | spice/ | one subcircuit a block, with core and channel as the levels above |
 | layout/ | the Magic script of the core, its KLayout DRC run, the finger merge, the clock-coupling table and the layout picture's generator |
-| benches/ | one ngspice deck a bench |
+| benches/ | one ngspice deck a bench; benches/model holds the block decks of the model bench |
 | signoff/ | the sign-off configurations of the channel and the core, the locked limits, the crossings configuration and the pending list |
-| sutchoprfdet/ | measurement code called by the benches |
+| sutchoprfdet/ | measurement code called by the benches, the channel model and its bench |
 | tests/ | pytest cases; tests/cases holds inputs written here; tests/faults the planted faults |
-| doc/ | design review table, design notes and the layout picture (generated by layout/render.py) |
+| doc/ | datasheet, design review table, design notes, and the plots with their generators (curves.py, sweeps.py, layout/render.py) and the area estimate (area.py) |
