@@ -293,24 +293,27 @@ simulations of the extracted core at the same corner. Figures marked
      - area
 
 The sensitivity bench reads the last 0.5 us of a 10 us transient from the
-RF-off operating point, with 0.8, 1.6 and 0.3 % of its tail still to come at
-tt, slow and fast. Capacitance-only extraction leaves out the few ohms of
+RF-off operating point, with 0.9, 1.6 and 0.3 % of its tail still to come at
+tt, slow and fast (extracted, sign-off). Capacitance-only extraction leaves out the few ohms of
 wire in the RF loop, so the extracted sensitivity may read 5 to 10 % high.
 The noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis. The channel figure is the responsivity 5 us after the RF is
-applied, which a 16 us run at tt showed to be 87 % of the settled output.
+applied, which one 16 us `signoff sim` run of the extracted core at tt
+showed to be 87 % of the settled output (front-end notes, section 4.8).
 
 The model takes the amplifier's noise at 50 kHz as its chopped baseband
 density, and the detector's as the thermal noise of RV and the isolation
 resistor of both branches. The residual offset in the model is that of its
 own ten seeds (7001 to 7010), which the offset rows do not use, at 15.3,
-15.4 and 19.4 uV at tt, slow and fast.
+15.4 and 19.4 uV at tt, slow and fast (model, sign-off).
 
 6. Output
 =========
 
 The output VOUT = V(VOP) - V(VON) rises with RF power as G times the
-detected voltage, where G is 32.3 V/V (30.2 dB). OUTP - OUTN carries the
+detected voltage, where G is 32.3 V/V (30.2 dB). The figures of this section
+are the model's at the three corners from the sign-off run, except the
+plot. OUTP - OUTN carries the
 signal and a 50 kHz square wave, which is the unchopped offset of the input
 pairs times G (43 mV amplitude at the worst of the model's ten seeds). The
 video filter turns it into a triangle at VOP - VON of 1.1 to 1.7 mV
@@ -323,8 +326,9 @@ amplitude, which is larger than the output at the span's floor (about
 
 A reading taken at a chopper edge carries the triangle's peak as an error.
 The figure below shows OUTP - OUTN and VOP - VON across chopper edges at tt
-for one mismatch sample; VOP - VON is still settling from its initial charge
-in that 70 us record.
+for one mismatch sample of the offset bench on the extracted core, run by
+`python3 doc/curves.py --run`. VOP - VON is still settling from its initial
+charge in that 70 us record.
 
 .. image:: chopper_edges.png
 
@@ -344,7 +348,8 @@ equals the residual offset plus the rms noise in the video bandwidth. Its
 top is the lower of the diode's 1 dB compression point and the power at
 which the output, with its ripple, reaches the amplifier's clip level (the
 output at which the held-phase transfer falls 1 % short of its line, at the
-worst of the ten seeds). The table gives the model's figures at each corner.
+worst of the ten seeds). The table gives the model's figures at each corner
+from the sign-off run.
 
 ====== ========== =========== ============ ============ ============
 Corner Floor      Top (diode) Top (clip)   Top set by   Span
@@ -387,10 +392,15 @@ simulated as an inductor with series resistance and is not part of the
 estimate.
 
 The channel draws 85.7 uW from 1.8 V at tt with the chopper running and no
-RF, from a transient over whole chopper periods on the extracted core.
+RF, from the power bench's transient over whole chopper periods on the
+extracted core (sign-off).
 
 10. Curves
 ==========
+
+The curves below were made by `python3 doc/curves.py --run`, except the
+offset histogram, which reads the sign-off run's samples, and the layout,
+which layout/render.py draws from the core's GDS.
 
 S11 of the extracted core with its match, at each corner:
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sutchoprfdet.model import dbm_to_w  # noqa: E402
 from sutchoprfdet.spice_output import read_figures  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -125,7 +126,7 @@ def span(run_dir, csv_path, png_path):
             rows.append(["transistor", corner, temp, prf, "", "", status])
             continue
         gamma0 = models[corner][0]["sensitivity_qs_v_per_w"] if corner in models else None
-        error = (10 * math.log10(1e-6 * values["detected_transistor_uv"] / (gamma0 * 1e-3 * 10 ** (prf / 10)))
+        error = (10 * math.log10(1e-6 * values["detected_transistor_uv"] / (gamma0 * dbm_to_w(prf)))
                  if gamma0 else "")
         points.append((corner, prf, values["detected_transistor_uv"]))
         rows.append(["transistor", corner, temp, f"{prf:.2f}", f"{values['detected_transistor_uv']:.6g}",
@@ -141,13 +142,13 @@ def span(run_dir, csv_path, png_path):
     for corner, (values, curve) in models.items():
         p = [point["p_dbm"] for point in curve]
         detected = [1e6 * point["detected_v"] for point in curve]
-        line = [1e6 * values["sensitivity_qs_v_per_w"] * 1e-3 * 10 ** (x / 10) for x in p]
+        line = 1e6 * values["sensitivity_qs_v_per_w"] * dbm_to_w(p)
         axes.plot(p, detected, color=COLOURS[corner], label=f"{corner} model, span {values['span_db']:.1f} dB")
         if corner == "tt":
-            axes.fill_between(p, [y * 10 ** -0.1 for y in line], [y * 10 ** 0.1 for y in line],
+            axes.fill_between(p, line * 10 ** -0.1, line * 10 ** 0.1,
                               color="0.85", label="tt square law within 1 dB")
-        floor = 1e6 * (values["offset_model_uv"] + values["noise_video_uv"]) / 1e6 / values["load_transfer"]
-        axes.axhline(floor, color=COLOURS[corner], linestyle=":", linewidth=1)
+        floor_uv = (values["offset_model_uv"] + values["noise_video_uv"]) / values["load_transfer"]
+        axes.axhline(floor_uv, color=COLOURS[corner], linestyle=":", linewidth=1)
         for key in ("floor_dbm", "top_dbm"):
             axes.axvline(values[key], color=COLOURS[corner], linestyle="--", linewidth=0.8)
     if points:

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from sutchoprfdet import measure, model
+from sutchoprfdet.post import print_figure
 from sutchoprfdet.spice_output import read_figures, read_wrdata, require
 
 # Ten mismatch draws of the model's own, apart from the offset rows' seeds
@@ -117,7 +118,6 @@ def detector_block(runner, temp_c):
     return {
         "excited": branches[0],
         "twin": branches[1],
-        "vt": vt,
         "r_video": 1 / g,
         "r_video_circuit": figures["probe_video_ohm"],
         "r_iso": figures["probe_total_ohm"] - figures["probe_video_ohm"],
@@ -175,7 +175,7 @@ def noise_block(runner):
 def transient_block(runner, name, preamble=()):
     folder = runner.run(name, DECKS / "transient.sp", preamble=preamble)
     names = ["v_off", "v_early", "v_prev", "v_on"]
-    v_off, v_early, v_prev, v_on = require(read_figures(folder / "transient.txt", known=names), names)
+    v_off, v_early, v_prev, v_on = require(read_figures(folder / "detected.txt", known=names), names)
     v_settled, rest_pct = measure.settled(v_early, v_prev, v_on, v_off)
     return v_settled - v_off, v_on - v_off, rest_pct
 
@@ -183,12 +183,6 @@ def transient_block(runner, name, preamble=()):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-
-def show(name, value):
-    if not math.isfinite(value):
-        raise BlockFailed(f"expected a finite {name}, found {value}")
-    print(f"{name} = {value:.6g}", flush=True)
-
 
 def write_curve(path, channel, span):
     low = math.floor(span.floor_dbm) - 10
@@ -206,76 +200,76 @@ def write_curve(path, channel, span):
 
 def run_model(runner, temp_c, with_transient):
     detector = detector_block(runner, temp_c)
-    show("rv_kohm", detector["r_video"] / 1e3)
-    show("rv_circuit_kohm", detector["r_video_circuit"] / 1e3)
-    show("riso_kohm", detector["r_iso"] / 1e3)
-    show("gate_coupling", detector["coupling"])
-    show("law_fit_error_pct", detector["law_fit_pct"])
+    print_figure("rv_kohm", detector["r_video"] / 1e3)
+    print_figure("rv_circuit_kohm", detector["r_video_circuit"] / 1e3)
+    print_figure("riso_kohm", detector["r_iso"] / 1e3)
+    print_figure("gate_coupling", detector["coupling"])
+    print_figure("law_fit_error_pct", detector["law_fit_pct"])
     excited, twin = detector["excited"], detector["twin"]
     gamma0 = model.sensitivity(excited, twin)
-    show("sensitivity_qs_v_per_w", gamma0)
-    show("drain_amplitude_40dbm_mv", 1e3 * detector["amplitude_40dbm"])
+    print_figure("sensitivity_qs_v_per_w", gamma0)
+    print_figure("drain_amplitude_40dbm_mv", 1e3 * detector["amplitude_40dbm"])
 
     load = model.load_transfer(F_CHOP_HZ, detector["c_gate"], detector["r_video"], detector["r_iso"])
-    show("switched_gate_pf", 1e12 * detector["c_gate"])
-    show("load_transfer", load)
+    print_figure("switched_gate_pf", 1e12 * detector["c_gate"])
+    print_figure("load_transfer", load)
 
     samples = offset_block(runner)
     worst_seed, _, worst_ripple_v = max(samples, key=lambda sample: abs(sample[2]))
     gain, ripple_v, clip_input_v = clip_block(runner, worst_seed)
-    show("gain_db", 20 * math.log10(gain))
-    show("gain_error_db", model.gain_error_db(gain))
-    show("worst_ripple_seed", worst_seed)
-    show("ripple_transient_mv", 1e3 * abs(worst_ripple_v))
-    show("ripple_mv", 1e3 * abs(ripple_v))
+    print_figure("gain_db", 20 * math.log10(gain))
+    print_figure("gain_error_db", model.gain_error_db(gain))
+    print_figure("worst_ripple_seed", worst_seed)
+    print_figure("ripple_transient_mv", 1e3 * abs(worst_ripple_v))
+    print_figure("ripple_mv", 1e3 * abs(ripple_v))
     clip_v = model.clip_level(gain, clip_input_v, ripple_v)
-    show("clip_level_mv", 1e3 * clip_v)
-    show("clip_input_mv", 1e3 * clip_input_v)
+    print_figure("clip_level_mv", 1e3 * clip_v)
+    print_figure("clip_input_mv", 1e3 * clip_input_v)
 
     offsets_v = [mean_v / gain for _, mean_v, _ in samples]
     offset_v = model.residual_offset(offsets_v)
-    show("offset_model_uv", 1e6 * offset_v)
+    print_figure("offset_model_uv", 1e6 * offset_v)
 
     amplifier, bandwidth_hz, corner_hz, source_ohm = noise_block(runner)
     detector_noise = model.detector_density(temp_c, detector["r_video"], detector["r_iso"])
     density = math.hypot(amplifier, detector_noise)
     noise_v = model.video_noise(density, bandwidth_hz)
-    show("noise_amplifier_nv_rthz", 1e9 * amplifier)
-    show("noise_detector_nv_rthz", 1e9 * detector_noise)
-    show("video_corner_hz", corner_hz)
-    show("vop_source_kohm", source_ohm / 1e3)
-    show("noise_bandwidth_hz", bandwidth_hz)
-    show("noise_video_uv", 1e6 * noise_v)
-    show("ripple_video_mv", 1e3 * model.video_ripple(ripple_v, F_CHOP_HZ, corner_hz))
+    print_figure("noise_amplifier_nv_rthz", 1e9 * amplifier)
+    print_figure("noise_detector_nv_rthz", 1e9 * detector_noise)
+    print_figure("video_corner_hz", corner_hz)
+    print_figure("vop_source_kohm", source_ohm / 1e3)
+    print_figure("noise_bandwidth_hz", bandwidth_hz)
+    print_figure("noise_video_uv", 1e6 * noise_v)
+    print_figure("ripple_video_mv", 1e3 * model.video_ripple(ripple_v, F_CHOP_HZ, corner_hz))
 
     channel = model.Channel(excited, twin, load, gain, clip_v, ripple_v, offset_v, noise_v)
     span = model.span(channel)
-    show("floor_dbm", span.floor_dbm)
-    show("top_compression_dbm", span.compression_dbm)
-    show("top_clip_dbm", span.clip_dbm)
-    show("top_dbm", span.top_dbm)
-    print(f"span top set by {span.top_set_by}", flush=True)
-    show("span_db", span.span_db)
+    print_figure("floor_dbm", span.floor_dbm)
+    print_figure("top_compression_dbm", span.compression_dbm)
+    print_figure("top_clip_dbm", span.clip_dbm)
+    print_figure("top_dbm", span.top_dbm)
+    print(f"span top set by {span.top_set_by}")
+    print_figure("span_db", span.span_db)
     write_curve(runner.out_dir / "model_curve.csv", channel, span)
 
     if with_transient:
         model_v = float(model.detected(model.dbm_to_w(AGREEMENT_DBM), excited, twin))
         transistor_v, last_window_v, rest_pct = transient_block(
             runner, "transient", preamble=[f".param prf_dbm={AGREEMENT_DBM}"])
-        show("detected_model_uv", 1e6 * model_v)
-        show("detected_transistor_uv", 1e6 * transistor_v)
-        show("detected_last_window_uv", 1e6 * last_window_v)
-        show("transistor_unsettled_pct", rest_pct)
-        show("agreement_db", model.agreement_db(model_v, transistor_v))
+        print_figure("detected_model_uv", 1e6 * model_v)
+        print_figure("detected_transistor_uv", 1e6 * transistor_v)
+        print_figure("detected_last_window_uv", 1e6 * last_window_v)
+        print_figure("transistor_unsettled_pct", rest_pct)
+        print_figure("agreement_db", model.agreement_db(model_v, transistor_v))
 
 
 def run_point(runner):
     if not re.search(r"(?m)^\.param prf_dbm=", runner.header):
         raise BlockFailed("expected the input power as prf_dbm from the run (--at prf_dbm=...)")
     transistor_v, last_window_v, rest_pct = transient_block(runner, "transient")
-    show("detected_transistor_uv", 1e6 * transistor_v)
-    show("detected_last_window_uv", 1e6 * last_window_v)
-    show("transistor_unsettled_pct", rest_pct)
+    print_figure("detected_transistor_uv", 1e6 * transistor_v)
+    print_figure("detected_last_window_uv", 1e6 * last_window_v)
+    print_figure("transistor_unsettled_pct", rest_pct)
 
 
 # ----------------------------------------------------------------------------

@@ -52,7 +52,12 @@ def detected_over_power(arguments, name):
 
 
 def sensitivity(arguments):
-    detected_over_power(arguments, "sensitivity_v_per_w")
+    # the figure is the last window's; the rest of its tail is stated beside it
+    names = ["v_early", "v_prev", "v_on", "v_off"]
+    v_early, v_prev, v_on, v_off = require(read_figures(run_file(arguments.file), known=names), names)
+    unsettled_pct = measure.settled(v_early, v_prev, v_on, v_off)[1]
+    print_figure("sensitivity_v_per_w", measure.sensitivity_v_per_w(v_on, v_off, arguments.p_dbm))
+    print_figure("sensitivity_unsettled_pct", unsettled_pct)
 
 
 def responsivity(arguments):

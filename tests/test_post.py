@@ -48,11 +48,19 @@ def test_offset_of_square():
     assert figure(result) == ("offset_uv", pytest.approx(100, rel=1e-5))
 
 
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.strip().splitlines())}
+
+
 def test_sensitivity_and_its_swapped_sign():
-    result = post("sensitivity", "tests/cases/detected.txt", "--p-dbm", "-40")
-    assert figure(result) == ("sensitivity_v_per_w", pytest.approx(2000, rel=1e-5))
-    result = post("sensitivity", "tests/cases/detected_swapped.txt", "--p-dbm", "-40")
-    assert figure(result) == ("sensitivity_v_per_w", pytest.approx(-2000, rel=1e-5))
+    # 0.2 mV over 0.1 uW, with a last step of 1 uV halving: 1 uV still to come
+    values = figures(post("sensitivity", "tests/cases/sensitivity_windows.txt", "--p-dbm", "-40"))
+    assert values["sensitivity_v_per_w"] == pytest.approx(2000, rel=1e-5)
+    assert values["sensitivity_unsettled_pct"] == pytest.approx(100 * 1e-6 / 201e-6, rel=1e-5)
+    values = figures(post("sensitivity", "tests/cases/sensitivity_swapped.txt", "--p-dbm", "-40"))
+    assert values["sensitivity_v_per_w"] == pytest.approx(-2000, rel=1e-5)
 
 
 # 0.3 V over 1 uW
@@ -72,8 +80,8 @@ def test_responsivity_of_channel():
     (["s11", "tests/cases/absent.dat"],                   "found none"),
     (["offset", "tests/cases/rc_port.dat", "--period-us", "20", "--settle-us", "10", "--gain", "10"],
      "expected 2 columns, found 3"),
-    (["sensitivity", "tests/cases/detected_no_number.txt", "--p-dbm", "-40"], "for 'v_on'"),
-    (["sensitivity", "tests/cases/detected_missing.txt", "--p-dbm", "-40"],   "found no v_on"),
+    (["sensitivity", "tests/cases/sensitivity_no_number.txt", "--p-dbm", "-40"], "for 'v_on'"),
+    (["sensitivity", "tests/cases/sensitivity_missing.txt", "--p-dbm", "-40"],   "found no v_on"),
 ])
 def test_garbled_input_exits_non_zero(arguments, message):
     result = post(*arguments)

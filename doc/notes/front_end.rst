@@ -182,7 +182,7 @@ runs 10 us from the RF-off operating point, reads the last 0.5 us, and prints
 sensitivity_unsettled_pct, the rest of a geometric tail through its last
 three 0.5 us windows.
 
-The quasi-static law (bench quasi_static) takes the RF amplitudes at the
+The quasi-static law (bench quasi_static, now the model's detector deck) takes the RF amplitudes at the
 excited drain and gate from an AC run of the same fixture, and the DC
 conductance and the curvature of the four detector units along the coupling
 from DC sweeps in 1 and 2 mV steps, extrapolated to a zero step. The table
@@ -252,7 +252,11 @@ channel, CPU (s)                      585        585        593
 ===================================== ========== ========== ==========
 
 The slow corner's larger RV leaves 1.6% of its sensitivity unsettled at
-10 us, which the row's margin covers many times over. The settled share of
+10 us, which the row's margin covers many times over. The bench's transient
+is now one include (benches/rf_transient.inc) shared with the model, and its
+post-processing takes the unsettled share from the model's tail estimate
+(measure.settled), which gives 0.89, 1.61 and 0.33 % for the same figures
+(`signoff sim`, extracted core). The settled share of
 the channel figure was measured on the first merge only, and the two merges
 differ by 6% in the figure itself.
 

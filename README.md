@@ -57,7 +57,7 @@ demodulating chopper) is drawn in Magic by layout/core.tcl and occupies
 configuration, signoff/core.toml, passes DRC (Magic's full rules and the
 kit's KLayout deck), LVS and extraction, with S11 of the extracted core and
 its match at -20.0, -15.7 and -16.5 dB (tt, slow, fast) and its planted
-layout fault caught: SIGNOFF PASS.
+layout fault caught: SIGNOFF PASS in the `make signoff` run below.
 
 The figures below are from one `make signoff` on 2026-12-24, before the
 closing CI run. The datasheet (doc/datasheet.rst) gives every figure with
@@ -95,7 +95,7 @@ The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks and
 take a 10 ps step. Halving the step moved the sensitivity by 0.33% and the
 channel figure by 0.22%, and the settled sensitivity lies 2.6% under the
 quasi-static law at tt (doc/notes/front_end.rst, section 4.8). The
-sensitivity bench reads the last 0.5 us of 10 us, with 0.8, 1.6 and 0.3% of
+sensitivity bench reads the last 0.5 us of 10 us, with 0.9, 1.6 and 0.3% of
 its tail still to come at tt, slow and fast. The channel figure is the
 responsivity at 5 us from the RF-off operating point, which a 16 us run at
 tt showed to be 87% of the settled output. Capacitance-only extraction
