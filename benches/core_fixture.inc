@@ -8,7 +8,7 @@
 * phase1 = 0 opens every input switch.
 .param phase1=1
 vdd    vdd  0    {vdd}
-xbias  vbn  vbp  vcm  vgb  vdd  0  bias
+xbias  vbn  vbp  vcm  vgb  vsh  vdd  0  bias
 vp1    p1   0    {vdd*phase1}
 vp1b   p1b  0    {vdd*(1 - phase1)}
 vp2    p2   0    0
@@ -18,9 +18,10 @@ vp2b   p2b  0    {vdd}
 * match and core, RF at node rf
 * ----------------------------------------------------------------------------
 xmatch rf   rfin 0    match
-xcore  rfin vgb  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
+xcore  rfin vgb  vsh  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
 cwrfin rfin 0    5f
 cwvgb  vgb  0    10f
+cwvsh  vsh  0    10f
 
 * ----------------------------------------------------------------------------
 * amplifier side of the core

@@ -9,12 +9,12 @@ detector video resistance at zero bias
 
 * supply and bias
 vdd   vdd  0  {vdd}
-xbias vbn vbp vcm vgb vdd 0 bias
+xbias vbn vbp vcm vgb vsh vdd 0 bias
 
 * RF port terminated, no drive
 rsrc  rf   0  50
 xmatch rf rfin 0 match
-xdet  rfin vgb vdet vref 0 detector
+xdet  rfin vgb vsh vdet vref 0 detector
 
 * bias loads seen in the channel
 xlp1  dlp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

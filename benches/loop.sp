@@ -16,7 +16,7 @@ amplifier loop gain, phase margins, closed-loop gain and clip level
 
 * supply, bias, clock held in the straight phase
 vdd    vdd  0    {vdd}
-xbias  vbn  vbp  vcm  vgb  vdd 0 bias
+xbias  vbn  vbp  vcm  vgb  vsh  vdd 0 bias
 vclk   clk0 0    {vdd}
 rclk   clk0 clk  1k
 xclk   clk  p1   p1b  p2   p2b vdd 0 nonoverlap

@@ -134,6 +134,8 @@ proc draw_detector {} {
     set rg_l         41.38
     set rg_count     29
     set riso_l       19
+    set shunt_w      2.5
+    set shunt_l      1
 
     # floorplan (um); dx counts outwards from the axis between the branches
     set half         50.0
@@ -445,13 +447,44 @@ proc draw_detector {} {
     det_rect m2 [det_x -1 [expr {$rg_inner + 0.4}]] $v1 [det_x 1 [expr {$rg_inner + 0.4}]] $v2
     det_rect m2 [expr {$xc + 3.0}] $v1 [expr {$xc + 3.6}] $height
 
+    # ------------------------------------------------------------------
+    # video shunt between the output risers
+    # ------------------------------------------------------------------
+
+    # The device sits on the axis under the VSS strip, its channel across
+    # the axis, so it loads both risers through equal lengths of metal 2.
+    set sh_y 144.0
+    det_place sky130_fd_pr__nfet_01v8_lvt msh $xc $sh_y 0 w $shunt_w l $shunt_l nf 1 guard 0
+    set sd_in  [expr {$shunt_l / 2.0 + 0.03}]
+    set sd_out [expr {$shunt_l / 2.0 + 0.6}]
+    set sd_h   [expr {$shunt_w / 2.0 - 0.1}]
+    foreach side {-1 1} riser [list [expr {$video_c}] [expr {$video_c}]] {
+        det_mrect m1 $side $sd_in [expr {$sh_y - $sd_h}] $sd_out [expr {$sh_y + $sd_h}]
+        det_mvia $side [expr {$sd_out - 0.36}] [expr {$sh_y - $sd_h + 0.2}] [expr {$sd_out - 0.1}] [expr {$sh_y + $sd_h - 0.2}]
+        det_mrect m2 $side [expr {$sd_out - 0.42}] [expr {$sh_y - $sd_h + 0.2}] [expr {$riser + 1.0}] [expr {$sh_y + $sd_h - 0.2}]
+        det_mstack $side [expr {$riser - 1.0}] [expr {$sh_y - $sd_h + 0.2}] [expr {$riser + 1.0}] [expr {$sh_y + $sd_h - 0.2}] 2 4
+    }
+
+    # substrate tap under the device, tied to the VSS strip
+    det_tap [expr {$xc - 2.5}] [expr {$sh_y - 3.7}] [expr {$xc + 2.5}] [expr {$sh_y - 3.2}]
+    det_stack [expr {$xc - 0.9}] [expr {$sh_y - 3.8}] [expr {$xc + 0.9}] [expr {$sh_y - 3.1}] 1 3
+
+    # gate from its upper contact to a metal 3 line at the top edge
+    set gc [expr {$sh_y + $shunt_w / 2.0 + 0.16}]
+    det_rect m1 [expr {$xc - 0.48}] $gc [expr {$xc + 0.48}] [expr {$gc + 1.5}]
+    det_via [expr {$xc - 0.35}] [expr {$gc + 0.9}] [expr {$xc + 0.35}] [expr {$gc + 1.4}] 1 2
+    det_rect m2 [expr {$xc - 3.6}] [expr {$gc + 0.8}] [expr {$xc + 0.45}] [expr {$gc + 1.5}]
+    det_stack [expr {$xc - 3.6}] [expr {$gc + 0.8}] [expr {$xc - 2.8}] [expr {$gc + 1.5}] 2 3
+    det_rect m3 [expr {$xc - 3.5}] [expr {$gc + 0.8}] [expr {$xc - 2.9}] $height
+
     det_label rfin metal3 0 [expr {$blk_y0 - 5.0}] $ring_w [expr {$blk_y1 + 5.0}] 1
     det_label vgb  metal2 [expr {$xc + 3.0}] $top_in [expr {$xc + 3.6}] $height 2
+    det_label vsh  metal3 [expr {$xc - 3.5}] $top_in [expr {$xc - 2.9}] $height 3
     lassign $vdet_y v1 v2
-    det_label vdet metal2 [expr {$width - $ring_w}] $v1 $width $v2 3
+    det_label vdet metal2 [expr {$width - $ring_w}] $v1 $width $v2 4
     lassign $vref_y v1 v2
-    det_label vref metal2 [expr {$width - $ring_w}] $v1 $width $v2 4
-    det_label vss  metal2 0 $s1 $ring_w $s2 5
+    det_label vref metal2 [expr {$width - $ring_w}] $v1 $width $v2 5
+    det_label vss  metal2 0 $s1 $ring_w $s2 6
 
     select clear
     box values 0 0 0 0
@@ -1063,6 +1096,7 @@ proc draw_core {} {
     set ports {
         rfin   det    metal3     0.0     7.4      1.2    38.3
         vgb    det    metal2    53.0   155.8     53.6   157.0
+        vsh    det    metal3    46.5   155.8     47.1   157.0
         fbp    input  metal2    49.36    2.74    49.96    3.06
         fbn    input  metal2    49.36   -3.06    49.96   -2.74
         tails  input  metal3   -21.03   37.255  -20.43   37.855

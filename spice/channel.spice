@@ -8,7 +8,7 @@
 * signal path
 * ----------------------------------------------------------------------------
 xmatch rf    rfin  vss                                             match
-xcore  rfin  vgb   fbp  fbn  tails tailf da db sa sb p1 p1b p2 p2b vdd vss core
+xcore  rfin  vgb   vsh  fbp  fbn  tails tailf da db sa sb p1 p1b p2 p2b vdd vss core
 xamp   tails tailf da   db   sa    sb    cm outp outn p1b p2b vbp vcm vdd vss fdda
 xdiv   outp  outn  fbp  fbn  cm    vss                             divider
 xvf    outp  outn  vop  von  vss                                   video_filter
@@ -17,7 +17,7 @@ xvf    outp  outn  vop  von  vss                                   video_filter
 * clock and bias
 * ----------------------------------------------------------------------------
 xclk   clk   p1    p1b  p2   p2b   vdd   vss                       nonoverlap
-xbias  vbn   vbp   vcm  vgb  vdd   vss                             bias
+xbias  vbn   vbp   vcm  vgb  vsh  vdd   vss                       bias
 
 * ----------------------------------------------------------------------------
 * wire-load estimates
@@ -39,6 +39,7 @@ cw_p1b   p1b   vss 30f
 cw_p2    p2    vss 30f
 cw_p2b   p2b   vss 30f
 cw_vgb   vgb   vss 10f
+cw_vsh   vsh   vss 10f
 cw_rfin  rfin  vss 5f
 
 .ends channel

@@ -5,10 +5,10 @@
 * The straight phase maps VREF to the positive gate, because VDET swings
 * negative with RF power.
 
-.subckt core rfin vgb fbp fbn tails tailf da db sa sb p1 p1b p2 p2b vdd vss
+.subckt core rfin vgb vsh fbp fbn tails tailf da db sa sb p1 p1b p2 p2b vdd vss
 
 * detector and its twin
-xdet   rfin vgb vdet vref vss                         detector
+xdet   rfin vgb vsh vdet vref vss                     detector
 
 * input and feedback choppers
 xchin  vref vdet gsp  gsn  p1 p1b p2 p2b vdd vss      chopper_tg

@@ -5,7 +5,7 @@
 * Every MIM lists its top plate first, as LVS reads the drawn cap. The kit's
 * MIM generator stops at 30 um, so each 38 um cap is four equal units.
 
-.subckt detector rfin vgb vdet vref vss
+.subckt detector rfin vgb vsh vdet vref vss
 
 * ----------------------------------------------------------------------------
 * excited branch A
@@ -69,5 +69,14 @@ xcpb  db   vss  sky130_fd_pr__cap_mim_m3_1   w=3.8  l=3.8
 
 xrib  db   vref vss sky130_fd_pr__res_high_po_0p35 l=19
 xcvb  vref vss  sky130_fd_pr__cap_mim_m3_1   w=15.7 l=15.7
+
+* ----------------------------------------------------------------------------
+* video shunt
+* ----------------------------------------------------------------------------
+
+* The shunt's conductance is I / VT of its subthreshold current, which falls
+* as the die warms, so VREF - VDET is divided down more when cold. No DC
+* flows, because VDET and VREF both sit at 0 V.
+xmsh  vdet vsh vref vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ a27 near 0.77
 
 .ends detector

@@ -133,34 +133,94 @@ class Branch:
         return (0.3 * (self.law.v[-1] - self.law.v[0]) / self.alpha) ** 2 if self.alpha else math.inf
 
 
-def detected(p_w, excited, twin):
+# ----------------------------------------------------------------------------
+# Video network
+# ----------------------------------------------------------------------------
+# The excited drain drives its isolation resistor, the video shunt, the twin's
+# isolation resistor and the twin. With In(V) the current drawn at a drain
+# voltage V, the shift under RF solves
+#   mean over theta of I(V0 + A cos theta) + In(V0) = 0
+# and VREF - VDET is minus the shunt's voltage at V0. For small A the
+# detected voltage is the open-circuit one times
+#   attenuation = s' g / (g + gn)
+# with gn the network's conductance and s' the slope of the shunt voltage.
+
+
+@dataclass(frozen=True)
+class Network:
+    current: Law      # current drawn from the excited drain, A
+    drop: Law         # VDET - VREF over the excited drain voltage, V
+
+
+def network(v, current, drop):
+    return Network(spline_law(v, current), spline_law(v, drop))
+
+
+def attenuation(net, law):
+    if net is None:
+        return 1.0
+    g, _ = law_slope_and_curvature(law)
+    gn, _ = law_slope_and_curvature(net.current)
+    slope, _ = law_slope_and_curvature(net.drop)
+    return slope * g / (g + gn)
+
+
+def loaded_shift(amplitude, law, net):
+    low = max(law.v[0] + amplitude, net.current.v[0])
+    high = min(law.v[-1] - amplitude, net.current.v[-1])
+    if not low < high:
+        raise ValueError(f"expected an amplitude inside the law's sweep, found {amplitude:.4g} V")
+    balance = lambda v0: (np.mean(law_current(law, v0 + amplitude * np.cos(PHASES)))
+                          + law_current(net.current, v0))
+    if not (balance(low) < 0 < balance(high)):
+        raise ValueError(f"expected a loaded shift inside the sweep at {amplitude:.4g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if balance(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def detected(p_w, excited, twin, net=None):
     # VREF - VDET, the twin's small RF pick-up subtracted
     root_p = np.sqrt(p_w)
-    return shift(twin.alpha * root_p, twin.law) - shift(excited.alpha * root_p, excited.law)
+    twin_v = shift(twin.alpha * root_p, twin.law)
+    if net is None:
+        return twin_v - shift(excited.alpha * root_p, excited.law)
+
+    # The twin's pick-up is a small term, so it takes the small-signal
+    # attenuation rather than a loaded solution of its own.
+    excited_v = np.vectorize(lambda a: float(law_current(net.drop, loaded_shift(a, excited.law, net))),
+                             otypes=[float])(excited.alpha * root_p)
+    return attenuation(net, twin.law) * twin_v - excited_v
 
 
-def sensitivity(excited, twin):
+def sensitivity(excited, twin, net=None):
     # gamma0, the small-signal limit of detected / P
     terms = []
     for branch in (excited, twin):
         g, c = law_slope_and_curvature(branch.law)
-        terms.append(c / g * branch.alpha ** 2 / 4)
+        terms.append(c / g * branch.alpha ** 2 / 4 * attenuation(net, branch.law))
     return terms[0] - terms[1]
 
 
-def law_error_db(p_w, excited, twin):
+def law_error_db(p_w, excited, twin, net=None):
     # input-power error of a reading through gamma0
-    return 10 * np.log10(detected(p_w, excited, twin) / (sensitivity(excited, twin) * p_w))
+    return 10 * np.log10(detected(p_w, excited, twin, net) / (sensitivity(excited, twin, net) * p_w))
 
 
 # ----------------------------------------------------------------------------
 # Input chopper load
 # ----------------------------------------------------------------------------
 # Each half period the chopper swaps the signal pair's gates between VREF and
-# VDET, so each branch delivers 2 f Cg Vd on average through RV + Riso.
+# VDET, so the detector delivers 2 f Cg Vd on average through its differential
+# source resistance, 2 (RV + Riso) in parallel with the video shunt.
 
-def load_transfer(f_chop, c_gate, r_video, r_iso):
-    return 1 / (1 + 4 * f_chop * c_gate * (r_video + r_iso))
+def load_transfer(f_chop, c_gate, r_source):
+    # r_source is the differential source resistance at VREF - VDET
+    return 1 / (1 + 2 * f_chop * c_gate * r_source)
 
 
 # ----------------------------------------------------------------------------
@@ -193,9 +253,10 @@ def residual_offset(offsets_v):
     return abs(np.mean(x)) + 3 * np.std(x, ddof=1)
 
 
-def detector_density(temp_c, r_video, r_iso):
-    # thermal noise of both branches, V/rtHz
-    return math.sqrt(2 * 4 * BOLTZMANN * (temp_c + 273.15) * (r_video + r_iso))
+def detector_density(temp_c, r_source):
+    # Every element carries no DC, so the noise at VREF - VDET is the thermal
+    # noise of the differential source resistance, V/rtHz.
+    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * r_source)
 
 
 def noise_bandwidth(freq_hz, h):
@@ -237,10 +298,11 @@ class Channel:
     ripple_v: float       # chopper ripple amplitude at OUTP - OUTN
     offset_v: float       # residual offset, input-referred
     noise_v: float        # rms noise in the video bandwidth, input-referred
+    net: Network = None   # video network, None for an open drain
 
 
 def output(p_w, channel):
-    return channel.gain * channel.load * detected(p_w, channel.excited, channel.twin)
+    return channel.gain * channel.load * detected(p_w, channel.excited, channel.twin, channel.net)
 
 
 def solve_dbm(function, target, low_dbm=-100.0, high_dbm=20.0):
@@ -263,12 +325,14 @@ def highest_dbm(channel):
 
 def floor_dbm(channel):
     level = channel.offset_v + channel.noise_v
-    return solve_dbm(lambda p: channel.load * detected(dbm_to_w(p), channel.excited, channel.twin),
+    return solve_dbm(lambda p: channel.load * detected(dbm_to_w(p), channel.excited, channel.twin,
+                                                       channel.net),
                      level, high_dbm=highest_dbm(channel))
 
 
 def compression_dbm(channel, error_db=-1.0):
-    return solve_dbm(lambda p: -law_error_db(dbm_to_w(p), channel.excited, channel.twin),
+    return solve_dbm(lambda p: -law_error_db(dbm_to_w(p), channel.excited, channel.twin,
+                                             channel.net),
                      -error_db, high_dbm=highest_dbm(channel))
 
 

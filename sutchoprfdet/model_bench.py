@@ -101,10 +101,13 @@ def law_fit_error_pct(law, vt, span_v=0.05):
 def detector_block(runner, temp_c):
     folder = runner.run("detector", DECKS / "detector.sp")
     names = ["amplitude_a_v", "amplitude_b_v", "power_w", "coupling_a", "coupling_b",
-             "conductance_s", "probe_total_ohm", "probe_video_ohm", "gate_p_f", "gate_n_f"]
+             "conductance_s", "vsh_v", "probe_total_ohm", "probe_video_ohm", "source_diff_ohm",
+             "gate_p_f", "gate_n_f"]
     figures = dict(zip(names, require(read_figures(folder / "detector.txt", known=names), names)))
     law_a = read_wrdata(folder / "law_a.dat", columns=2)
     law_b = read_wrdata(folder / "law_b.dat", columns=2)
+    table = read_wrdata(folder / "network.dat", columns=4)
+    net = model.network(table[:, 0], table[:, 1], table[:, 3])
 
     vt = model.thermal_voltage(temp_c)
     g = figures["conductance_s"]
@@ -118,9 +121,11 @@ def detector_block(runner, temp_c):
     return {
         "excited": branches[0],
         "twin": branches[1],
+        "net": net,
+        "attenuation": model.attenuation(net, branches[0].law),
+        "vsh": figures["vsh_v"],
         "r_video": 1 / g,
-        "r_video_circuit": figures["probe_video_ohm"],
-        "r_iso": figures["probe_total_ohm"] - figures["probe_video_ohm"],
+        "r_source": figures["source_diff_ohm"],
         "c_gate": (figures["gate_p_f"] + figures["gate_n_f"]) / 2,
         "coupling": figures["coupling_a"],
         "amplitude_40dbm": figures["amplitude_a_v"],
@@ -193,24 +198,25 @@ def write_curve(path, channel, span):
         file.write("# written by sutchoprfdet/model_bench.py from the model of one corner\n")
         file.write("p_dbm,detected_v,output_v,error_db\n")
         for p, w in zip(p_dbm, p_w):
-            detected = model.detected(w, channel.excited, channel.twin)
-            error = model.law_error_db(w, channel.excited, channel.twin)
+            detected = model.detected(w, channel.excited, channel.twin, channel.net)
+            error = model.law_error_db(w, channel.excited, channel.twin, channel.net)
             file.write(f"{p:.2f},{detected:.6e},{model.output(w, channel):.6e},{error:.5f}\n")
 
 
 def run_model(runner, temp_c, with_transient):
     detector = detector_block(runner, temp_c)
     print_figure("rv_kohm", detector["r_video"] / 1e3)
-    print_figure("rv_circuit_kohm", detector["r_video_circuit"] / 1e3)
-    print_figure("riso_kohm", detector["r_iso"] / 1e3)
+    print_figure("source_diff_kohm", detector["r_source"] / 1e3)
+    print_figure("shunt_gate_mv", 1e3 * detector["vsh"])
+    print_figure("shunt_attenuation", detector["attenuation"])
     print_figure("gate_coupling", detector["coupling"])
     print_figure("law_fit_error_pct", detector["law_fit_pct"])
-    excited, twin = detector["excited"], detector["twin"]
-    gamma0 = model.sensitivity(excited, twin)
+    excited, twin, net = detector["excited"], detector["twin"], detector["net"]
+    gamma0 = model.sensitivity(excited, twin, net)
     print_figure("sensitivity_qs_v_per_w", gamma0)
     print_figure("drain_amplitude_40dbm_mv", 1e3 * detector["amplitude_40dbm"])
 
-    load = model.load_transfer(F_CHOP_HZ, detector["c_gate"], detector["r_video"], detector["r_iso"])
+    load = model.load_transfer(F_CHOP_HZ, detector["c_gate"], detector["r_source"])
     print_figure("switched_gate_pf", 1e12 * detector["c_gate"])
     print_figure("load_transfer", load)
 
@@ -231,7 +237,7 @@ def run_model(runner, temp_c, with_transient):
     print_figure("offset_model_uv", 1e6 * offset_v)
 
     amplifier, bandwidth_hz, corner_hz, source_ohm = noise_block(runner)
-    detector_noise = model.detector_density(temp_c, detector["r_video"], detector["r_iso"])
+    detector_noise = model.detector_density(temp_c, detector["r_source"])
     density = math.hypot(amplifier, detector_noise)
     noise_v = model.video_noise(density, bandwidth_hz)
     print_figure("noise_amplifier_nv_rthz", 1e9 * amplifier)
@@ -242,7 +248,7 @@ def run_model(runner, temp_c, with_transient):
     print_figure("noise_video_uv", 1e6 * noise_v)
     print_figure("ripple_video_mv", 1e3 * model.video_ripple(ripple_v, F_CHOP_HZ, corner_hz))
 
-    channel = model.Channel(excited, twin, load, gain, clip_v, ripple_v, offset_v, noise_v)
+    channel = model.Channel(excited, twin, load, gain, clip_v, ripple_v, offset_v, noise_v, net)
     span = model.span(channel)
     print_figure("floor_dbm", span.floor_dbm)
     print_figure("top_compression_dbm", span.compression_dbm)
@@ -253,7 +259,7 @@ def run_model(runner, temp_c, with_transient):
     write_curve(runner.out_dir / "model_curve.csv", channel, span)
 
     if with_transient:
-        model_v = float(model.detected(model.dbm_to_w(AGREEMENT_DBM), excited, twin))
+        model_v = float(model.detected(model.dbm_to_w(AGREEMENT_DBM), excited, twin, net))
         transistor_v, last_window_v, rest_pct = transient_block(
             runner, "transient", preamble=[f".param prf_dbm={AGREEMENT_DBM}"])
         print_figure("detected_model_uv", 1e6 * model_v)

@@ -173,14 +173,14 @@ def test_noise_integral_of_a_white_density_over_a_known_band():
     assert model.video_noise(80e-9, bandwidth) == pytest.approx(80e-9 * math.sqrt(1000), rel=0.001)
 
 
-def test_detector_density_is_both_branches_thermal_noise():
-    expected = math.sqrt(2 * 4 * 1.380649e-23 * 300.15 * 120e3)
-    assert model.detector_density(27.0, 100e3, 20e3) == pytest.approx(expected)
+def test_detector_density_is_the_source_resistance_thermal_noise():
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 240e3)
+    assert model.detector_density(27.0, 240e3) == pytest.approx(expected)
     assert 1e9 * expected == pytest.approx(63.1, abs=0.1)
 
 
 def test_load_transfer_of_the_switched_gates():
-    assert model.load_transfer(50e3, 1e-12, 100e3, 25e3) == pytest.approx(1 / 1.025)
+    assert model.load_transfer(50e3, 1e-12, 250e3) == pytest.approx(1 / 1.025)
 
 
 def test_video_ripple_of_a_square_wave_through_one_pole():
@@ -269,19 +269,31 @@ def detector_outputs(folder):
         "coupling_a = 0.93\n"
         "coupling_b = 0.93\n"
         "conductance_s = 9.0e-06\n"
+        "vsh_v = 0.35\n"
         "probe_total_ohm = 131111.1\n"
         "probe_video_ohm = 111111.1\n"
+        "source_diff_ohm = 180000.0\n"
         "gate_p_f = 6.4e-13\n"
         "gate_n_f = 6.6e-13\n")
     write_law(folder / "law_a.dat")
     write_law(folder / "law_b.dat")
+    v, current, drop = linear_network(3e-6, 0.6)
+    (folder / "network.dat").write_text("".join(f" {x:.9e}  {i:.9e}  {x:.9e}  {d:.9e}\n"
+                                                for x, i, d in zip(v, current, drop)))
     return CannedRunner(folder)
+
+
+def linear_network(conductance, slope):
+    v = np.arange(-600, 601) * 0.5e-3
+    return v, conductance * v, slope * v
 
 
 def test_detector_block_reads_its_outputs(tmp_path):
     detector = model_bench.detector_block(detector_outputs(tmp_path / "detector"), 27.0)
     assert detector["r_video"] == pytest.approx(1 / 9.0e-6)
-    assert detector["r_iso"] == pytest.approx(20e3)
+    assert detector["r_source"] == pytest.approx(180e3)
+    assert detector["vsh"] == pytest.approx(0.35)
+    assert detector["attenuation"] == pytest.approx(0.6 * 9e-6 / 12e-6, rel=1e-6)
     assert detector["c_gate"] == pytest.approx(0.65e-12)
     assert detector["excited"].alpha == pytest.approx(7.65e-3 / math.sqrt(1e-7))
     assert model.sensitivity(detector["excited"], detector["twin"]) == pytest.approx(
@@ -352,3 +364,52 @@ def test_the_bench_needs_the_sign_off_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 1
     assert "sign-off environment" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Video network
+# ----------------------------------------------------------------------------
+
+def test_an_open_network_leaves_the_open_circuit_law():
+    excited = model.Branch(LAW_IDEAL, 20.0)
+    twin = model.Branch(LAW_IDEAL, 0.5)
+    net = model.network(*linear_network(0.0, 1.0))
+    p_w = np.array([1e-8, 1e-6, 1e-5])
+    assert model.detected(p_w, excited, twin, net) == pytest.approx(
+        model.detected(p_w, excited, twin), rel=1e-6)
+
+
+def test_a_linear_network_divides_the_small_signal_law():
+    excited = model.Branch(LAW_IDEAL, 20.0)
+    twin = model.Branch(LAW_IDEAL, 0.0)
+    net = model.network(*linear_network(3e-6, 0.6))
+    expected = 0.6 * 9e-6 / 12e-6
+    assert model.attenuation(net, LAW_IDEAL) == pytest.approx(expected, rel=1e-4)
+    assert model.sensitivity(excited, twin, net) == pytest.approx(
+        expected * model.sensitivity(excited, twin), rel=1e-6)
+    p_w = 1e-9
+    assert model.detected(p_w, excited, twin, net) / p_w == pytest.approx(
+        model.sensitivity(excited, twin, net), rel=1e-3)
+
+
+def test_the_loaded_shift_fails_outside_the_network_sweep():
+    net = model.network(*linear_network(3e-6, 0.6))
+    with pytest.raises(ValueError):
+        model.loaded_shift(0.35, LAW_IDEAL, net)
+
+
+def instance_sizes(path, name):
+    for line in open(path):
+        words = line.split()
+        if words and words[0] == name:
+            return [word for word in words if word.startswith(("w=", "l="))]
+    raise AssertionError(f"expected {name} in {path}")
+
+
+def test_the_model_network_copies_the_detector_devices():
+    deck = "benches/model/detector.sp"
+    assert instance_sizes(deck, "xnsh") == instance_sizes("spice/detector.spice", "xmsh")
+    assert instance_sizes(deck, "xnra") == instance_sizes("spice/detector.spice", "xria")
+    assert instance_sizes(deck, "xnrb") == instance_sizes("spice/detector.spice", "xrib")
+    for k in range(1, 5):
+        assert instance_sizes(deck, f"xnb{k}") == instance_sizes("spice/detector.spice", f"xmb{k}")

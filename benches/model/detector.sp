@@ -12,7 +12,7 @@ model block: detector law, RF amplitude, video resistance and switched load
 
 .param prf_dbm=-40
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
-.param coupling=0 iprobe=0 agate_p=0 agate_n=0
+.param coupling=0 iprobe=0 idiff=0 agate_p=0 agate_n=0
 
 * RF source of the sensitivity bench, as an AC source
 vrf    src  0    dc 0 ac {vpk}
@@ -24,6 +24,7 @@ rsrc   src  rf   50
 * A DC current drawn from VDET reads the video resistance behind it. The gate
 * probes hold the input pair's gates at 0 V while every switch is open.
 ivdet  xcore.vdet 0    dc {iprobe}
+idiff  xcore.vdet xcore.vref dc {idiff}
 igsp   0    xcore.gsp  dc 0 ac {agate_p}
 igsn   0    xcore.gsn  dc 0 ac {agate_n}
 rgsp   xcore.gsp  0    1g
@@ -42,6 +43,22 @@ xq1    qd   qg   0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 
 xq2    qd   qg   0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xq3    qd   qg   0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xq4    qd   qg   0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+
+* ----------------------------------------------------------------------------
+* video network behind the excited drain
+* ----------------------------------------------------------------------------
+* A copy of what the excited drain drives at DC: its isolation resistor, the
+* video shunt at the bias block's VSH, the twin's isolation resistor and the
+* twin. Sweeping the drain end gives the current it draws and the voltage
+* across the shunt, which is VDET - VREF.
+vn     nx   0    0
+xnra   nx   nd   0    sky130_fd_pr__res_high_po_0p35 l=19
+xnsh   nd   vsh  nr   0  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnrb   nr   nb   0    sky130_fd_pr__res_high_po_0p35 l=19
+xnb1   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xnb2   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xnb3   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xnb4   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
 .control
 * RF amplitude at both drains and the gate-drain coupling
@@ -80,6 +97,14 @@ dc vs -300m 300m 0.5m
 let id_b = -i(vs)
 wrdata law_b.dat id_b
 
+* video network, same steps as the law
+dc vn -300m 300m 0.5m
+let i_net = -i(vn)
+let v_shunt = v(nd) - v(nr)
+wrdata network.dat i_net v_shunt
+let vsh_v = v(vsh)[0]
+echo "vsh_v = $&vsh_v" >> detector.txt
+
 * video resistance and isolation resistor of the excited branch
 alterparam coupling = 0
 alterparam iprobe = 1n
@@ -89,6 +114,15 @@ let r_total = v(xcore.vdet)/(-1n)
 let r_video = v(xcore.xdet_da)/(-1n)
 echo "probe_total_ohm = $&r_total" >> detector.txt
 echo "probe_video_ohm = $&r_video" >> detector.txt
+
+* differential source resistance at VREF - VDET
+alterparam iprobe = 0
+alterparam idiff = 1n
+reset
+op
+let r_diff = (v(xcore.vref) - v(xcore.vdet))/1n
+echo "source_diff_ohm = $&r_diff" >> detector.txt
+alterparam idiff = 0
 
 * switched capacitance of each signal-pair gate, every switch open
 alterparam iprobe = 0

@@ -1,0 +1,83 @@
+# ============================================================================
+# drift_bench.py   Detector drift over temperature from block runs
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sutchoprfdet import model
+from sutchoprfdet.model_bench import BlockFailed, Runner, detector_block
+from sutchoprfdet.post import print_figure
+
+TEMPS_C = (-40.0, 0.0, 27.0, 70.0, 85.0)
+REFERENCE_C = 27.0
+POWERS_DBM = (-40.0, -25.0)
+
+
+def temperature_header(header, temp_c):
+    text, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", header)
+    if count != 1:
+        raise BlockFailed(f"expected one .temp line in the header, found {count}")
+    return text
+
+
+def gamma_v_per_w(detector, p_dbm):
+    # detected voltage over power at p_dbm, from the model's law
+    p_w = float(model.dbm_to_w(p_dbm))
+    return float(model.detected(p_w, detector["excited"], detector["twin"], detector["net"])) / p_w
+
+
+def drift_db(gammas, reference):
+    return {temp: 10 * math.log10(gamma / gammas[reference]) for temp, gamma in gammas.items()}
+
+
+def run_drift(runner):
+    header = runner.header
+    gammas = {p: {} for p in POWERS_DBM}
+    for temp_c in TEMPS_C:
+        runner.header = temperature_header(header, temp_c)
+        runner.out_dir = runner.root_out / f"temp_{temp_c:g}"
+        detector = detector_block(runner, temp_c)
+        for p_dbm in POWERS_DBM:
+            gammas[p_dbm][temp_c] = gamma_v_per_w(detector, p_dbm)
+        tag = f"{temp_c:g}".replace("-", "m")
+        print_figure(f"rv_kohm_{tag}c", detector["r_video"] / 1e3)
+        print_figure(f"sensitivity_{tag}c_v_per_w", gammas[-40.0][temp_c])
+
+    worst = 0.0
+    for p_dbm in POWERS_DBM:
+        errors = drift_db(gammas[p_dbm], REFERENCE_C)
+        for temp_c, error in errors.items():
+            tag = f"{temp_c:g}".replace("-", "m")
+            print_figure(f"error_{abs(p_dbm):g}dbm_{tag}c_db", error)
+        level = max(abs(e) for e in errors.values())
+        print_figure(f"drift_{abs(p_dbm):g}dbm_db", level)
+        worst = max(worst, level)
+    print_figure("drift_db", worst)
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m sutchoprfdet.drift_bench").parse_args(argv)
+    try:
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BlockFailed(f"expected the sign-off environment, found no {', '.join(missing)}")
+        runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                        os.environ["SIGNOFF_NETLIST"])
+        runner.root_out = runner.out_dir
+        run_drift(runner)
+    except (BlockFailed, ValueError, OSError) as error:
+        print(f"drift bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
