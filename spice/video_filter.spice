@@ -27,9 +27,12 @@ xrn8  rn7   rn8   vss sky130_fd_pr__res_high_po w=0.35 l=175
 xrn9  rn8   von   vss sky130_fd_pr__res_high_po w=0.35 l=175
 
 * Cf, 50 pF across the outputs
+* Two units have the bottom plate (c1) on VON and two on VOP, so that the
+* bottom plate's capacitance to the substrate loads both outputs equally and
+* the output common mode makes no differential error.
 xc1   vop   von   sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xc2   vop   von   sky130_fd_pr__cap_mim_m3_1 w=79 l=79
-xc3   vop   von   sky130_fd_pr__cap_mim_m3_1 w=79 l=79
-xc4   vop   von   sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+xc3   von   vop   sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+xc4   von   vop   sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
 .ends video_filter
