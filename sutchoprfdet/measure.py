@@ -71,6 +71,13 @@ def offset_uv(time_s, v_diff, period_s, settle_s, gain):
     return period_mean(time_s, v_diff, period_s, settle_s) / gain * 1e6
 
 
+def offset_per_step(unstepped_uv, stepped_uv, step_mv):
+    # an alter that never took hold would read as a circuit immune to the step
+    if not abs(step_mv) > 1e-3:
+        raise ValueError(f"expected a threshold step of a millivolt or so, found {step_mv:.6g} mV")
+    return (stepped_uv - unstepped_uv) / step_mv
+
+
 def worst_offset(offsets_uv):
     x = np.asarray(offsets_uv, dtype=float)
     if x.size < 2:

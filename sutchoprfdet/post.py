@@ -45,6 +45,20 @@ def offset(arguments):
     print_figure("offset_uv", offset_uv)
 
 
+def cascode_step(arguments):
+    offsets_uv = []
+    for name in (arguments.unstepped, arguments.stepped):
+        data = read_wrdata(run_file(name), columns=2)
+        offsets_uv.append(measure.offset_uv(data[:, 0], data[:, 1], arguments.period_us * 1e-6,
+                                            arguments.settle_us * 1e-6, arguments.gain))
+    (step_mv,) = require(read_figures(run_file(arguments.step), known=["step_mv"]), ["step_mv"])
+    unstepped_uv, stepped_uv = offsets_uv
+    per_step_uv = measure.offset_per_step(unstepped_uv, stepped_uv, step_mv)
+    print_figure("unstepped_offset_uv", unstepped_uv)
+    print_figure("stepped_offset_uv", stepped_uv)
+    print_figure("cascode_step_uv", per_step_uv)
+
+
 def detected_over_power(arguments, name):
     figures = read_figures(run_file(arguments.file), known=("v_on", "v_off"))
     v_on, v_off = require(figures, ["v_on", "v_off"])
@@ -82,6 +96,16 @@ def parser():
     command.add_argument("--settle-us", type=float, required=True)
     command.add_argument("--gain", type=float, required=True, help="channel gain in V/V")
     command.set_defaults(handler=offset)
+
+    command = commands.add_parser("cascode_step",
+                                  help="offset per mV of one cascode's threshold, from two runs")
+    command.add_argument("unstepped")
+    command.add_argument("stepped")
+    command.add_argument("--step", required=True, help="file that prints step_mv")
+    command.add_argument("--period-us", type=float, required=True)
+    command.add_argument("--settle-us", type=float, required=True)
+    command.add_argument("--gain", type=float, required=True, help="channel gain in V/V")
+    command.set_defaults(handler=cascode_step)
 
     for name, handler in (("sensitivity", sensitivity), ("responsivity", responsivity)):
         command = commands.add_parser(name, help="v_on less v_off over available power")

@@ -54,6 +54,16 @@ def figures(result):
             (line.split(" = ") for line in result.stdout.strip().splitlines())}
 
 
+# the shifted square is 0.5 mV lower, 50 uV at a gain of 10
+def test_cascode_step_of_two_squares():
+    values = figures(post("cascode_step", "tests/cases/square_uneven.dat",
+                          "tests/cases/square_shifted.dat", "--step", "tests/cases/step_1mv.txt",
+                          "--period-us", "20", "--settle-us", "10", "--gain", "10"))
+    assert values["unstepped_offset_uv"] == pytest.approx(100, rel=1e-5)
+    assert values["stepped_offset_uv"] == pytest.approx(50, rel=1e-5)
+    assert values["cascode_step_uv"] == pytest.approx(-50, rel=1e-5)
+
+
 def test_sensitivity_and_its_swapped_sign():
     # 0.2 mV over 0.1 uW, with a last step of 1 uV halving: 1 uV still to come
     values = figures(post("sensitivity", "tests/cases/sensitivity_windows.txt", "--p-dbm", "-40"))
@@ -80,6 +90,9 @@ def test_responsivity_of_channel():
     (["s11", "tests/cases/absent.dat"],                   "found none"),
     (["offset", "tests/cases/rc_port.dat", "--period-us", "20", "--settle-us", "10", "--gain", "10"],
      "expected 2 columns, found 3"),
+    (["cascode_step", "tests/cases/square_uneven.dat", "tests/cases/square_uneven.dat", "--step",
+      "tests/cases/step_none.txt", "--period-us", "20", "--settle-us", "10", "--gain", "10"],
+     "expected a threshold step"),
     (["sensitivity", "tests/cases/sensitivity_no_number.txt", "--p-dbm", "-40"], "for 'v_on'"),
     (["sensitivity", "tests/cases/sensitivity_missing.txt", "--p-dbm", "-40"],   "found no v_on"),
 ])
