@@ -211,3 +211,104 @@ The noise at ff with high resistors comes closest to its row (56.4 against
 of its budget and rise with the resistor corner. The offset of ten seeds at
 ss with low passives (sigma 7.0 uV) is an estimate with a standard error of
 about a quarter of its value.
+
+13. Cascode threshold difference
+--------------------------------
+
+The NMOS cascodes sit after the demodulating chopper, so a threshold
+difference between them is not chopped. Their random mismatch is part of the
+30 samples of the offset rows, but a systematic difference from the layout
+(gradient, well proximity, unequal routing) is not (design review, finding
+21). The cascode_step bench runs the offset bench's transient twice without
+mismatch, the second time with the delvto of one cascode (xmna) raised by
+1 mV, and prints the change of residual offset per millivolt
+(cascode_step_uv). A higher threshold on xmna gives a negative offset. The
+table gives its magnitude from `signoff sim signoff/sutchoprfdet.toml
+cascode_step` with `--corner tt,slow,fast`, and with `--corner fast --at
+vdd=1.62` and `--at temp=85` for the last two lines (schematic of the
+amplifier, extracted core). It also gives the margin that the extracted
+offset rows of entry 11 leave under the specification's 50 uV limit, and
+the systematic difference that would take that margin.
+
+==================== ============ ============ ===========
+Condition            Step (uV/mV) Margin (uV)  Takes (mV)
+==================== ============ ============ ===========
+tt                   22.7         34.8         1.53
+slow                 22.4         33.1         1.48
+fast                 27.7         31.4         1.13
+ff, 70 C, 1.62 V     35.7         25.1         0.70
+ff, 85 C, 1.62 V     50.8
+==================== ============ ============ ===========
+
+The last line is beyond the operating range and has no offset row, so no
+margin is given. The offset bench was not run there.
+
+A 1 mV step moves the cascode's source, which the demodulator connects to a
+folding node, and the node's conductance turns it into a current that the
+loop cancels at the signal pair. The input-referred step is then close to
+the node's conductance over the gm of one signal device. An operating point
+of the bench's own deck, run with signoff's .spiceinit, gives the parts
+below (each pair device is two units).
+
+===================================== ========== ==================
+Quantity                              tt         ff, 85 C, 1.62 V
+===================================== ========== ==================
+signal pair source (V)                0.695      0.528
+folding node (V)                      0.311      0.358
+signal device drain conductance (uS)  0.79       4.41
+feedback device (uS)                  0.63       0.70
+sink xms1 (uS)                        0.76       0.92
+CMFB share xmv1 (uS)                  0.14       0.15
+folding node, total (uS)              2.32       6.19
+signal device gm (uS)                 91.1       102.2
+estimate (uV/mV)                      25.5       60.5
+bench (uV/mV)                         22.7       50.8
+===================================== ========== ==================
+
+The estimate reads 12 to 19 % above the bench. At the low supply and 85 C
+the signal pair has only 0.17 V across it (its saturation voltage is
+93 mV), and its drain conductance is 71 % of the node's. At tt the node's
+conductance is spread over the pair, the sink and the CMFB share.
+
+The folding node voltage is set by the cascode bias diode (xmbn) and sits
+between the signal pair's headroom and the sinks' saturation (0.16 V at tt,
+0.22 V at ff and 85 C). Scratch runs of the same bench with xmbn changed,
+restored afterwards, gave the steps below in uV per mV.
+
+================================ ======= ======= ================ ================
+xmbn                             tt      slow    ff, 70 C, 1.62 V ff, 85 C, 1.62 V
+================================ ======= ======= ================ ================
+W = 0.42 um, L = 5 um (drawn)    22.7    22.4    35.7             50.8
+W = 0.84 um, L = 5 um (lower)    42.8    39.1    52.3             55.1
+W = 0.42 um, L = 3 um (lower)    33.9    30.2    44.8             47.8
+W = 0.42 um, L = 7 um (higher)   20.9    20.5    72.9             161.5
+================================ ======= ======= ================ ================
+
+The present bias is the best of these where the margin is smallest. A lower
+folding node gains 6 % at 85 C and raises the step at tt by half or more,
+because the sinks leave saturation. A higher one gains 8 % at tt and
+doubles the step at ff, 70 C and 1.62 V, because the signal pair leaves
+saturation. More tail current raises the pairs' gm and drain conductance
+nearly alike in weak inversion, so the ratio barely moves and the power
+rises. Longer pairs were tried in entry 11 and moved the closed-loop gain.
+Only a change of topology removes the term, with the demodulator above the
+NMOS cascodes, where it would switch high-impedance nodes. The amplifier is
+therefore unchanged, and the loop, noise and offset rows stand as signed
+off.
+
+The term is held by the layout instead. The cascodes, the sinks and the top
+sources must be drawn in common centroid with dummies when the amplifier is
+drawn, which is later work. The start-up calibration (architecture,
+section 9) removes a static term of this kind.
+
+14. Video filter capacitor orientation
+--------------------------------------
+
+All four capacitors of the video filter had their bottom plates on VON, so
+the bottom plate's capacitance to the substrate loaded one side only and
+would turn output common mode into a differential error of about 1 % above
+the corner (design review, finding 24). Two units now have the bottom plate
+on VOP and two on VON. The loop bench at tt (`signoff sim
+signoff/sutchoprfdet.toml loop --corner tt`, schematic) printed the same
+gain and phase margins before and after, because the kit's cap_mim_m3_1
+model has no bottom-plate capacitance.
