@@ -72,7 +72,7 @@ temperature              0 to 70 C
 RF frequency             2.400 to 2.4835 GHz   50 ohm source
 clock                    50 kHz, 50.0 +/- 0.1 % edges of 2 ns through 1 kOhm
 output load, each side   at most 10 pF         section 6
-output load, resistive   at least 300 MOhm     across VOP and VON
+output load, resistive   at least 350 MOhm     across VOP and VON
 ======================== ===================== ===========================
 
 5. Characteristics
@@ -307,6 +307,15 @@ resistor of both branches. The residual offset in the model is that of its
 own ten seeds (7001 to 7010), which the offset rows do not use, at 15.3,
 15.4 and 19.4 uV at tt, slow and fast (model, sign-off).
 
+The NMOS cascodes follow the demodulating chopper, so a threshold
+difference between them adds unchopped offset of 22.7 uV per mV at tt,
+35.7 uV per mV at ff, 70 C and 1.62 V, and 50.8 uV per mV at 85 C beyond
+the operating range (`signoff sim signoff/sutchoprfdet.toml cascode_step`
+at those conditions, schematic of the amplifier, extracted core). A
+systematic difference of 0.70 mV would take the whole margin of the
+low-supply offset row, so the amplifier's layout must draw the cascodes in
+common centroid (amplifier notes, entry 13).
+
 6. Output
 =========
 
@@ -335,9 +344,10 @@ charge in that 70 us record.
 VOP and VON each have a source resistance of 1.4 to 1.7 MOhm (model, from
 the video filter's resistors and the amplifier). A resistive load R across
 VOP and VON lowers the gain by the ratio of the two sources to R, so R must
-stay above 300 MOhm for an error below 1 %. A capacitance C from each side
-to ground adds C/2 to the 50 pF across the outputs, so at most 10 pF a side
-keeps the corner within 10 % of its value. Larger loads need a buffer.
+stay above 350 MOhm for an error below 1 % (0.98 % with 1.71 MOhm a side).
+A capacitance C from each side to ground adds C/2 to the 50 pF across the
+outputs, so at most 10 pF a side keeps the corner within 10 % of its value.
+Larger loads need a buffer.
 
 7. Dynamic range
 ================

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they
 could show. A second review of the plan and the specification added cases 12
 and 13. A review of the first cut and of the plan for the drawn core added
-cases 14 to 20. Each row gives the failing case, its severity, the fix (or the
-reason for none) and the row, bench or test that covers it.
+cases 14 to 20, and a review of the drawn core, the model and the
+datasheet added the cases from 21. Each row gives the failing case, its
+severity, the fix (or the reason for none) and the row, bench or test that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -41,11 +43,15 @@ reason for none) and the row, bench or test that covers it.
    * - 4
      - RF benches would have run for hours with the whole channel at 10 ps.
      - serious
-     - The sensitivity bench runs 3 us and the channel bench a 5 us window
-       around one chopper edge, at 20 ps, from the RF-off operating point.
-       A 20 ps step reads the detected voltage low (front-end notes,
-       section 4.8), so both rows are lower bounds.
-     - bench minutes in the configuration; CI prints its wall time
+     - Both benches start from the RF-off operating point with a fixed
+       10 ps step (row 14). The sensitivity bench runs 10 us and reads the
+       last 0.5 us, and its post-processing estimates the rest of the
+       geometric tail from three 0.5 us windows and prints it beside the
+       figure (0.9, 1.6 and 0.3 % at tt, slow and fast). The channel bench
+       reads a 3 to 5 us window around one chopper edge and names the figure
+       the responsivity at 5 us (row 15).
+     - bench minutes in the configuration; CI prints its wall time;
+       sensitivity_unsettled_pct of the sensitivity bench
    * - 5
      - At the slow corner the output could not carry the span with NMOS
        followers and small pairs.
@@ -201,3 +207,40 @@ reason for none) and the row, bench or test that covers it.
        configuration. The loop, noise, detector, startup and nonoverlap
        benches include the children's schematics themselves.
      - notes of each extracted row in the sign-off report
+   * - 21
+     - The NMOS cascodes sit after the demodulating chopper and are not
+       drawn. A systematic threshold difference between them from the
+       layout is not in the 30 mismatch samples and would turn into offset
+       that is not chopped.
+     - serious
+     - The cascode_step bench steps one cascode's threshold by 1 mV and
+       reads 22.7 uV per mV at tt, 35.7 at ff, 70 C and 1.62 V (where
+       0.70 mV takes the low-supply row's margin) and 50.8 at 85 C. Scratch runs showed the
+       cascode bias already at the best folding node voltage for the low
+       supply, so the amplifier is unchanged (amplifier notes, entry 13).
+       The cascodes, sinks and top sources are to be drawn in common
+       centroid with dummies with the amplifier's layout, and the start-up
+       calibration removes a static term.
+     - cascode_step bench (`signoff sim`, not a row) at tt, slow and fast
+       and at ff and 1.62 V at 70 and 85 C; tests/test_post.py; the
+       amplifier's layout later
+   * - 24
+     - The four video filter capacitors had their bottom plates on VON, so
+       the bottom plate's capacitance to the substrate loaded one side and
+       would turn output common mode into a differential error above the
+       corner.
+     - minor
+     - Two capacitors have the bottom plate on VOP and two on VON. The loop
+       bench at tt printed the same gain and phase margins before and
+       after, because the kit's MIM model has no bottom-plate capacitance
+       (amplifier notes, entry 14).
+     - spice/video_filter.spice; loop rows; an extraction of the filter
+       when it is drawn
+   * - 25
+     - The datasheet's load rule of 300 MOhm gave 1.14 % with two sources
+       of 1.71 MOhm, and row 4 still described 3 us windows at 20 ps and
+       lower bounds.
+     - minor
+     - The load rule is at least 350 MOhm (0.98 % with 1.71 MOhm a side),
+       and row 4 describes the present RF benches.
+     - datasheet, sections 4 and 6; row 4 of this table
