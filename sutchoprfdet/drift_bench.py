@@ -48,6 +48,8 @@ def run_drift(runner):
             gammas[p_dbm][temp_c] = gamma_v_per_w(detector, p_dbm)
         tag = f"{temp_c:g}".replace("-", "m")
         print_figure(f"rv_kohm_{tag}c", detector["r_video"] / 1e3)
+        print_figure(f"shunt_gate_{tag}c_mv", 1e3 * detector["vsh"])
+        print_figure(f"attenuation_{tag}c", detector["attenuation"])
         print_figure(f"sensitivity_{tag}c_v_per_w", gammas[-40.0][temp_c])
 
     worst = 0.0
