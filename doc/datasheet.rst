@@ -86,7 +86,10 @@ capacitance only, inside the schematic of the other blocks; S is the
 schematic; M is the Python model, whose parameters come from block
 simulations of the extracted core at the same corner. Figures marked
 "sign-off" come from `make signoff` on 2026-12-24, those marked "span" from
-`make span` and those marked "area" from doc/area.py.
+`make span` and those marked "area" from doc/area.py. Those marked "model
+run" come from the model on the extracted core with its 30 seeds, run as
+`signoff sim signoff/sutchoprfdet.toml model --corner tt` and `--corner slow`
+and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
 
 .. list-table::
    :header-rows: 1
@@ -186,27 +189,27 @@ simulations of the extracted core at the same corner. Figures marked
      - V/W
      - E
      - sign-off
-   * - Square-law span within 1 dB (limit at least 22)
-     - 30.5
-     - 31.9
-     - 31.9
+   * - Square-law span within 1 dB, 3 sigma part (limit at least 22)
+     - 29.4
+     - 31.6
+     - 31.6
      - dB
      - M
-     - sign-off
+     - model run
    * - Span floor, output equal to offset plus noise
-     - -51.2
-     - -51.2
-     - -50.3
+     - -51.6
+     - -51.6
+     - -50.8
      - dBm
      - M
-     - sign-off
-   * - Span top, diode at tt, clip at slow and fast
-     - -20.4
+     - model run
+   * - Span top, set by the clip of a 3 sigma part at every corner
+     - -21.7
+     - -20.0
      - -19.4
-     - -19.2
      - dBm
      - M
-     - sign-off
+     - model run
    * - Model over extracted transistors at -35 dBm (limit -0.5 to 0.5)
      - 0.01
      - 0.08
@@ -221,27 +224,27 @@ simulations of the extracted core at the same corner. Figures marked
      - uV
      - M
      - sign-off
-   * - Chopper ripple at OUTP - OUTN, amplitude, worst of ten seeds
-     - 43.0
-     - 43.3
-     - 43.4
+   * - Chopper ripple at OUTP - OUTN, amplitude, 3 sigma part
+     - 102.8
+     - 105.4
+     - 107.7
      - mV
      - M
-     - sign-off
-   * - Chopper ripple at VOP - VON, amplitude, worst of ten seeds
-     - 1.12
-     - 1.37
-     - 1.71
+     - model run
+   * - Chopper ripple at VOP - VON, amplitude, 3 sigma part
+     - 2.80
+     - 3.33
+     - 4.05
      - mV
      - M
-     - sign-off
-   * - Clip level at OUTP - OUTN, ripple included
-     - 597
-     - 794
-     - 823
+     - model run
+   * - Clip level at OUTP - OUTN, 3 sigma part, ripple included
+     - 543
+     - 757
+     - 855
      - mV
      - M
-     - sign-off
+     - model run
    * - Video filter corner
      - 828
      - 1,007
@@ -304,8 +307,8 @@ showed to be 87 % of the settled output (front-end notes, section 4.8).
 The model takes the amplifier's noise at 50 kHz as its chopped baseband
 density, and the detector's as the thermal noise of RV and the isolation
 resistor of both branches. The residual offset in the model is that of its
-own ten seeds (7001 to 7010), which the offset rows do not use, at 15.3,
-15.4 and 19.4 uV at tt, slow and fast (model, sign-off).
+own 30 seeds (7001 to 7030), which the offset rows do not use, at 13.8,
+14.6 and 17.1 uV at tt, slow and fast (model runs).
 
 6. Output
 =========
@@ -315,9 +318,10 @@ detected voltage, where G is 32.3 V/V (30.2 dB). The figures of this section
 are the model's at the three corners from the sign-off run, except the
 plot. OUTP - OUTN carries the
 signal and a 50 kHz square wave, which is the unchopped offset of the input
-pairs times G (43 mV amplitude at the worst of the model's ten seeds). The
-video filter turns it into a triangle at VOP - VON of 1.1 to 1.7 mV
-amplitude, which is larger than the output at the span's floor (about
+pairs times G. A part at 3 sigma of that offset (abs(mean) + 3 sigma of the
+model's 30 seeds, 3.2 mV) shows 103 to 108 mV of amplitude (model runs). The
+video filter turns it into a triangle at VOP - VON of 2.8 to 4.1 mV
+amplitude, five to seven times the output at the span's floor (about
 0.6 mV). The output must therefore be read in one of two ways:
 
 - averaged over a whole number of chopper periods (20 us each), or
@@ -347,16 +351,16 @@ small-signal sensitivity stays within 1 dB. Its floor is where the output
 equals the residual offset plus the rms noise in the video bandwidth. Its
 top is the lower of the diode's 1 dB compression point and the power at
 which the output, with its ripple, reaches the amplifier's clip level (the
-output at which the held-phase transfer falls 1 % short of its line, at the
-worst of the ten seeds). The table gives the model's figures at each corner
-from the sign-off run.
+output at which the held-phase transfer falls 1 % short of its line, for a
+part at 3 sigma of the unchopped offset). The table gives the model's figures
+at each corner from the model runs named in section 5.
 
 ====== ========== =========== ============ ============ ============
 Corner Floor      Top (diode) Top (clip)   Top set by   Span
 ====== ========== =========== ============ ============ ============
-tt     -51.2 dBm  -19.4 dBm   -19.2 dBm    diode        31.9 dB
-slow   -50.9 dBm  -19.5 dBm   -20.4 dBm    clip         30.5 dB
-fast   -50.3 dBm  -18.7 dBm   -19.2 dBm    clip         31.1 dB
+tt     -51.6 dBm  -19.4 dBm   -20.0 dBm    clip         31.6 dB
+slow   -51.1 dBm  -19.5 dBm   -21.7 dBm    clip         29.4 dB
+fast   -50.8 dBm  -18.7 dBm   -19.4 dBm    clip         31.4 dB
 ====== ========== =========== ============ ============ ============
 
 The figure below shows the detected voltage VREF - VDET of the model at each

@@ -52,11 +52,12 @@ reason for none) and the row, bench or test that covers it.
      - serious
      - nfet_01v8_lvt followers, VCM near 0.40 V, pairs of 400 um^2 a device.
        The model takes the clip level from a closed-loop DC sweep of the
-       channel in each held clock phase at the worst of its ten seeds
-       (0.60 V differential at slow, ripple included) and sets the span's
-       top at the lower of clip and diode compression. The clip sets it at
-       slow and fast (-20.4 and -19.2 dBm, 0.9 and 0.5 dB under the diode's
-       1 dB point) and the diode at tt; the span is 30.5 dB at slow.
+       channel in each held clock phase, read for a part at 3 sigma of the
+       unchopped offset of its 30 seeds (0.54 V differential at slow,
+       ripple included), and sets the span's top at the lower of clip and
+       diode compression. The clip sets it at every corner (-20.0, -21.7
+       and -19.4 dBm at tt, slow and fast). The span is 29.4 dB at slow
+       (model notes, section 2.5).
      - span row (model bench, every corner), which prints the clip level and
        which limit sets the top
    * - 6
@@ -189,7 +190,7 @@ reason for none) and the row, bench or test that covers it.
        connection was tried first and raised the detector's RF loss through
        the kit's body-resistance network (layout notes, section 5).
      - CI wall time printed by .ci/run; tests/test_merge_fingers.py; the
-       model bench, with its ten offset seeds and one 10 us transient, took
+       model bench, with its 30 offset seeds and one 10 us transient, took
        10 minutes at slow against its 15
    * - 20
      - The s11 bench instantiated the detector directly and would have kept

@@ -173,7 +173,7 @@ TEMPERATURE_FIGURES = [
     ("sensitivity_qs_v_per_w", "V/W", "model_law", "detector sensitivity, quasi-static law"),
     ("rv_kohm", "kOhm", "model_law", "video resistance"),
     ("gain_db", "dB", "model_law", "closed-loop gain"),
-    ("offset_model_uv", "uV", "model_law", "residual offset, ten seeds"),
+    ("offset_model_uv", "uV", "model_law", "residual offset, 30 seeds"),
     ("span_db", "dB", "model_law", "span within 1 dB"),
     ("phase_margin_deg", "deg", "loop", "differential phase margin"),
 ]

@@ -176,6 +176,12 @@ def clip_level(gain, clip_input_v, ripple_v):
     return gain * clip_input_v + abs(ripple_v)
 
 
+def ripple_3sigma(ripples_v):
+    # Each sample's ripple is G times its unchopped offset, so |mean| + 3 sigma
+    # of the ripples is the square wave of a 3 sigma part.
+    return residual_offset(ripples_v)
+
+
 def video_ripple(ripple_v, f_chop, f_video):
     # a square wave of amplitude r through one pole at f_video
     tau = 1 / (2 * math.pi * f_video)
@@ -233,8 +239,8 @@ class Channel:
     twin: Branch
     load: float           # input chopper load transfer
     gain: float           # closed-loop gain, V/V
-    clip_v: float         # clip level at OUTP - OUTN
-    ripple_v: float       # chopper ripple amplitude at OUTP - OUTN
+    clip_v: float         # clip level at OUTP - OUTN, 3 sigma part
+    ripple_v: float       # chopper ripple amplitude at OUTP - OUTN, 3 sigma part
     offset_v: float       # residual offset, input-referred
     noise_v: float        # rms noise in the video bandwidth, input-referred
 

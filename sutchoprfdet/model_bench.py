@@ -16,9 +16,9 @@ from sutchoprfdet import measure, model
 from sutchoprfdet.post import print_figure
 from sutchoprfdet.spice_output import read_figures, read_wrdata, require
 
-# Ten mismatch draws of the model's own, apart from the offset rows' seeds
-# 1 to 30.
-MODEL_OFFSET_SEEDS = tuple(range(7001, 7011))
+# Thirty mismatch draws of the model's own, as many as the offset rows' seeds
+# 1 to 30 and apart from them.
+MODEL_OFFSET_SEEDS = tuple(range(7001, 7031))
 
 F_CHOP_HZ = 50e3
 PERIOD_S = 1 / F_CHOP_HZ
@@ -143,15 +143,42 @@ def offset_block(runner):
     return samples
 
 
-def clip_block(runner, seed):
+def shifted_phase(table, shift_v):
+    # transfer of one held phase for a part whose offset in it is shift_v larger
+    current, v_in, v_out = table[:, 0], table[:, 1], table[:, 3]
+    start_v = float(np.interp(0.0, current, v_in)) + shift_v
+    if not v_in[0] <= start_v < v_in[-1]:
+        raise BlockFailed(f"clip: expected the sweep from {v_in[0]:.6g} to {v_in[-1]:.6g} V "
+                          f"to hold the shifted start {start_v:.6g} V")
+    after = v_in > start_v
+    x = np.concatenate(([start_v], v_in[after]))
+    y = np.concatenate(([np.interp(start_v, v_in, v_out)], v_out[after]))
+    return x, y
+
+
+def clip_block(runner, seed, ripple_scale):
     folder = runner.run(f"clip_seed_{seed}", DECKS / "clip.sp", seed=seed)
-    phases = []
-    for name in ("clip_p1.dat", "clip_p2.dat"):
-        data = read_wrdata(folder / name, columns=4)
-        phases.append(measure.clip_input(data[:, 1], data[:, 3]))
-    gain = (phases[0][0] + phases[1][0]) / 2
-    ripple_v = (phases[0][1] - phases[1][1]) / 2
-    clip_input_v = min(phases[0][2], phases[1][2])
+    tables = [read_wrdata(folder / name, columns=4) for name in ("clip_p1.dat", "clip_p2.dat")]
+    own = [measure.clip_input(*shifted_phase(table, 0.0)) for table in tables]
+    gain = (own[0][0] + own[1][0]) / 2
+    unchopped_v = (own[0][1] - own[1][1]) / (2 * gain)
+
+    # The part's unchopped offset is the seed's times ripple_scale, of either
+    # sign. A pair offset adds to the input of a held phase and changes sign
+    # with the phase, so each phase is read from a shifted input. Every shift
+    # is checked against the sweep before any phase is measured.
+    shifted = []
+    for sign in (1, -1):
+        shift_v = (sign * ripple_scale - 1) * unchopped_v
+        shifted.append((shifted_phase(tables[0], shift_v), shifted_phase(tables[1], -shift_v)))
+
+    # worse sign: the one whose higher phase clips first
+    parts = []
+    for phase_1, phase_2 in shifted:
+        phases = [measure.clip_input(*phase_1), measure.clip_input(*phase_2)]
+        ripple_v = (phases[0][1] - phases[1][1]) / 2
+        parts.append((min(phases[0][2], phases[1][2]), ripple_v))
+    clip_input_v, ripple_v = min(parts)
     return gain, ripple_v, clip_input_v
 
 
@@ -215,16 +242,23 @@ def run_model(runner, temp_c, with_transient):
     print_figure("load_transfer", load)
 
     samples = offset_block(runner)
+    ripples_v = [ripple_v for _, _, ripple_v in samples]
     worst_seed, _, worst_ripple_v = max(samples, key=lambda sample: abs(sample[2]))
-    gain, ripple_v, clip_input_v = clip_block(runner, worst_seed)
+
+    # clip of a 3 sigma part, read from the worst seed's sweep scaled up
+    ripple_3sigma_v = model.ripple_3sigma(ripples_v)
+    gain, ripple_v, clip_input_v = clip_block(runner, worst_seed,
+                                              ripple_3sigma_v / abs(worst_ripple_v))
     print_figure("gain_db", 20 * math.log10(gain))
     print_figure("gain_error_db", model.gain_error_db(gain))
     print_figure("worst_ripple_seed", worst_seed)
-    print_figure("ripple_transient_mv", 1e3 * abs(worst_ripple_v))
-    print_figure("ripple_mv", 1e3 * abs(ripple_v))
+    print_figure("unchopped_offset_sigma_mv", 1e3 * np.std(ripples_v, ddof=1) / gain)
+    print_figure("unchopped_offset_3sigma_mv", 1e3 * ripple_3sigma_v / gain)
+    print_figure("ripple_transient_3sigma_mv", 1e3 * ripple_3sigma_v)
+    print_figure("ripple_3sigma_mv", 1e3 * abs(ripple_v))
     clip_v = model.clip_level(gain, clip_input_v, ripple_v)
-    print_figure("clip_level_mv", 1e3 * clip_v)
-    print_figure("clip_input_mv", 1e3 * clip_input_v)
+    print_figure("clip_level_3sigma_mv", 1e3 * clip_v)
+    print_figure("clip_input_3sigma_mv", 1e3 * clip_input_v)
 
     offsets_v = [mean_v / gain for _, mean_v, _ in samples]
     offset_v = model.residual_offset(offsets_v)
@@ -240,7 +274,7 @@ def run_model(runner, temp_c, with_transient):
     print_figure("vop_source_kohm", source_ohm / 1e3)
     print_figure("noise_bandwidth_hz", bandwidth_hz)
     print_figure("noise_video_uv", 1e6 * noise_v)
-    print_figure("ripple_video_mv", 1e3 * model.video_ripple(ripple_v, F_CHOP_HZ, corner_hz))
+    print_figure("ripple_video_3sigma_mv", 1e3 * model.video_ripple(ripple_v, F_CHOP_HZ, corner_hz))
 
     channel = model.Channel(excited, twin, load, gain, clip_v, ripple_v, offset_v, noise_v)
     span = model.span(channel)

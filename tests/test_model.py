@@ -201,6 +201,12 @@ def test_residual_offset_is_abs_mean_plus_three_sigma():
         model.residual_offset([1e-6])
 
 
+def test_ripple_3sigma_is_abs_mean_plus_three_sigma_of_either_sign():
+    ripples_v = [-0.03, -0.01, 0.01, 0.03]
+    assert model.ripple_3sigma(ripples_v) == pytest.approx(3 * math.sqrt(0.002 / 3))
+    assert model.ripple_3sigma([-r for r in ripples_v]) == model.ripple_3sigma(ripples_v)
+
+
 # ----------------------------------------------------------------------------
 # Waveform measurements
 # ----------------------------------------------------------------------------
@@ -313,25 +319,54 @@ def test_detector_block_fails_on_a_missing_law(tmp_path):
         model_bench.detector_block(runner, 27.0)
 
 
-def test_clip_block_reads_both_phases_and_fails_when_one_never_clips(tmp_path):
-    folder = tmp_path / "clip"
-    folder.mkdir()
-    current = np.linspace(0, 600e-9, 121)
+def write_clip_phases(folder, ripple_v=0.04, limits_v=(0.75, 0.75), never_clips=False):
+    # Held phases of an ideal amplifier of gain 31.6 with a hard clip. The
+    # sweep is finer than the deck's so that the hard corner reads exactly.
+    folder.mkdir(exist_ok=True)
+    current = np.linspace(-150e-9, 600e-9, 751)
     v_in = current * 130e3
-    for name, offset_v in (("clip_p1.dat", 0.04), ("clip_p2.dat", -0.04)):
-        v_out = np.minimum(offset_v + 31.6 * v_in, 0.75)
+    for name, sign, limit_v in (("clip_p1.dat", 1, limits_v[0]), ("clip_p2.dat", -1, limits_v[1])):
+        v_out = sign * ripple_v + 31.6 * v_in
+        if not (never_clips and sign < 0):
+            v_out = np.minimum(v_out, limit_v)
         (folder / name).write_text("".join(f" {i:.6e} {x:.6e} {i:.6e} {y:.6e}\n"
                                            for i, x, y in zip(current, v_in, v_out)))
-    gain, ripple_v, clip_input_v = model_bench.clip_block(CannedRunner(folder), 7001)
-    assert gain == pytest.approx(31.6)
-    assert ripple_v == pytest.approx(0.04)
-    # the phase 40 mV up reaches 0.75 V first, 1 % short of its line
-    assert clip_input_v == pytest.approx(0.71 / (0.99 * 31.6), rel=5e-3)
+    return CannedRunner(folder)
 
-    (folder / "clip_p2.dat").write_text("".join(f" {i:.6e} {x:.6e} {i:.6e} {31.6 * x:.6e}\n"
-                                                for i, x in zip(current, v_in)))
+
+def test_clip_block_reads_the_seed_itself_at_a_scale_of_one(tmp_path):
+    gain, ripple_v, clip_input_v = model_bench.clip_block(write_clip_phases(tmp_path / "clip"),
+                                                          7001, 1.0)
+    assert gain == pytest.approx(31.6)
+    assert abs(ripple_v) == pytest.approx(0.04)
+    # the phase 40 mV up reaches 0.75 V first, 1 % short of its line
+    assert clip_input_v == pytest.approx(0.71 / (0.99 * 31.6), rel=1e-3)
+
+
+def test_clip_block_moves_the_phases_apart_by_the_scale(tmp_path):
+    gain, ripple_v, clip_input_v = model_bench.clip_block(write_clip_phases(tmp_path / "clip"),
+                                                          7001, 2.5)
+    assert gain == pytest.approx(31.6)
+    assert abs(ripple_v) == pytest.approx(0.10)
+    assert clip_input_v == pytest.approx(0.65 / (0.99 * 31.6), rel=1e-3)
+
+
+def test_clip_block_takes_the_sign_whose_high_phase_clips_first(tmp_path):
+    # phase 2 clips lower, so the part with phase 2 high sets the clip
+    runner = write_clip_phases(tmp_path / "clip", limits_v=(0.75, 0.70))
+    gain, ripple_v, clip_input_v = model_bench.clip_block(runner, 7001, 2.5)
+    assert ripple_v == pytest.approx(-0.10)
+    assert clip_input_v == pytest.approx(0.60 / (0.99 * 31.6), rel=1e-3)
+
+
+def test_clip_block_fails_when_the_shift_leaves_the_sweep(tmp_path):
+    with pytest.raises(model_bench.BlockFailed):
+        model_bench.clip_block(write_clip_phases(tmp_path / "clip"), 7001, 20.0)
+
+
+def test_clip_block_fails_when_one_phase_never_clips(tmp_path):
     with pytest.raises(ValueError):
-        model_bench.clip_block(CannedRunner(folder), 7001)
+        model_bench.clip_block(write_clip_phases(tmp_path / "clip", never_clips=True), 7001, 1.0)
 
 
 def test_a_failing_deck_stops_the_bench(tmp_path):

@@ -6,6 +6,8 @@ model block: closed-loop DC transfer and clip level, clock held
 * The channel is the offset deck's, instance for instance, so one seed draws
 * the same mismatch in both. A current drawn from VDET moves it as the
 * detector does under RF, through the detector's own video resistance.
+* The sweep starts with current pushed into VDET, so that the model can read
+* each phase from a shifted input, as a larger pair offset would shift it.
 
 .include spice/channel.spice
 
@@ -19,14 +21,14 @@ xchan  vdd  0    rf clk vop von channel
 idet   xchan.xcore.vdet 0 dc {idraw}
 
 .control
-dc idet 0 600n 5n
+dc idet -150n 600n 5n
 let vin = v(xchan.xcore.vref) - v(xchan.xcore.vdet)
 let vout = v(xchan.outp) - v(xchan.outn)
 wrdata clip_p1.dat vin vout
 
 alterparam clock = 0
 reset
-dc idet 0 600n 5n
+dc idet -150n 600n 5n
 let vin = v(xchan.xcore.vref) - v(xchan.xcore.vdet)
 let vout = v(xchan.outp) - v(xchan.outn)
 wrdata clip_p2.dat vin vout

@@ -17,10 +17,11 @@ Deck         Parameters                                            Time
 detector     RF amplitude per root watt at both drains, gate       2 s
              coupling, DC law along the coupling, RV, Riso,
              switched gate capacitance
-offset       OUTP - OUTN over 70 us at seeds 7001 to 7010:         10 x 4 s
+offset       OUTP - OUTN over 70 us at seeds 7001 to 7030:         30 x 3 s
              residual offset and chopper ripple
-clip         DC sweep of the channel in each held clock phase at   39 s
-             the seed of largest ripple: gain, clip input, ripple
+clip         DC sweep of the channel in each held clock phase at   37 s
+             the seed of largest ripple: gain, clip input and
+             ripple of a 3 sigma part
 noise        .noise at 50 kHz from zero-impedance detector         1 s
              outputs, video response, VOP source resistance
 transient    -35 dBm on the extracted core, 10 us at 10 ps, as     524 s
@@ -39,9 +40,20 @@ Its small-signal limit is the quasi-static law of the design review, finding
 The span's top is the lower of that law's 1 dB point and the power at which
 G times the loaded detected voltage plus the ripple reaches the clip level.
 The clip level is the output at which the held-phase transfer falls 1 %
-under its small-signal line, taken at the worst seed in the worse phase.
+under its small-signal line, in the phase that clips first.
 A 1 % criterion was chosen over 1 dB so that the amplifier spends almost
 none of the span's 1 dB.
+
+Ripple and clip level are those of a 3 sigma part. The unchopped offset of
+each of the 30 seeds is its chopper ripple over G, and the 3 sigma ripple is
+abs(mean) + 3 sigma of the 30 ripples. The clip deck sweeps the seed of
+largest ripple from -150 to 600 nA drawn from VDET. Because a pair offset
+adds to the input of a held phase with the phase's sign, each phase is read
+from an input shifted by the difference between the 3 sigma offset and the
+seed's own, and both signs of the 3 sigma offset are taken. The sign whose
+higher phase clips first gives the clip level. The bench fails when a shifted
+start falls outside the sweep. Taking the full 3 sigma magnitude for both
+signs is pessimistic by abs(mean), which is small against the spread.
 
 2. Findings
 ===========
@@ -88,3 +100,45 @@ over the 0.15 mm^2 of the architecture's area budget. The video filter's
 divider 0.028 mm^2, both at the drawn core's routing factor of 4.1, which a
 dense resistor array would not need. The estimate is recorded as it is,
 since only a layout of those blocks can settle it.
+
+2.5 Ripple and clip level of a 1 sigma part
+-------------------------------------------
+
+The ripple and clip level of section 2.3 were read at the worst of ten
+seeds, whose unchopped offsets spread less than those of 30 samples, so they
+described about a 1 sigma part (design review, finding 22). The model now
+takes them at abs(mean) + 3 sigma of the unchopped offsets of 30 seeds, as
+section 1 describes. The spread of ten seeds understates it. At slow the
+first ten give a 3 sigma ripple of 83.7 mV against 102.9 mV from all 30.
+
+The table lists the figures before and after, from the model on the
+extracted core. Before is the previous model bench with ten seeds, run as
+`signoff sim signoff/sweeps/sweeps.toml model_law --corner tt` and
+`signoff sim signoff/sutchoprfdet.toml model --corner slow`, with fast from
+the sign-off run of the datasheet. After is
+`signoff sim signoff/sutchoprfdet.toml model --corner tt` and `--corner slow`,
+and `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
+
+======================================= ============= ============= =============
+Figure                                  tt            slow          fast
+======================================= ============= ============= =============
+Ripple at OUTP - OUTN, before (mV)      43.3          43.0          43.4
+Ripple at OUTP - OUTN, 3 sigma (mV)     105.4         107.7         102.8
+Clip level, before (mV)                 794           597           823
+Clip level, 3 sigma (mV)                757           543           855
+Span top, before (dBm)                  -19.4 diode   -20.4 clip    -19.2 clip
+Span top, 3 sigma (dBm)                 -20.0 clip    -21.7 clip    -19.4 clip
+Span, before (dB)                       31.9          30.5          31.1
+Span, 3 sigma (dB)                      31.6          29.4          31.4
+======================================= ============= ============= =============
+
+The 3 sigma unchopped offset is 3.2 mV at every corner. At slow the clip now
+sets the top 2.2 dB under the diode's 1 dB point and the span is 29.4 dB,
+7.4 dB over its limit. The floors moved as well (-51.6, -51.1 and -50.8 dBm),
+because the residual offset is now that of 30 seeds (13.8, 14.6 and 17.1 uV).
+The temperature sweep of section 2.3 has not been rerun with the 3 sigma
+clip.
+
+The 20 added offset decks cost CPU time. At slow the model bench took
+600.8 s of CPU against 526.6 s before (/usr/bin/time), about 3.3 s a seed
+and 5 s for the longer clip sweep.

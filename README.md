@@ -88,8 +88,12 @@ in the benches that instantiate the core.
 | Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 66,031 | 55,261 | 69,987 | channel | extracted core |
 | Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.8 | nonoverlap | schematic |
 | Power (uW) | <= 180 at tt | 85.7 | | | power | extracted core |
-| Square-law span within 1 dB (dB) | >= 22 | 31.9 | 30.5 | 31.1 | model | model |
+| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 31.6 | 29.4 | 31.4 | model | model |
 | Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.08 | 0.01 | 0.18 | model | model and extracted core |
+
+The span row alone is from later runs of the model with its 30 seeds
+and the clip of a 3 sigma part, named in the datasheet's section 5, not from
+that sign-off.
 
 The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks and
 take a 10 ps step. Halving the step moved the sensitivity by 0.33% and the
@@ -109,13 +113,13 @@ offset is met at every corner, but not at the 1.62 V crossing.
 The model (sutchoprfdet/model.py) is run by the command bench `model`,
 which simulates its blocks on the extracted core at the same corner: the
 detector's DC law, RF amplitude, video resistance and switched gate load,
-ten mismatch seeds of its own (7001 to 7010) for the residual offset and
+30 mismatch seeds of its own (7001 to 7030) for the residual offset and
 the chopper ripple, a closed-loop DC sweep of the channel in each held clock
-phase at the worst of those seeds for the gain and clip level, the
-amplifier's .noise and the video filter's response, and one -35 dBm
-transient of the extracted core for the agreement row. The diode's 1 dB
-point sets the span's top at tt and the amplifier's clip level, ripple
-included, at slow and fast. Transients of the extracted core at five powers
+phase at the worst of those seeds for the gain and the clip level of a part
+at 3 sigma of the unchopped offset, the amplifier's .noise and the video
+filter's response, and one -35 dBm transient of the extracted core for the
+agreement row. The clip level of that part, ripple included, sets the span's
+top at every corner, 0.7 to 2.2 dB under the diode's 1 dB point. Transients of the extracted core at five powers
 from -45 to -15 dBm at tt (make span) lie within 0.11 dB of the model's
 detected voltage (doc/notes/model.rst).
 
