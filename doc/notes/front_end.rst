@@ -13,7 +13,9 @@ capacitor and a 1.2 MOhm gate resistor to VGB. The device gives only 0.39 pF
 of RF capacitance (about 1 fF/um), so a 0.17 pF MIM pad from the drain to VSS
 brings Cd to 0.55 pF and keeps the network Q near 3. The video node leaves
 through 20 kOhm to a 0.5 pF capacitor. The twin branch is identical and its
-DC block goes to VSS.
+DC block goes to VSS. A video shunt (nfet_01v8_lvt, W = 2.5 um, L = 1 um)
+sits between VDET and VREF, behind the isolation resistors, and divides the
+detected voltage more when cold (section 4.10).
 
 The bias block is a beta multiplier with an nfet_01v8 pair of ratio 1:8 in
 weak inversion and a 67 kOhm res_high_po. Its PMOS mirror units
@@ -26,7 +28,8 @@ reference current through two series mirror units. The replica sits at the
 detector's current density but is saturated, while the detector works at
 Vds = 0, so the ratio was set by simulation. The start-up pulls VBP low
 while VBN is low, and its pull-up PMOS has its gate on VBN so that it draws
-tens of nA once the core runs.
+tens of nA once the core runs. VSH, the shunt's gate, comes from a
+threshold-referenced loop with a PTAT share subtracted (section 4.10).
 
 2. Ports
 ========
@@ -44,6 +47,8 @@ bias     vbp                PMOS gate bias, 1.0 uA into W = 2 um L = 4 um
 bias     vbn                NMOS gate bias, 1.0 uA into W = 2 um L = 4 um
 bias     vcm                0.40 V reference, gate load only
 bias     vgb                detector gate bias
+bias     vsh                video shunt gate, 0.36 V at tt and 27 C
+detector vsh                video shunt gate from the bias block
 ======== ================== ===========================================
 
 3. Results
@@ -270,4 +275,103 @@ the reference, which halved RV (detector bench: 124, 140 and 107 kOhm at 0 C
 at tt, slow and fast). The offset did not move, so charge through RV was not
 the cause, but the lower RV was kept because it also lowers the detector's
 noise and the input chopper's switched-capacitor loss.
+
+4.10 Temperature compensation
+-----------------------------
+
+The detected voltage of the zero-bias device goes as c / g, which is about
+1 / (n VT), so the uncompensated detector read +1.4 dB at -40 C and -1.1 dB
+at 85 C against 27 C (drift bench on the extracted core before the change,
+-40 dBm, tt; slow and fast within 0.06 dB of it). The gain of the amplifier
+is locked, and shaping the device's own inversion level would pull RV into
+the match (design review, finding 27), so the compensation acts on the video
+side. A subthreshold nfet_01v8_lvt between VDET and VREF forms a divider
+with the two branches' RV + Riso. Its conductance is I / VT of its forward
+current, and that current is set to fall steeply as the die warms, so the
+divider takes 0.58 of the detected voltage at -40 C, 0.77 at 27 C and 0.93
+at 85 C (drift bench, tt). It carries no DC, because VDET and VREF both sit
+at 0 V, and it adds no RF element, so RV and S11 are those of the
+uncompensated core. The shunt's thermal noise is part of the differential
+source resistance at VREF - VDET, which falls from about 261 kOhm
+(2 (RV + Riso)) to 202 kOhm at tt and 27 C (model bench), so the detector's
+noise at the amplifier input falls too.
+
+The gate bias is built in the bias block as follows.
+
+========= ======================================== ===================================
+Device    Size                                     Reason
+========= ======================================== ===================================
+xmta      nfet_01v8 W = 80 um, L = 0.5 um          weak inversion, so its Vgs is CTAT
+xrt       res_high_po W = 1 um, L = 1200 um        390 kOhm, Vgs / R is 1.3 uA at 27 C
+xmtb      nfet_01v8 W = 4 um, L = 1 um             cascode that closes the loop
+xmtd/m/o  pfet_01v8_lvt W = 8 um, L = 2 um         lvt for headroom at 1.62 V
+xmts      pfet_01v8 W = 0.5 um, L = 20 um          always-on start-up, 0.6 uA
+xmtk      nfet_01v8 W = 1.75 um, L = 4 um on VBN   PTAT share, 0.88 uA at 27 C
+xmsr      nfet_01v8_lvt W = 28 um, L = 1 um        diode replica of the shunt, 28:2.5
+xcs       MIM 20 x 20 um                           holds VSH against the shunt's gate
+========= ======================================== ===================================
+
+The loop current falls by about 0.3 %/K. The PTAT share from VBN is
+subtracted before the replica, so the difference would reach zero near
+120 C and the shunt's conductance falls faster than the loop current when
+hot. The replica's Vgs then sets VSH: 442, 362 and 260 mV at -40, 27 and
+85 C at tt. The start-up bench reads VSH at the end of each of its four
+supply ramps (row startup_shunt, at least 150 mV, 0 V with the loop off).
+The blocks add 4.3 uA, and the power bench reads 93.5 uW at tt against
+85.7 uW before.
+
+The drift rows take the model's law with the video network (model notes)
+from block runs at each temperature. Each temperature is its own run with
+the header's .temp changed, so no figure rests on `option temp=` in .control.
+The results of `signoff sim signoff/sutchoprfdet.toml drift --corner
+tt,slow,fast` on the extracted core are below, as the error of a reading
+against 27 C in dB.
+
+================== ======= ======= ======= ======= ======= ==========
+Corner, power      -40 C   0 C     70 C    85 C    worst   S27 (V/W)
+================== ======= ======= ======= ======= ======= ==========
+tt, -40 dBm        +0.14   +0.08   -0.17   -0.25   0.25    1,912
+tt, -25 dBm        -0.13   -0.01   -0.08   -0.13   0.13
+slow, -40 dBm      +0.27   +0.13   -0.23   -0.32   0.32    1,570
+slow, -25 dBm      +0.05   +0.06   -0.16   -0.23   0.23
+fast, -40 dBm      +0.01   +0.03   -0.11   -0.18   0.18    2,268
+fast, -25 dBm      -0.30   -0.07   +0.01   -0.02   0.30
+================== ======= ======= ======= ======= ======= ==========
+
+The limit of 0.5 dB is met at every corner with 0.18 dB to spare. The aim of
+0.25 dB is reached at tt only; slow (0.32 dB, hot, -40 dBm) and fast
+(0.30 dB, cold, -25 dBm) miss it. Two effects set the spread between the
+powers. The device itself compresses earlier when cold, so its drift at
+-25 dBm is about 0.2 dB smaller at -40 C than at -40 dBm. Both VDET and VREF
+also move negative under RF (about half the detected voltage), which raises
+the shunt's Vgs and its conductance with the signal, most when cold (about
+0.06 dB at -25 dBm and -40 C at tt). The shunt's width balances the two
+powers at tt. The corners differ in the cold end mainly through the device
+law and in the hot end through the PTAT share.
+
+RV of the unexcited device is 154, 172 and 134 kOhm at -40 C (tt, slow,
+fast), under the 1 MOhm of its row, and the worst S11 from -40 to 85 C is
+-14.3 dB (slow at 85 C and fast at -40 C), both from `signoff sim
+signoff/sutchoprfdet.toml s11 detector --corner tt,slow,fast --at
+temp=-40,27,85` on the extracted core.
+
+Attempts that failed, with their cause and fix:
+
+* A poly resistor in the video path with RV shaping bowed the drift by at
+  least 0.3 dB over the range and raised RV to 650 kOhm. Dropped.
+* The PTAT current less an exponential of the threshold difference between
+  L = 0.15 um and L = 1 um lvt devices (64, 85 and 103 mV at ff, tt and ss)
+  made VSH collapse at ff. The corner spread of that difference ruled it out.
+* The first loop mirror in regular pfet_01v8 left the cascode xmtb in triode
+  at 1.62 V. The mirror is lvt.
+* xmta in strong inversion gave a Vgs that rose with temperature. It is now
+  W = 80 um, L = 0.5 um in weak inversion.
+* A regular-Vt shunt and replica gave the wrong shape over temperature. Both
+  are lvt.
+* A shunt on the RF side could not meet S11 and power, and a shaping of the
+  gate coupling was too sensitive to the process. Both dropped.
+* With a shunt of W = 3 um the drift bench read 0.09, 0.17 and 0.19 dB at
+  -40 dBm but 0.32, 0.14 and 0.50 dB at -25 dBm (tt, slow, fast), the fast
+  corner at -40 C on the limit. The narrower shunt of 2.5 um trades the cold
+  end against the hot end and gives the table above.
 
