@@ -6,7 +6,10 @@ They worked concrete cases through it and reported only faults that they
 could show. A second review of the plan and the specification added cases 12
 and 13. A review of the first cut and of the plan for the drawn core added
 cases 14 to 20, and a review of the drawn core, the model and the
-datasheet added the cases from 21. Each row gives the failing case, its
+datasheet added cases 21 to 25. A review of the plan for the compensated
+detector and the calibration added cases 26 to 29. Case 27 and that
+review's notes on the drift benches are built, and cases 26, 28 and 29
+belong to the calibration, which is not built yet. Each row gives the failing case, its
 severity, the fix (or the reason for none) and the row, bench or test that
 covers it.
 
@@ -225,6 +228,29 @@ covers it.
      - cascode_step bench (`signoff sim`, not a row) at tt, slow and fast
        and at ff and 1.62 V at 70 and 85 C; tests/test_post.py; the
        amplifier's layout later
+   * - 22
+     - The ripple and clip figures came from about a 1 sigma part: the
+       model took them at the worst of its ten seeds, whose unchopped
+       offsets spread less than the rows' 30 samples. A 3 sigma part shows
+       more than twice the square wave and lowers the clip-set top of the
+       span at slow.
+     - serious
+     - The model runs 30 seeds of its own and reads ripple and clip at
+       |mean| + 3 sigma of their unchopped offsets, from the clip deck's
+       held phases shifted by that offset (model notes). The figures are
+       printed and labelled as 3 sigma figures, and the span at slow was
+       rechecked.
+     - span row and span_wide rows; model bench figures ripple_3sigma_mv
+       and clip_level_3sigma_mv; tests/test_model.py; datasheet sections 6
+       and 7
+   * - 23
+     - The residual offset is uncorrelated with the pairs' unchopped offset,
+       so a trim of the pairs' offset or a ripple loop would leave the
+       residual where it is.
+     - serious
+     - The start-up calibration must sense the residual offset itself. It is
+       not built yet and stays in signoff/pending.
+     - calibration rows, when the calibration is built
    * - 24
      - The four video filter capacitors had their bottom plates on VON, so
        the bottom plate's capacitance to the substrate loaded one side and
@@ -245,3 +271,20 @@ covers it.
      - The load rule is at least 350 MOhm (0.98 % with 1.71 MOhm a side),
        and row 4 describes the present RF benches.
      - datasheet, sections 4 and 6; row 4 of this table
+   * - 27
+     - Shaping the detector's inversion level to compensate its drift would
+       pull RV down to about 100 ohm, into the match, and S11 to about
+       -4 dB.
+     - serious
+     - The compensation acts on the video side instead. A subthreshold
+       nfet_01v8_lvt shunt between VDET and VREF, with its gate from a
+       threshold-referenced loop less a PTAT share, divides the detected
+       voltage more when cold. It adds no RF element, so RV and S11 are
+       those of the uncompensated core (front-end notes, section 4.10).
+       The drift bench's -25 dBm point is judged beside -40 dBm, and the
+       drift_transient bench takes a shorter window and a coarser step
+       whose bias cancels in the ratios, shown once against the 10 ps
+       sensitivity bench.
+     - drift and drift_transient rows; s11_wide and video_resistance_cold
+       rows
+
