@@ -1,5 +1,5 @@
 * ============================================================================
-* rf_transient.inc   VREF - VDET with RF on, less RF off, 10 us
+* rf_transient.inc   VREF - VDET with RF on, less RF off
 * ============================================================================
 
 * The detected voltage is a second-order average that reltol=1e-4 leaves
@@ -18,19 +18,57 @@ rsrc   src  rf   50
 .save v(xcore.vref) v(xcore.vdet)
 
 .control
-* RF off: the operating point
-op
-let v_off = v(xcore.vref) - v(xcore.vdet)
-echo "v_off = $&v_off" > detected.txt
+* An including deck may set rf_step, rf_stop and rf_temps in a .control of
+* its own ahead of this one. With rf_temps each listed temperature gets its
+* own pass and file (detected_T.txt), otherwise one pass at the run's
+* temperature writes detected.txt.
+if $?rf_step eq 0
+  set rf_step = 10p
+end
+if $?rf_stop eq 0
+  set rf_stop = 10u
+end
+if $?rf_temps
+  set rf_over_temp
+else
+  set rf_temps = ( 0 )
+end
 
-* RF on: a transient from that point, long for the gate coupling's 4.4 us
-* tail, read in three windows for the rest of that tail
-tran 10p 10u 0 10p
-let vd = v(xcore.vref) - v(xcore.vdet)
-meas tran v_early avg vd from=8.5u to=9u
-meas tran v_prev  avg vd from=9u   to=9.5u
-meas tran v_on    avg vd from=9.5u to=10u
-echo "v_early = $&v_early" >> detected.txt
-echo "v_prev = $&v_prev" >> detected.txt
-echo "v_on = $&v_on" >> detected.txt
+* three 0.5 us windows at the end
+let t_stop  = $rf_stop
+let t_last  = t_stop - 0.5u
+let t_prev  = t_stop - 1u
+let t_early = t_stop - 1.5u
+
+foreach temp_c $rf_temps
+  if $?rf_over_temp
+    option temp=$temp_c
+    set rf_file = detected_{$temp_c}.txt
+    echo "temp_c = $temp_c" > $rf_file
+  else
+    set rf_file = detected.txt
+    echo "# VREF - VDET with RF off and on" > $rf_file
+  end
+
+  * RF off: the operating point
+  op
+  let v_off = v(xcore.vref) - v(xcore.vdet)
+  echo "v_off = $&v_off" >> $rf_file
+
+  * RF on: a transient from that point, long for the gate coupling's 4.4 us
+  * tail, read in three windows for the rest of that tail
+  tran $rf_step $rf_stop 0 $rf_step
+  let vd = v(xcore.vref) - v(xcore.vdet)
+  meas tran v_early avg vd from=$&t_early to=$&t_prev
+  meas tran v_prev  avg vd from=$&t_prev  to=$&t_last
+  meas tran v_on    avg vd from=$&t_last  to=$&t_stop
+  echo "v_early = $&v_early" >> $rf_file
+  echo "v_prev = $&v_prev" >> $rf_file
+  echo "v_on = $&v_on" >> $rf_file
+
+  * Each pass drops its plots, so a failed measure cannot print the value of
+  * the pass before. The window times were set ahead of every analysis, in
+  * the const plot, which destroy all keeps.
+  destroy all
+end
 .endc

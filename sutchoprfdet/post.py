@@ -64,6 +64,47 @@ def responsivity(arguments):
     detected_over_power(arguments, "responsivity_v_per_w")
 
 
+def temperature_label(temp_c):
+    sign = "m" if temp_c < 0 else ""
+    return f"{sign}{abs(temp_c):g}c"
+
+
+def drift_transient(arguments):
+    names = ["temp_c", "v_early", "v_prev", "v_on", "v_off"]
+    sensitivities = {}
+    for name in arguments.files:
+        temp_c, v_early, v_prev, v_on, v_off = require(read_figures(run_file(name), known=names),
+                                                       names)
+        if temp_c in sensitivities:
+            raise ValueError(f"{name}: expected one file for {temp_c:g} C, found a second")
+        v_settled, unsettled_pct = measure.settled(v_early, v_prev, v_on, v_off)
+        sensitivities[temp_c] = (measure.sensitivity_v_per_w(v_settled, v_off, arguments.p_dbm),
+                                 unsettled_pct)
+
+    reference_c = arguments.reference_c
+    if reference_c not in sensitivities or len(sensitivities) < 2:
+        raise ValueError(f"expected {reference_c:g} C and another temperature, found "
+                         f"{sorted(sensitivities) or 'none'}")
+
+    reference = sensitivities[reference_c][0]
+    errors = {}
+    for temp_c in sorted(sensitivities):
+        ratio = sensitivities[temp_c][0] / reference
+        if not ratio > 0:
+            raise ValueError(f"expected sensitivities of one sign, found {ratio:.6g} of the "
+                             f"{reference_c:g} C figure at {temp_c:g} C")
+        if temp_c != reference_c:
+            errors[temp_c] = 10 * math.log10(ratio)
+
+    for temp_c in sorted(sensitivities):
+        label = temperature_label(temp_c)
+        print_figure(f"sensitivity_{label}_v_per_w", sensitivities[temp_c][0])
+        print_figure(f"sensitivity_{label}_unsettled_pct", sensitivities[temp_c][1])
+    for temp_c, error in errors.items():
+        print_figure(f"error_{temperature_label(temp_c)}_db", error)
+    print_figure("drift_transient_db", max(abs(error) for error in errors.values()))
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -88,6 +129,13 @@ def parser():
         command.add_argument("file")
         command.add_argument("--p-dbm", type=float, required=True)
         command.set_defaults(handler=handler)
+
+    command = commands.add_parser("drift_transient",
+                                  help="settled sensitivity at each temperature and its error in dB")
+    command.add_argument("files", nargs="+", help="detected_T.txt of each temperature")
+    command.add_argument("--p-dbm", type=float, required=True)
+    command.add_argument("--reference-c", type=float, default=27)
+    command.set_defaults(handler=drift_transient)
 
     return top
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parent.parent
+DRIFT = ROOT / "tests" / "cases" / "drift"
 
 
 def post(*arguments, signoff_dir=None):
@@ -69,6 +70,19 @@ def test_responsivity_of_channel():
     assert figure(result) == ("responsivity_v_per_w", pytest.approx(3e5, rel=1e-5))
 
 
+# 2500, 2000 and 1600 V/W once the halving tails are added
+def test_drift_transient_over_three_temperatures():
+    values = figures(post("drift_transient", "detected_-40.txt", "detected_27.txt",
+                          "detected_85.txt", "--p-dbm", "-40", signoff_dir=str(DRIFT)))
+    assert values["sensitivity_m40c_v_per_w"] == pytest.approx(2500, rel=1e-5)
+    assert values["sensitivity_27c_v_per_w"] == pytest.approx(2000, rel=1e-5)
+    assert values["sensitivity_85c_v_per_w"] == pytest.approx(1600, rel=1e-5)
+    assert values["sensitivity_85c_unsettled_pct"] == pytest.approx(100 * 1e-6 / 160e-6, rel=1e-5)
+    assert values["error_m40c_db"] == pytest.approx(0.96910, abs=1e-5)
+    assert values["error_85c_db"] == pytest.approx(-0.96910, abs=1e-5)
+    assert values["drift_transient_db"] == pytest.approx(0.96910, abs=1e-5)
+
+
 # ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
@@ -85,6 +99,23 @@ def test_responsivity_of_channel():
 ])
 def test_garbled_input_exits_non_zero(arguments, message):
     result = post(*arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("files, message", [
+    (["detected_-40.txt", "detected_27.txt", "detected_85_absent.txt"], "found none"),
+    (["detected_-40.txt", "detected_27.txt", "detected_85_no_number.txt"], "for 'v_on'"),
+    (["detected_-40.txt", "detected_27.txt", "detected_85_no_temperature.txt"], "found no temp_c"),
+    (["detected_-40.txt", "detected_27.txt", "detected_85_no_tail.txt"], "expected a settling tail"),
+    (["detected_-40.txt", "detected_27.txt", "detected_85_swapped.txt"], "of one sign"),
+    (["detected_-40.txt", "detected_85.txt"], "expected 27 C and another temperature"),
+    (["detected_27.txt"], "expected 27 C and another temperature"),
+    (["detected_-40.txt", "detected_27.txt", "detected_27.txt"], "found a second"),
+])
+def test_drift_transient_without_every_figure_exits_non_zero(files, message):
+    result = post("drift_transient", *files, "--p-dbm", "-40", signoff_dir=str(DRIFT))
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr

@@ -271,3 +271,46 @@ at tt, slow and fast). The offset did not move, so charge through RV was not
 the cause, but the lower RV was kept because it also lowers the detector's
 noise and the input chopper's switched-capacitor loss.
 
+
+4.10 Drift transient
+--------------------
+
+The drift_transient bench runs the sensitivity bench's fixture and transient
+at -40, 27 and 85 C in one deck, with `option temp` ahead of each pass, and
+prints each sensitivity with its tail added (measure.settled) and its error
+10 log10(S(T) / S(27 C)) in dB. Three transients of the sensitivity bench
+(10 us at 10 ps, 458 s of CPU at tt in the table of section 4.8) would take
+about 23 minutes, so the bench runs 6 us at 20 ps and reads its three 0.5 us
+windows at the end.
+
+The table below compares the short transients with the sensitivity bench
+at the same temperature, its tail added the same way. Every run is on the
+extracted core at tt and -40 dBm. The reference is
+`signoff sim signoff/sutchoprfdet.toml sensitivity --corner tt`, and the same
+with `--at temp=-40,85`. The runs drift_s20p and drift_s30p are scratch runs
+of the bench's netlist in plain ngspice with the .spiceinit that signoff
+writes, which wrote 6 us of VREF - VDET at each temperature, so that shorter
+windows could be read from them afterwards. The last column is
+`signoff sim signoff/sutchoprfdet.toml drift_transient --corner tt`. The CPU
+is that of the three temperatures together.
+
+=========================== =========== ========== ========== ========== ===========
+Figure                      sensitivity drift_s20p drift_s20p drift_s30p drift\_
+                            10 ps,      20 ps,     20 ps,     30 ps,     transient
+                            10 us       5 us       6 us       6 us       20 ps, 6 us
+=========================== =========== ========== ========== ========== ===========
+S at -40 C (V/W)            3,398       3,305      3,347      3,332      3,347
+S at 27 C (V/W)             2,449       2,405      2,422      2,415      2,422
+S at 85 C (V/W)             1,908       1,883      1,890      1,881      1,890
+error at -40 C (dB)         +1.423      +1.380     +1.406     +1.399     +1.405
+error at 85 C (dB)          -1.083      -1.062     -1.077     -1.085     -1.077
+CPU (s)                                            418        438        425
+=========================== =========== ========== ========== ========== ===========
+
+At 6 us the video node's settling of about 1 us still shares the last windows
+with the gate coupling's tail, so the geometric estimate falls short and each
+figure reads 1.0 to 1.5 % under the reference, partly also from the coarser
+step. The errors agree within 0.02 dB (0.019 dB at -40 C, 0.006 dB at 85 C).
+At 5 us the -40 C error falls 0.04 dB short. A 30 ps step took no less CPU
+than 20 ps and left a noisier tail, so the bench keeps 20 ps. These are
+figures of the core as drawn today, without temperature compensation.
