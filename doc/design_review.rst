@@ -236,7 +236,7 @@ covers it.
        span at slow.
      - serious
      - The model runs 30 seeds of its own and reads ripple and clip at
-       |mean| + 3 sigma of their unchopped offsets, from the clip deck's
+       abs(mean) + 3 sigma of their unchopped offsets, from the clip deck's
        held phases shifted by that offset (model notes). The figures are
        printed and labelled as 3 sigma figures, and the span at slow was
        rechecked.

@@ -157,10 +157,10 @@ alone and raised the closed-loop gain to 30.37 dB, so they were not changed.
 The loop bench read 53.4 to 55.1 degrees of common-mode phase margin and
 gain 30.18 to 30.22 dB, the noise bench 49.3 to 52.6 nV/rtHz.
 
-The table below gives |mean| + 3 sigma of 30 samples from the offset bench
+The table below gives abs(mean) + 3 sigma of 30 samples from the offset bench
 (`signoff sim ... offset --samples 30`, schematic) for the seeds of the
 sign-off rows and for a second, disjoint set (`--seed 1000`, seeds 10000001
-to 10000030). The standard error of |mean| + 3 sigma from 30 samples is
+to 10000030). The standard error of abs(mean) + 3 sigma from 30 samples is
 about 0.4 sigma, 2 to 3 uV here.
 
 ==================================== ======== ======== ======== ============
