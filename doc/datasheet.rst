@@ -11,6 +11,9 @@ nfet_01v8_lvt detector, diode-connected at RF through a MIM capacitor and held
 in subthreshold by a replica bias, turns the RF power into a DC voltage
 between VREF and VDET. Its unexcited twin carries no RF, and neither branch
 carries DC current, so device mismatch gives the detected voltage no offset.
+A subthreshold shunt between VDET and VREF, biased from a threshold-referenced
+loop, divides the detected voltage more when cold and holds the reading
+within 0.5 dB from -40 to 85 C.
 A chopped fully differential difference amplifier (FDDA) with 30 dB of gain
 and a 1 kHz RC video filter follow. The untrimmed residual input-referred
 offset is at most 50 uV at every corner, which sets the smallest power that
@@ -62,18 +65,19 @@ clock taken from a divide-by-two flip-flop meets it.
 4. Operating conditions
 =======================
 
-Every figure of section 5 holds over the conditions below.
+Every figure of section 5 holds over the conditions below, with the
+temperature from 0 to 70 C. Section 8 gives the rows that cover -40 to 85 C.
 
-======================== ===================== ===========================
-Condition                Range                 Note
-======================== ===================== ===========================
+======================== ========================= ===============================
+Condition                Range                     Note
+======================== ========================= ===============================
 supply VDD               1.62 to 1.98 V
-temperature              0 to 70 C
-RF frequency             2.400 to 2.4835 GHz   50 ohm source
-clock                    50 kHz, 50.0 +/- 0.1 % edges of 2 ns through 1 kOhm
-output load, each side   at most 10 pF         section 6
-output load, resistive   at least 350 MOhm     across VOP and VON
-======================== ===================== ===========================
+temperature              -40 to 85 C               section 8
+RF frequency             2.400 to 2.4835 GHz       50 ohm source
+clock                    50 kHz, 50.0 +/- 0.1 %    edges of 2 ns through 1 kOhm
+output load, each side   at most 10 pF             section 6
+output load, resistive   at least 350 MOhm         across VOP and VON
+======================== ========================= ===============================
 
 5. Characteristics
 ==================

@@ -12,12 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from sutchoprfdet import model
-from sutchoprfdet.model_bench import BlockFailed, Runner, detector_block
-from sutchoprfdet.post import print_figure
+from sutchoprfdet.model_bench import DECKS, BlockFailed, Runner, detector_block
+from sutchoprfdet.post import print_figure, print_transient_drift, temperature_label, transient_drift
 
 TEMPS_C = (-40.0, 0.0, 27.0, 70.0, 85.0)
 REFERENCE_C = 27.0
 POWERS_DBM = (-40.0, -25.0)
+TRANSIENT_TEMPS_C = (-40.0, 27.0, 85.0)
+TRANSIENT_DBM = -40.0
 
 
 def temperature_header(header, temp_c):
@@ -37,13 +39,17 @@ def drift_db(gammas, reference):
     return {temp: 10 * math.log10(gamma / gammas[reference]) for temp, gamma in gammas.items()}
 
 
+def detector_at(runner, header, temp_c):
+    runner.header = temperature_header(header, temp_c)
+    runner.out_dir = runner.root_out / f"temp_{temp_c:g}"
+    return detector_block(runner, temp_c)
+
+
 def run_drift(runner):
     header = runner.header
     gammas = {p: {} for p in POWERS_DBM}
     for temp_c in TEMPS_C:
-        runner.header = temperature_header(header, temp_c)
-        runner.out_dir = runner.root_out / f"temp_{temp_c:g}"
-        detector = detector_block(runner, temp_c)
+        detector = detector_at(runner, header, temp_c)
         for p_dbm in POWERS_DBM:
             gammas[p_dbm][temp_c] = gamma_v_per_w(detector, p_dbm)
         tag = f"{temp_c:g}".replace("-", "m")
@@ -64,8 +70,33 @@ def run_drift(runner):
     print_figure("drift_db", worst)
 
 
+def run_transient(runner):
+    # the sensitivity bench's transient at three temperatures, against the model's law
+    header = runner.header
+    folder = runner.run("transient", DECKS / "drift_transient.sp",
+                        preamble=[f".param prf_dbm={TRANSIENT_DBM:g}"])
+    paths = [folder / f"detected_{temp_c:g}.txt" for temp_c in TRANSIENT_TEMPS_C]
+    sensitivities, errors = transient_drift(paths, TRANSIENT_DBM, REFERENCE_C)
+
+    gammas = {temp_c: gamma_v_per_w(detector_at(runner, header, temp_c), TRANSIENT_DBM)
+              for temp_c in TRANSIENT_TEMPS_C}
+    model_errors = drift_db(gammas, REFERENCE_C)
+
+    print_transient_drift(sensitivities, errors)
+    differences = []
+    for temp_c, error in errors.items():
+        label = temperature_label(temp_c)
+        print_figure(f"model_error_{label}_db", model_errors[temp_c])
+        differences.append(abs(model_errors[temp_c] - error))
+    print_figure("model_difference_db", max(differences))
+
+
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m sutchoprfdet.drift_bench").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m sutchoprfdet.drift_bench")
+    parser.add_argument("mode", nargs="?", default="model", choices=["model", "transient"],
+                        help="the model's drift at five temperatures, or the RF transient at "
+                             "three against the model")
+    arguments = parser.parse_args(argv)
     try:
         names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"]
         missing = [name for name in names if not os.environ.get(name)]
@@ -74,7 +105,10 @@ def main(argv=None):
         runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                         os.environ["SIGNOFF_NETLIST"])
         runner.root_out = runner.out_dir
-        run_drift(runner)
+        if arguments.mode == "transient":
+            run_transient(runner)
+        else:
+            run_drift(runner)
     except (BlockFailed, ValueError, OSError) as error:
         print(f"drift bench: {error}", file=sys.stderr)
         return 1

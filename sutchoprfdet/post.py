@@ -83,19 +83,18 @@ def temperature_label(temp_c):
     return f"{sign}{abs(temp_c):g}c"
 
 
-def drift_transient(arguments):
+def transient_drift(paths, p_dbm, reference_c=27.0):
+    # settled sensitivity and unsettled share at each temperature, errors against reference_c
     names = ["temp_c", "v_early", "v_prev", "v_on", "v_off"]
     sensitivities = {}
-    for name in arguments.files:
-        temp_c, v_early, v_prev, v_on, v_off = require(read_figures(run_file(name), known=names),
-                                                       names)
+    for path in paths:
+        temp_c, v_early, v_prev, v_on, v_off = require(read_figures(path, known=names), names)
         if temp_c in sensitivities:
-            raise ValueError(f"{name}: expected one file for {temp_c:g} C, found a second")
+            raise ValueError(f"{path}: expected one file for {temp_c:g} C, found a second")
         v_settled, unsettled_pct = measure.settled(v_early, v_prev, v_on, v_off)
-        sensitivities[temp_c] = (measure.sensitivity_v_per_w(v_settled, v_off, arguments.p_dbm),
+        sensitivities[temp_c] = (measure.sensitivity_v_per_w(v_settled, v_off, p_dbm),
                                  unsettled_pct)
 
-    reference_c = arguments.reference_c
     if reference_c not in sensitivities or len(sensitivities) < 2:
         raise ValueError(f"expected {reference_c:g} C and another temperature, found "
                          f"{sorted(sensitivities) or 'none'}")
@@ -109,7 +108,10 @@ def drift_transient(arguments):
                              f"{reference_c:g} C figure at {temp_c:g} C")
         if temp_c != reference_c:
             errors[temp_c] = 10 * math.log10(ratio)
+    return sensitivities, errors
 
+
+def print_transient_drift(sensitivities, errors):
     for temp_c in sorted(sensitivities):
         label = temperature_label(temp_c)
         print_figure(f"sensitivity_{label}_v_per_w", sensitivities[temp_c][0])
@@ -117,6 +119,12 @@ def drift_transient(arguments):
     for temp_c, error in errors.items():
         print_figure(f"error_{temperature_label(temp_c)}_db", error)
     print_figure("drift_transient_db", max(abs(error) for error in errors.values()))
+
+
+def drift_transient(arguments):
+    sensitivities, errors = transient_drift([run_file(name) for name in arguments.files],
+                                            arguments.p_dbm, arguments.reference_c)
+    print_transient_drift(sensitivities, errors)
 
 
 # ----------------------------------------------------------------------------
