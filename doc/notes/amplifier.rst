@@ -157,7 +157,7 @@ alone and raised the closed-loop gain to 30.37 dB, so they were not changed.
 The loop bench read 53.4 to 55.1 degrees of common-mode phase margin and
 gain 30.18 to 30.22 dB, the noise bench 49.3 to 52.6 nV/rtHz.
 
-The table below gives |mean| + 3 sigma of 30 samples from the offset bench
+The table below gives abs(mean) + 3 sigma of 30 samples from the offset bench
 (`signoff sim ... offset --samples 30`, schematic) for the seeds of the
 sign-off rows and for a second, disjoint set (`--seed 1000`, seeds 10000001
 to 10000030). The standard error of |mean| + 3 sigma from 30 samples is
@@ -312,3 +312,150 @@ on VOP and two on VON. The loop bench at tt (`signoff sim
 signoff/sutchoprfdet.toml loop --corner tt`, schematic) printed the same
 gain and phase margins before and after, because the kit's cap_mim_m3_1
 model has no bottom-plate capacitance.
+
+15. Noise at the hot end of the wider range
+-------------------------------------------
+
+The noise bench instantiates the pairs and choppers itself rather than the
+core, so its figures are schematic throughout. They rise with temperature at
+every corner and come closest to the specification's 60 nV/rtHz at ss,
+1.62 V and 85 C. The table gives the figures from `signoff sim
+signoff/sutchoprfdet.toml noise --corner tt,slow,fast`, which also runs the
+rows at -40 and 85 C, and from `--corner slow --at temp=70`.
+
+=========================== ======== ======== ======== ======== ========
+Corner (nV/rtHz)            -40 C    0 C      27 C     70 C     85 C
+=========================== ======== ======== ======== ======== ========
+slow, ss, 1.62 V            48.5     52.6              58.3     59.4
+tt, 1.8 V                   44.4              50.5              54.6
+fast, ff, 1.98 V            40.5                       49.3     50.4
+=========================== ======== ======== ======== ======== ========
+
+The same deck at ss, 85 C and 1.98 V (`--corner slow --at temp=85 --at
+vdd=1.98`) reads 56.9 nV/rtHz, so part of the slow corner's figure comes
+from its low supply.
+
+Scratch copies of the bench's run deck, with signoff's .spiceinit and the
+corner, supply and temperature set in the header, ran `.noise` with one
+summary point and wrote every device's output contribution from the noise1
+plot. Each was divided by the closed-loop gain at 50 kHz, which reproduces
+the bench's figure. The table groups them for ss and 1.62 V, gives each
+group's share of the noise power at 85 C and its share of the rise in power
+from 0 to 85 C.
+
+============================================ ====== ====== ======== ========
+Group (nV/rtHz)                              0 C    85 C   85 C (%) rise (%)
+============================================ ====== ====== ======== ========
+sinks xms1, xms2, channel                    33.4   36.8   38.3     31.4
+sinks xms1, xms2, flicker                    13.4   13.0   4.8      -1.3
+signal and feedback pairs, channel           20.6   24.5   17.1     23.1
+signal and feedback pairs, flicker           6.2    6.3    1.1      0.1
+CMFB share xmv1, xmv2, channel               16.6   18.4   9.6      8.4
+CMFB share xmv1, xmv2, flicker               12.6   12.3   4.3      -1.3
+divider resistors                            15.5   18.1   9.3      11.8
+feedback chopper switches                    12.0   16.6   7.8      17.5
+input chopper switches                       8.7    11.3   3.6      6.8
+top sources xmta, xmtb                       11.0   12.1   4.1      3.4
+total                                        52.6   59.4   100      100
+============================================ ====== ====== ======== ========
+
+The bias current of the beta multiplier grows as about T^0.8 (0.81 uA at
+0 C, 1.00 uA at 85 C). A sink's channel noise at the input is
+gamma 4kT gm_sink / gm_sig^2, where gm_sig is the gm of one signal device
+(two units, 78.6 and 83.3 uS). The sinks' current follows the bias (8.8 to
+11.0 uA), but their overdrive rises from 144 to 222 mV as the mobility
+falls, so gm_sink drops from 110 to 105 uS while the model's excess factor
+(tnoimod = 1) rises from 2.06 to 2.25 with the overdrive. With 4kT up 31 %,
+the sinks' noise power rises 21 %. The CMFB share follows the same law. The
+divider gives 4kTR with the high-poly resistance 4 % higher at 85 C (the
+bench's known-resistor check). The chopper terms grow fastest. At 1.62 V
+only the NMOS of each transmission gate conducts at these levels (W = 0.42
+um, gates near 0 and 0.44 V), and the feedback switch's conductance falls
+from 188 to 126 uS between 0 and 85 C as its overdrive and mobility fall.
+The flicker terms at 50 kHz are flat or fall slightly, so flicker's share
+drops from 17 % at -40 C to 11 % at 85 C.
+
+Three changes would lower the figure, each at a cost to other rows.
+
+- Chopper NMOS switches at W = 0.84 um in both choppers: a scratch run at
+  ss, 1.62 V and 85 C read 57.3 nV/rtHz. The switches then inject twice the
+  charge at the pair gates and load the detector with twice the
+  capacitance, which bears on the residual offset rows, and the offset bench
+  was not run with them.
+- More tail current raises gm_sig and lowers the folding-node and pair
+  terms (about 80 % of the power), at the cost of supply power. The cascode
+  step of entry 13 does not improve with it.
+- Sinks of lower gm for their current need more overdrive, which takes the
+  folding-node headroom that entry 13 balances between the signal pair and
+  the sinks at ff and 1.62 V.
+
+None was taken. The row holds at 59.4 nV/rtHz, 0.6 nV/rtHz under the limit.
+
+16. Offset at ff, 1.62 V and 85 C
+---------------------------------
+
+The offset bench at ff, 1.62 V and 85 C (`signoff sim
+signoff/sutchoprfdet.toml offset --corner fast --at vdd=1.62 --at temp=85
+--samples 30 -j 2`, schematic of the amplifier, extracted core, seeds 1 to
+30, run once) read 41.0 uV, with a mean of +2.3 uV and a sigma of 12.9 uV.
+The row offset_hot_low_supply is met. The figure at 70 C, 24.9 uV, is that
+of entry 11 and predates the video shunt. It was not rerun. The cascode step
+bench (`signoff sim signoff/sutchoprfdet.toml cascode_step --corner fast
+--at vdd=1.62 --at temp=70,85`) reads 35.6 and 50.8 uV per mV, as in entry
+13.
+
+Operating points of the whole channel without mismatch (scratch deck, kit
+models at ff with resistors and capacitors low, signoff's .spiceinit,
+extracted core, the clock low) give the table below.
+
+===================================== ========== ==========
+Quantity                              70 C       85 C
+===================================== ========== ==========
+signal pair source (V)                0.547      0.528
+folding node (V)                      0.344      0.358
+cascode bias vbnc (V)                 0.889      0.896
+signal unit Vds (mV)                  202        169
+signal unit Vdsat (mV)                88         93
+tail source xmts Vsd (V)              1.07       1.09
+signal device drain conductance (uS)  2.47       4.41
+feedback device (uS)                  0.69       0.70
+sink xms1 (uS)                        0.94       0.92
+CMFB share xmv1 (uS)                  0.15       0.15
+folding node, total (uS)              4.25       6.19
+signal device share of node (%)       58         71
+signal device gm (uS)                 102.3      102.2
+cascode xmna gm (uS)                  79.7       79.3
+sink xms1 gm (uS)                     123.6      122.3
+estimate, node over gm (uV/mV)        41.6       60.5
+cascode step bench (uV/mV)            35.6       50.8
+===================================== ========== ==========
+
+Only the signal pair's drain conductance moves. Its gate sits near 0 V, so
+its source falls 19 mV as the lvt threshold falls. The folding node rises
+14 mV, because the cascode bias diode xmbn is in strong inversion and its
+gate rises 7 mV while the weak-inversion cascode's gate-source voltage falls
+7 mV. The signal units lose 33 mV of drain-source voltage against a
+saturation voltage that grows by 5 mV, and their conductance rises by 79 %.
+The tail source keeps over 1 V, and the gm of the pairs, cascodes and sinks
+moves by about 1 % or less. The node's conductance and the estimate rise by 46 %,
+the bench's step by 42 %.
+
+Each of the 30 samples was rerun as an operating point from its own run
+deck, and the delvto of every matched device was read. The difference of
+the NMOS cascodes' delvto has a sigma of 0.224 mV and a correlation of
+-0.98 with the sample's offset. A fit on the NMOS and PMOS cascode
+differences gives -51.7 and -3.0 uV per mV with 2.1 uV left, so the NMOS
+cascodes carry 11.6 uV of the 12.9 uV sigma, at a slope close to the
+bench's step. With that term scaled to the step at 70 C, the same samples
+give a sigma of 9.6 uV and abs(mean) + 3 sigma of about 30 uV. This is an estimate, not a
+run. The rise of sigma between 70 and 85 C is the rise of the cascode step,
+which follows the signal pair's drain conductance.
+
+The term could be lowered by larger NMOS cascodes (twice the area would
+take 11.6 uV to about 8.2 uV at 85 C), at the cost of area and more
+capacitance at the folding nodes, which lowers the non-dominant pole. A
+different folding-node bias was tried in entry 13 and trades this corner
+against tt. A start-up calibration removes the static part, but the
+term drifts by 15 uV per mV of cascode difference between 70 and 85 C.
+None of these was run through the offset bench, and the amplifier is
+unchanged.
