@@ -160,7 +160,7 @@ gain 30.18 to 30.22 dB, the noise bench 49.3 to 52.6 nV/rtHz.
 The table below gives abs(mean) + 3 sigma of 30 samples from the offset bench
 (`signoff sim ... offset --samples 30`, schematic) for the seeds of the
 sign-off rows and for a second, disjoint set (`--seed 1000`, seeds 10000001
-to 10000030). The standard error of |mean| + 3 sigma from 30 samples is
+to 10000030). The standard error of abs(mean) + 3 sigma from 30 samples is
 about 0.4 sigma, 2 to 3 uV here.
 
 ==================================== ======== ======== ======== ============
