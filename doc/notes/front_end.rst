@@ -420,3 +420,9 @@ At 5 us the -40 C error falls 0.04 dB short. A 30 ps step took no less CPU
 than 20 ps and left a noisier tail, so the bench keeps 20 ps. These are
 figures of the core before the video shunt was added (section 4.10 gives the
 compensated core).
+
+On the compensated core the bench (`signoff sim signoff/sutchoprfdet.toml
+drift_transient --corner tt`, now a command bench that runs the same deck
+beside the model's law) read 1,961, 1,874 and 1,753 V/W at -40, 27 and
+85 C, errors of +0.20 and -0.29 dB against the model's +0.14 and -0.25 dB,
+a largest difference of 0.054 dB, in 508 s of CPU.

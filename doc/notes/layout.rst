@@ -24,6 +24,11 @@ Branch A and branch B are mirror images about the vertical axis, so every
 passive is drawn as a side-by-side pair. The DC block and the coupling
 capacitor are four MIM units of 19 and 19.3 um each, because the kit's
 generator stops at 30 um. RFIN enters on the left edge, away from the twin.
+The video shunt sits on the axis between the VDET and VREF risers, under
+the VSS strip, with its channel across the axis so that both risers reach it
+through equal lengths of metal 2. Its gate leaves on metal 3 to the top edge
+as the port VSH, and a substrate tap below it keeps its diffusion within the
+latch-up distance.
 A p+ guard ring on VSS runs round the whole part and separates it from the
 pairs.
 
@@ -53,9 +58,9 @@ Check                                  Result
 =====================================  ==========================================
 Magic full DRC                         0 errors
 KLayout DRC (sky130A_mr.drc)           0 items
-LVS (Magic and Netgen, by signoff)     match, 16 ports
+LVS (Magic and Netgen, by signoff)     match, 17 ports
 Area (LVS bounding box)                38,798 um^2 (203.1 x 191.1 um)
-Extracted wiring capacitance           1,978 fF
+Extracted wiring capacitance           1,984 fF
 S11 of the extracted core, tt          -20.0 dB
 S11 of the extracted core, slow        -15.7 dB
 S11 of the extracted core, fast        -16.5 dB

@@ -15,8 +15,8 @@ blocks at that corner. The blocks and what they give are listed below.
 Deck         Parameters                                            Time
 ============ ===================================================== ========
 detector     RF amplitude per root watt at both drains, gate       2 s
-             coupling, DC law along the coupling, RV, Riso,
-             switched gate capacitance
+             coupling, DC law along the coupling, video network,
+             RV, source resistance, switched gate capacitance
 offset       OUTP - OUTN over 70 us at seeds 7001 to 7030:         30 x 3 s
              residual offset and chopper ripple
 clip         DC sweep of the channel in each held clock phase at   37 s
@@ -37,6 +37,33 @@ current drawn as a cubic spline through a 0.5 mV sweep from -300 to 300 mV.
 Its small-signal limit is the quasi-static law of the design review, finding
 14, and for an exponential device it is the modified Bessel function law
 (pytest cases).
+
+The video shunt between VDET and VREF loads the excited drain, so the
+detector deck also sweeps a copy of the DC network behind that drain: its
+isolation resistor, the shunt with its gate at the bias block's VSH, the
+twin's isolation resistor and the twin. The sweep gives the current drawn
+from the drain and the voltage across the shunt, both as splines over the
+same -300 to 300 mV. The shift under RF then solves
+
+    mean over theta of I(V0 + A cos theta) + In(V0) = 0
+
+and VREF - VDET is minus the shunt's voltage at V0. For small signals this
+is the open-circuit law times s' g / (g + gn), with gn the network's
+conductance and s' the slope of the shunt's voltage (the model bench prints
+it as shunt_attenuation). The twin's RF pick-up, about 1 % of the excited
+amplitude, takes that small-signal factor instead of a loaded solution of
+its own. A pytest case holds the copy's sizes equal to the detector's. The
+load of the input chopper and the detector's noise take the differential
+source resistance at VREF - VDET, read with 1 nA between the two, in place
+of 2 (RV + Riso).
+
+The drift bench (`python3 -m sutchoprfdet.drift_bench`) runs the detector
+deck at -40, 0, 27, 70 and 85 C, each with the header's .temp changed, and
+prints the error of gamma(T) against 27 C at -40 and -25 dBm. Its
+transient mode runs the sensitivity bench's transient at -40, 27 and 85 C in
+one deck (front-end notes, section 4.11) beside the same law, and prints
+their difference.
+
 The span's top is the lower of that law's 1 dB point and the power at which
 G times the loaded detected voltage plus the ripple reaches the clip level.
 The clip level is the output at which the held-phase transfer falls 1 %
