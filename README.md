@@ -2,7 +2,7 @@
 
 sutchoprfdet is a 2.4 GHz RF power detector with a chopper-stabilized readout
 for the transmit power-control loop of a low-power radio, on SKY130 at 1.8 V
-(1.62 to 1.98 V, 0 to 70 C). A zero-bias nfet_01v8_lvt detector and its
+(1.62 to 1.98 V, -40 to 85 C). A zero-bias nfet_01v8_lvt detector and its
 unexcited twin feed a chopped fully differential difference amplifier (FDDA)
 with 30 dB of gain, followed by a 1 kHz RC video filter. The output
 VOUT = V(VOP) - V(VON) rises with RF power. The headline figure is the
@@ -15,7 +15,11 @@ The RF input passes an L-section match into the detector. Each detector
 device is diode-connected at RF through a MIM capacitor and held in
 subthreshold by a gate bias from a replica fed with a PTAT current, so its
 video resistance stays near 110 kOhm while its drain and source carry no DC.
-The difference VREF - VDET drives the signal pair of the FDDA through a CMOS
+A subthreshold nfet_01v8_lvt between VDET and VREF shunts the detected
+voltage, and its gate bias from a threshold-referenced loop less a PTAT
+share makes the shunt conduct more when cold, which cancels most of the
+detector's fall with temperature (from +1.4 and -1.1 dB at -40 and 85 C to
+within 0.5 dB). The difference VREF - VDET drives the signal pair of the FDDA through a CMOS
 chopper. A floating res_high_po divider (92/3 units) feeds the output back
 to the second PMOS pair through a second chopper. A demodulating NMOS chopper
 at the folding nodes and a PMOS chopper at the top current sources bring the
@@ -30,7 +34,7 @@ signal back to DC and move every offset ahead of them to 50 kHz.
                                   +---- floating divider <-- OUTP, OUTN <-- lvt followers <-+
                                                                   |
                                                      video filter, 1 kHz --> VOP, VON
- CLK (50 kHz) --> non-overlap generator --> P1 P1B P2 P2B      bias: beta multiplier, start-up, VCM, VGB replica
+ CLK (50 kHz) --> non-overlap generator --> P1 P1B P2 P2B      bias: beta multiplier, start-up, VCM, VGB replica, VSH loop
 ```
 
 ## 2. Ports
