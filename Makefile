@@ -52,16 +52,22 @@ crossings: extracted
 # model over input power at each corner, extracted transistors at tt
 SWEEPS      := signoff/sweeps/sweeps.toml
 SPAN_POINTS := -45,-35,-25,-20,-15
+TEMPS       := -40,0,27,70,85
+SWEEP_JOBS  ?= 5
 
 span: extracted
 	rm -rf build/span
-	-$(SIGNOFF) sim $(SWEEPS) model_law --corner tt,slow,fast -j 3 --out build/span/model
-	-$(SIGNOFF) sim $(SWEEPS) point --corner tt --at prf_dbm=$(SPAN_POINTS) -j 5 --out build/span/points
+	-$(SIGNOFF) sim $(SWEEPS) model_wide --corner tt,slow,fast -j $(SWEEP_JOBS) --out build/span/model
+	-$(SIGNOFF) sim $(SWEEPS) point --corner tt --at prf_dbm=$(SPAN_POINTS) -j $(SWEEP_JOBS) --out build/span/points
 	$(PYTHON) doc/sweeps.py span build/span doc/span.csv doc/span.png
 
-# model and amplifier from 0 to 70 C at each corner
+# model and amplifier from -40 to 85 C at each corner, drift of the detector
 temperature: extracted
 	rm -rf build/temperature
-	-$(SIGNOFF) sim $(SWEEPS) model_law --corner tt,slow,fast --at temp=0,27,70 -j 5 --out build/temperature/model
-	-$(SIGNOFF) sim signoff/sutchoprfdet.toml loop --corner tt,slow,fast --at temp=0,27,70 -j 5 --out build/temperature/blocks
-	$(PYTHON) doc/sweeps.py temperature build/temperature doc/temperature.csv doc/temperature.png
+	-$(SIGNOFF) sim $(SWEEPS) model_wide --corner tt,slow,fast --at temp=$(TEMPS) -j $(SWEEP_JOBS) --out build/temperature/model
+	-$(SIGNOFF) sim signoff/sutchoprfdet.toml loop --corner tt,slow,fast --at temp=$(TEMPS) -j $(SWEEP_JOBS) --out build/temperature/blocks
+	-$(SIGNOFF) sim signoff/sutchoprfdet.toml drift --corner tt,slow,fast -j $(SWEEP_JOBS) --out build/temperature/drift
+	$(PYTHON) doc/sweeps.py temperature build/temperature doc/temperature.csv doc/temperature.png \
+	  --error doc/temperature_error.csv doc/temperature_error.png \
+	  --drift doc/temperature_drift.csv doc/temperature_drift.png \
+	  --transistors doc/drift_transient.csv
