@@ -53,7 +53,7 @@ crossings: extracted
 SWEEPS      := signoff/sweeps/sweeps.toml
 SPAN_POINTS := -45,-35,-25,-20,-15
 TEMPS       := -40,0,27,70,85
-SWEEP_JOBS  ?= 5
+SWEEP_JOBS  ?= 2
 
 span: extracted
 	rm -rf build/span

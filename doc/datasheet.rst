@@ -383,15 +383,66 @@ transistors lie within 0.11 dB of the model from -45 to -15 dBm.
 8. Temperature
 ==============
 
-`make temperature` runs the model's block runs and the loop bench at 0, 27
-and 70 C at each corner's process and supply. Over that range the span stays
-between 28.0 and 31.9 dB (lowest at slow and 70 C, where the clip sets the
-top), the residual offset of the model's ten seeds between 15.0 and 19.4 uV,
-the gain between 30.15 and 30.20 dB and RV between 80 and 140 kOhm. The detector's small-signal sensitivity falls by about 26 % from 0
-to 70 C, mostly through the square law's 1/VT. The
-results are in doc/temperature.csv.
+The channel operates from -40 to 85 C. The video shunt between VDET and
+VREF divides the detected voltage more when cold (an attenuation of 0.58 at
+-40 C and 0.93 at 85 C at tt), which offsets the rise of the square law's
+sensitivity as VT falls. The rows at -40 and 85 C are project rows (see
+signoff/sutchoprfdet.toml, the rows under "Channel from -40 to 85 C"), and
+the locked rows keep 0 to 70 C.
+
+`make temperature` runs the model on the extracted core and the loop bench
+on the schematic at -40, 0, 27, 70 and 85 C at each corner's process and
+supply, and the drift bench once a corner, which covers the five
+temperatures itself. The table gives the least and greatest value of each
+figure over those runs, with the source letters of section 5. The shunt
+attenuation is the drift bench's, which also covers fast and -40 C.
+
+================================= ============ ============ ======
+Figure                            Least        Greatest     Source
+================================= ============ ============ ======
+span within 1 dB                  25.2 dB      30.2 dB      M
+small-signal sensitivity          1474 V/W     2316 V/W     M
+video resistance RV               76.5 kOhm    172.0 kOhm   M
+shunt attenuation                 0.565        0.930        M
+residual offset, 30 seeds         17.3 uV      25.5 uV      M
+closed-loop gain, model           30.06 dB     30.14 dB     M
+closed-loop gain, loop bench      30.14 dB     30.25 dB     S
+differential phase margin         88.4 deg     88.7 deg     S
+common-mode phase margin          51.6 deg     55.9 deg     S
+================================= ============ ============ ======
+
+The span is lowest at slow and 85 C, where the amplifier's clip sets the
+top at -22.9 dBm. At -40 C the diode's compression sets the top instead, at
+-23.0 dBm at tt and -22.2 dBm at slow, for spans of 26.7 and 26.1 dB. Every
+span measured is above the specification's 22 dB. The model run at fast and -40 C stopped in its clip block, because the block's
+sweep ends short of the clip when the shunt divides the input down (channel
+model notes, section 2.6). That run gives no span, offset or gain, and
+doc/temperature.csv lists it as failed. The figure below shows the model's
+and the loop bench's figures against temperature (make temperature, model
+on the extracted core, loop on the schematic).
 
 .. image:: temperature.png
+
+The input-power error is the reading against the small-signal sensitivity
+gamma0 of the same corner at 27 C, 10 log10((VREF - VDET) / (gamma0 P)),
+from the detected voltage of each model run. Below -40 dBm it stays between
+-0.37 and +0.27 dB at every corner and temperature, and it falls past
+-1 dB between -22 and -18.5 dBm. The figure below shows it at -40, 27 and 85 C
+with the 1 dB of the span (make temperature, model on the extracted core).
+No transistor transient has been run at these temperatures, so the curves
+are the model's alone. The numbers are in doc/temperature_error.csv.
+
+.. image:: temperature_error.png
+
+The drift is 10 log10(gamma(T) / gamma(27 C)) at -40 and -25 dBm, where
+gamma is the model's detected voltage over input power at that power, from
+the drift bench's detector block runs on the extracted core. The worst drift
+is 0.25 dB at tt, 0.32 dB at slow (at -40 dBm and 85 C) and 0.30 dB at fast
+(at -25 dBm and -40 C), within the 0.5 dB of the project's drift row. The
+figure below shows it at each corner (make temperature, model law on the
+extracted core). The numbers are in doc/temperature_drift.csv.
+
+.. image:: temperature_drift.png
 
 9. Area and power
 =================

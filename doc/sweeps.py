@@ -354,15 +354,16 @@ def plot_error(curves, points, png_path):
                 axes.plot([p for p, _ in chosen], [e for _, e in chosen], "o", markersize=3,
                           markerfacecolor="none", color=TEMP_COLOURS.get(temp, "k"),
                           label=f"transistors {temp:g} C")
-        if not any((corner, temp) in curves for temp in ERROR_TEMPS_C):
-            axes.text(0.5, 0.5, "no run read, see the CSV", transform=axes.transAxes,
-                      ha="center", fontsize=7)
+        unread = [f"{temp:g}" for temp in ERROR_TEMPS_C if (corner, temp) not in curves]
+        if unread:
+            axes.text(0.5, 0.05, f"no run read at {', '.join(unread)} C, see the CSV",
+                      transform=axes.transAxes, ha="center", fontsize=6)
         axes.set_title(corner, fontsize=8)
         axes.set_xlabel("input power (dBm)", fontsize=7)
         axes.tick_params(labelsize=6)
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("error against 27 C law (dB)", fontsize=7)
-    panels[0].set_ylim(-3, 3)
+    panels[0].set_ylim(-3, 1.5)
     panels[0].legend(fontsize=5, loc="lower left")
     figure.suptitle("Input-power error, model on the extracted core (make temperature)", fontsize=8)
     figure.tight_layout()

@@ -142,3 +142,20 @@ clip.
 The 20 added offset decks cost CPU time. At slow the model bench took
 600.8 s of CPU against 526.6 s before (/usr/bin/time), about 3.3 s a seed
 and 5 s for the longer clip sweep.
+
+2.6 The clip sweep ends short at fast and -40 C
+-----------------------------------------------
+
+The model run of `make temperature` at fast and -40 C stops in the clip
+block: the held-phase transfer does not fall 1 % short of its line within
+the 23.1 mV of VREF - VDET that the sweep reaches. The deck pushes -150 to
+600 nA into VDET, and when cold the video shunt divides VREF - VDET more
+(0.565 at fast and -40 C against 0.769 at 27 C), so the same current gives
+less input. The clip input of a 3 sigma part is already 21.1 mV at fast and
+0 C, and the loop bench on the schematic puts the clip input at 23.9 mV at
+fast and -40 C, just beyond the end of the sweep.
+
+The fix is to run the current sweep of the clip deck to 1 uA at the same
+5 nA step, so that the points below 600 nA and every figure found there stay
+the same. It has not been applied, so the row span_wide has no value at fast
+and -40 C and the temperature plots leave that run out.
