@@ -4,15 +4,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
-from pathlib import Path
-
-import numpy as np
 
 from sutchoprfdet import model
-from sutchoprfdet.model_bench import DECKS, BlockFailed, Runner, detector_block
+from sutchoprfdet.model_bench import DECKS, BlockFailed, detector_block, environment_runner
 from sutchoprfdet.post import print_figure, print_transient_drift, temperature_label, transient_drift
 
 TEMPS_C = (-40.0, 0.0, 27.0, 70.0, 85.0)
@@ -98,12 +94,7 @@ def main(argv=None):
                              "three against the model")
     arguments = parser.parse_args(argv)
     try:
-        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BlockFailed(f"expected the sign-off environment, found no {', '.join(missing)}")
-        runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                        os.environ["SIGNOFF_NETLIST"])
+        runner = environment_runner()
         runner.root_out = runner.out_dir
         if arguments.mode == "transient":
             run_transient(runner)

@@ -93,11 +93,17 @@ def zero_current_shift(amplitude, law):
     if not low < high:
         raise ValueError(f"expected an amplitude inside the law's sweep, found {amplitude:.4g} V")
     average = lambda v0: np.mean(law_current(law, v0 + amplitude * np.cos(PHASES)))
-    if not (average(low) < 0 < average(high)):
-        raise ValueError(f"expected a zero-current shift inside the law's sweep at {amplitude:.4g} V")
+    return rising_root(average, low, high,
+                       f"a zero-current shift inside the law's sweep at {amplitude:.4g} V")
+
+
+def rising_root(function, low, high, what):
+    # bisection of a function that rises through zero between low and high
+    if not (function(low) < 0 < function(high)):
+        raise ValueError(f"expected {what}")
     for _ in range(60):
         middle = (low + high) / 2
-        if average(middle) < 0:
+        if function(middle) < 0:
             low = middle
         else:
             high = middle
@@ -172,15 +178,7 @@ def loaded_shift(amplitude, law, net):
         raise ValueError(f"expected an amplitude inside the law's sweep, found {amplitude:.4g} V")
     balance = lambda v0: (np.mean(law_current(law, v0 + amplitude * np.cos(PHASES)))
                           + law_current(net.current, v0))
-    if not (balance(low) < 0 < balance(high)):
-        raise ValueError(f"expected a loaded shift inside the sweep at {amplitude:.4g} V")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if balance(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return rising_root(balance, low, high, f"a loaded shift inside the sweep at {amplitude:.4g} V")
 
 
 def detected(p_w, excited, twin, net=None):

@@ -316,6 +316,16 @@ def run_point(runner):
 # Command line
 # ----------------------------------------------------------------------------
 
+def environment_runner(extra_names=()):
+    # a runner on the run folder, header and netlist that signoff gives a command bench
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR", *extra_names]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockFailed(f"expected the sign-off environment, found no {', '.join(missing)}")
+    return Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                  os.environ["SIGNOFF_NETLIST"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sutchoprfdet.model_bench")
     parser.add_argument("mode", nargs="?", default="model", choices=["model", "point"],
@@ -325,13 +335,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
-                 "SPICE_USERINIT_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BlockFailed(f"expected the sign-off environment, found no {', '.join(missing)}")
-        runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                        os.environ["SIGNOFF_NETLIST"])
+        runner = environment_runner(["SIGNOFF_TEMP"])
         if arguments.mode == "point":
             run_point(runner)
         else:

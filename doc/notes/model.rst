@@ -74,7 +74,7 @@ none of the span's 1 dB.
 Ripple and clip level are those of a 3 sigma part. The unchopped offset of
 each of the 30 seeds is its chopper ripple over G, and the 3 sigma ripple is
 abs(mean) + 3 sigma of the 30 ripples. The clip deck sweeps the seed of
-largest ripple from -150 to 600 nA drawn from VDET. Because a pair offset
+largest ripple from -150 nA to 1 uA drawn from VDET. Because a pair offset
 adds to the input of a held phase with the phase's sign, each phase is read
 from an input shifted by the difference between the 3 sigma offset and the
 seed's own, and both signs of the 3 sigma offset are taken. The sign whose
@@ -182,7 +182,5 @@ less input. The clip input of a 3 sigma part is already 21.1 mV at fast and
 0 C, and the loop bench on the schematic puts the clip input at 23.9 mV at
 fast and -40 C, just beyond the end of the sweep.
 
-The fix is to run the current sweep of the clip deck to 1 uA at the same
-5 nA step, so that the points below 600 nA and every figure found there stay
-the same. It has not been applied, so the row span_wide has no value at fast
-and -40 C and the temperature plots leave that run out.
+The current sweep of the clip deck now runs to 1 uA at the same 5 nA step,
+so that the points below 600 nA and every figure found there stay the same.
