@@ -63,8 +63,10 @@ kit's KLayout deck), LVS and extraction, with S11 of the extracted core and
 its match at -20.0, -15.7 and -16.5 dB (tt, slow, fast) and its planted
 layout fault caught: SIGNOFF PASS in the `make signoff` run below.
 
-The figures below are from one `make signoff` on 2026-12-24, before the
-closing CI run. The datasheet (doc/datasheet.rst) gives every figure with
+The figures below are from one `signoff run signoff/sutchoprfdet.toml` on
+2026-12-24 on the compensated core, before the closing CI run, except where
+a row names a later `signoff sim` run. The datasheet (doc/datasheet.rst)
+gives every figure with
 its least, typical and greatest value, the output's ripple and load, the
 area and the main curves. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
 and capacitors high) and fast (ff, 1.98 V, 70 C, low). The column "Netlist"
@@ -78,32 +80,62 @@ in the benches that instantiate the core.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Sensitivity at -40 dBm (V/W) | >= 800 | 2,427 | 2,262 | 2,409 | sensitivity | extracted core |
+| Sensitivity at -40 dBm (V/W) | >= 800 | 1,880 | 1,601 | 2,152 | sensitivity | extracted core |
 | Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector | schematic |
 | Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -20.5 | -15.6 | -17.0 | s11 | extracted core |
 | Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.18 | loop | schematic |
 | Differential phase margin (deg) | >= 60 | 88.5 | 88.7 | 88.4 | loop | schematic |
 | Common-mode phase margin (deg) | >= 45 | 53.4 | 54.0 | 55.1 | loop | schematic |
 | Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 50.5 | 52.6 | 49.3 | noise | schematic |
-| Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.81 | 1.32 | startup | schematic |
-| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 15.2 | 16.9 | 18.6 | offset | extracted core |
-| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 17.7, 16.8 | | | offset_duty_low, offset_duty_high | extracted core |
-| Residual offset at 1.62 V (uV) | <= 50 | | | 24.9 | offset (row offset_low_supply) | extracted core |
-| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 66,031 | 55,261 | 69,987 | channel | extracted core |
+| Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.80 | 1.32 | startup | schematic |
+| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 17.3 | 20.2 | 20.9 | offset | extracted core |
+| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 19.0, 19.4 | | | offset_duty_low, offset_duty_high | extracted core |
+| Residual offset at 1.62 V (uV) | <= 50 | | | 29.6 | offset (row offset_low_supply) | extracted core |
+| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 52,305 | 40,918 | 62,952 | channel | extracted core |
 | Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.8 | nonoverlap | schematic |
-| Power (uW) | <= 180 at tt | 85.7 | | | power | extracted core |
-| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 31.6 | 29.4 | 31.4 | model | model |
-| Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.08 | 0.01 | 0.18 | model | model and extracted core |
+| Power (uW) | <= 180 at tt | 93.5 | | | power | extracted core |
+| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 29.3 | 27.9 | 30.2 | model | model |
+| Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.07 | -0.01 | 0.18 | model | model and extracted core |
 
-The span row alone is from later runs of the model with its 30 seeds
-and the clip of a 3 sigma part, named in the datasheet's section 5, not from
-that sign-off.
+The model at fast did not finish inside that run's 15 minutes, so its two
+figures come from `signoff sim signoff/sutchoprfdet.toml model --corner
+fast` after the bench's patience was raised to 30 minutes. The stretch goal
+of 20 uV offset is met at tt but not at slow (20.2 uV) or fast (20.9 uV). A
+stretch row gates nothing, and the miss is listed in signoff/pending.
+Before the video shunt was added the same rows read 15.2, 16.9 and 18.6 uV.
+A rerun at fast with the shunt's gate forced to 0 V in a scratch copy
+(`signoff sim signoff/sutchoprfdet.toml offset --corner fast --samples 30`)
+read 20.94 uV against 20.90 uV, so the shunt's conduction does not set the
+figure. The added devices take mismatch draws of their own ahead of others
+in the netlist, which most likely gives the fixed seeds a different set of
+offsets; that was not run to confirm.
+
+The rows of the project's own configuration below cover the compensation
+and the range from -40 to 85 C, each at every corner's process and supply
+unless named. The locked rows above keep 0 to 70 C.
+
+| Figure | Limit | Worst | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| Drift against 27 C over -40, 0, 70 and 85 C, at -40 and -25 dBm (dB) | <= 0.5 (aim 0.25) | 0.32 | slow, 85 C, -40 dBm | drift | model law, extracted core |
+| Drift of the RF transient at -40 and 85 C, tt (dB) | <= 0.5 | 0.29 | 85 C | drift_transient | extracted core |
+| Sensitivity of that transient at -40 and 85 C (V/W) | >= 800 | 1,753 | 85 C | drift_transient | extracted core |
+| Transient drift less the model's (dB) | <= 0.1 | 0.054 | -40 C | drift_transient | both |
+| Video resistance at -40 C (kOhm) | <= 1000 | 172 | slow | detector | schematic |
+| Worst S11 at -40 and 85 C (dB) | <= -10 | -14.3 | slow 85 C, fast -40 C | s11 | extracted core |
+| Closed-loop gain at -40 and 85 C (dB) | 29.5 to 30.5 | 30.14 to 30.25 | fast | loop | schematic |
+| Phase margin at -40 and 85 C (deg) | >= 60 | 88.4 | fast -40 C | loop | schematic |
+| Common-mode phase margin at -40 and 85 C (deg) | >= 45 | 51.6 | fast -40 C | loop | schematic |
+| Noise at -40 and 85 C (nV/rtHz) | <= 60 | 59.4 | slow 85 C | noise | schematic |
+| Bias current after a supply ramp at -40 and 85 C (uA) | >= 0.25 | 0.70 | slow -40 C | startup | schematic |
+| Video shunt gate after a supply ramp, 0 to 70 C and at -40 and 85 C (mV) | >= 150 | 240 | fast 85 C | startup | schematic |
+| Span at -40 and 85 C, 3 sigma part (dB) | >= 22 | 25.2 | slow 85 C (fast -40 C from a later `signoff sim`: 26.6) | model_wide | model |
+| Residual offset at ff, 1.62 V, 85 C and ss, 1.62 V, -40 C (uV) | <= 50 | 41.0, 22.4 | | offset | extracted core |
 
 The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks and
 take a 10 ps step. Halving the step moved the sensitivity by 0.33% and the
 channel figure by 0.22%, and the settled sensitivity lies 2.6% under the
 quasi-static law at tt (doc/notes/front_end.rst, section 4.8). The
-sensitivity bench reads the last 0.5 us of 10 us, with 0.9, 1.6 and 0.3% of
+sensitivity bench reads the last 0.5 us of 10 us, with 0.6, 1.1 and 0.3% of
 its tail still to come at tt, slow and fast. The channel figure is the
 responsivity at 5 us from the RF-off operating point, which a 16 us run at
 tt showed to be 87% of the settled output. Capacitance-only extraction
@@ -111,8 +143,7 @@ leaves out the few ohms of wire in the RF loop, so the extracted sensitivity
 may read 5 to 10% high. The loop, noise, detector, startup and nonoverlap
 benches use the schematic of the blocks they need, since their rows do not
 depend on the core's layout. The noise figure is an estimate from .noise,
-since ngspice has no periodic noise analysis. The stretch goal of 20 uV
-offset is met at every corner, but not at the 1.62 V crossing.
+since ngspice has no periodic noise analysis.
 
 The model (sutchoprfdet/model.py) is run by the command bench `model`,
 which simulates its blocks on the extracted core at the same corner: the
@@ -122,8 +153,9 @@ the chopper ripple, a closed-loop DC sweep of the channel in each held clock
 phase at the worst of those seeds for the gain and the clip level of a part
 at 3 sigma of the unchopped offset, the amplifier's .noise and the video
 filter's response, and one -35 dBm transient of the extracted core for the
-agreement row. The clip level of that part, ripple included, sets the span's
-top at every corner, 0.7 to 2.2 dB under the diode's 1 dB point. Transients of the extracted core at five powers
+agreement row. With the video shunt dividing the detected voltage, the
+diode's 1 dB point sets the span's top at every corner from 0 to 70 C, and
+the clip of that part, ripple included, sets it at 85 C at every corner. Transients of the extracted core at five powers
 from -45 to -15 dBm at tt (make span) lie within 0.11 dB of the model's
 detected voltage (doc/notes/model.rst).
 
