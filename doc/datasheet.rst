@@ -89,11 +89,10 @@ capacitors high) and fast (ff, 1.98 V, 70 C, low). Typical is tt. The column
 capacitance only, inside the schematic of the other blocks; S is the
 schematic; M is the Python model, whose parameters come from block
 simulations of the extracted core at the same corner. Figures marked
-"sign-off" come from `make signoff` on 2026-12-24, those marked "span" from
-`make span` and those marked "area" from doc/area.py. Those marked "model
-run" come from the model on the extracted core with its 30 seeds, run as
-`signoff sim signoff/sutchoprfdet.toml model --corner tt` and `--corner slow`
-and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
+"sign-off" come from `signoff run signoff/sutchoprfdet.toml` on 2026-12-24
+on the compensated core, except the model's figures at fast, which come
+from `signoff sim signoff/sutchoprfdet.toml model --corner fast` after that
+run's model timed out there. Those marked "area" come from doc/area.py.
 
 .. list-table::
    :header-rows: 1
@@ -107,16 +106,16 @@ and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
      - Source
      - Run
    * - Sensitivity at -40 dBm, 2.4 GHz (limit at least 800)
-     - 2,262
-     - 2,427
-     - 2,427
+     - 1,601
+     - 1,880
+     - 2,152
      - V/W
      - E
      - sign-off
    * - Small-signal sensitivity, quasi-static law
-     - 2,338
-     - 2,515
-     - 2,515
+     - 1,635
+     - 1,935
+     - 2,238
      - V/W
      - M
      - sign-off
@@ -165,90 +164,90 @@ and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
      - sign-off
    * - Residual offset, abs(mean) + 3 sigma of 30 samples (limit at most
        50, stretch 20)
-     - 15.2
-     - 15.2
-     - 18.6
+     - 17.3
+     - 17.3
+     - 20.9
      - uV
      - E
      - sign-off
    * - Residual offset at 49.9 % and 50.1 % clock duty, tt
-     - 16.8
+     - 19.0
      -
-     - 17.7
+     - 19.4
      - uV
      - E
      - sign-off
    * - Residual offset at ff, 70 C and 1.62 V
      -
      -
-     - 24.9
+     - 29.6
      - uV
      - E
      - sign-off
    * - Channel responsivity at -30 dBm, OUTP - OUTN at 5 us (limit at
        least 23,880)
-     - 55,261
-     - 66,031
-     - 69,987
+     - 40,918
+     - 52,305
+     - 62,952
      - V/W
      - E
      - sign-off
    * - Square-law span within 1 dB, 3 sigma part (limit at least 22)
-     - 29.4
-     - 31.6
-     - 31.6
+     - 27.9
+     - 29.3
+     - 30.2
      - dB
      - M
-     - model run
+     - sign-off
    * - Span floor, output equal to offset plus noise
-     - -51.6
-     - -51.6
-     - -50.8
+     - -49.7
+     - -49.7
+     - -48.5
      - dBm
      - M
-     - model run
-   * - Span top, set by the clip of a 3 sigma part at every corner
-     - -21.7
-     - -20.0
+     - sign-off
+   * - Span top, set by the diode's 1 dB point at every corner
+     - -20.6
+     - -20.4
      - -19.4
      - dBm
      - M
-     - model run
+     - sign-off
    * - Model over extracted transistors at -35 dBm (limit -0.5 to 0.5)
-     - 0.01
-     - 0.08
+     - -0.01
+     - 0.07
      - 0.18
      - dB
      - M, E
      - sign-off
    * - Input noise in the video bandwidth, rms
-     - 3.14
-     - 3.29
-     - 3.47
+     - 2.83
+     - 3.05
+     - 3.36
      - uV
      - M
      - sign-off
    * - Chopper ripple at OUTP - OUTN, amplitude, 3 sigma part
-     - 102.8
-     - 105.4
-     - 107.7
+     - 105.0
+     - 107.3
+     - 109.0
      - mV
      - M
-     - model run
+     - sign-off
    * - Chopper ripple at VOP - VON, amplitude, 3 sigma part
-     - 2.80
-     - 3.33
-     - 4.05
+     - 2.84
+     - 3.39
+     - 4.14
      - mV
      - M
-     - model run
+     - sign-off
    * - Clip level at OUTP - OUTN, 3 sigma part, ripple included
-     - 543
-     - 757
-     - 855
+     - 568
+     - 780
+     - 838
      - mV
      - M
-     - model run
+     - sign-off
    * - Video filter corner
      - 828
      - 1,007
@@ -264,7 +263,7 @@ and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
      - M
      - sign-off
    * - Smallest bias current after a supply ramp (limit at least 0.25)
-     - 0.81
+     - 0.80
      - 1.00
      - 1.32
      - uA
@@ -279,7 +278,7 @@ and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
      - sign-off
    * - Supply power, chopper running, no RF (limit at most 180)
      -
-     - 85.7
+     - 93.5
      -
      - uW
      - E
@@ -293,14 +292,14 @@ and as `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
      - sign-off
    * - Channel area without the coil and pads, estimate
      -
-     - 164,500
+     - 178,400
      -
      - um^2
      - S
      - area
 
 The sensitivity bench reads the last 0.5 us of a 10 us transient from the
-RF-off operating point, with 0.9, 1.6 and 0.3 % of its tail still to come at
+RF-off operating point, with 0.6, 1.1 and 0.3 % of its tail still to come at
 tt, slow and fast (extracted, sign-off). Capacitance-only extraction leaves out the few ohms of
 wire in the RF loop, so the extracted sensitivity may read 5 to 10 % high.
 The noise figures are estimates from .noise, because ngspice has no periodic
@@ -309,15 +308,24 @@ applied, which one 16 us `signoff sim` run of the extracted core at tt
 showed to be 87 % of the settled output (front-end notes, section 4.8).
 
 The model takes the amplifier's noise at 50 kHz as its chopped baseband
-density, and the detector's as the thermal noise of RV and the isolation
-resistor of both branches. The residual offset in the model is that of its
-own 30 seeds (7001 to 7030), which the offset rows do not use, at 13.8,
-14.6 and 17.1 uV at tt, slow and fast (model runs).
+density, and the detector's as the thermal noise of the differential
+source resistance at VREF - VDET (202, 227 and 176 kOhm at tt, slow and
+fast), which the video shunt lowers. The residual offset in the model is
+that of its own 30 seeds (7001 to 7030), which the offset rows do not use,
+at 17.3, 19.8 and 21.1 uV at tt, slow and fast.
+
+The sensitivity is lower than the detector's own by the video shunt's
+division, 0.77, 0.70 and 0.89 at tt, slow and fast (model), which the
+compensation needs. The offset rows read 15.2, 16.9 and 18.6 uV before the
+shunt was added. A run at fast with the shunt held off read the same
+20.9 uV as with it on, so the rise is not the shunt's conduction (README,
+section 3). The stretch goal of 20 uV is missed at slow and fast and is
+listed in signoff/pending.
 
 The NMOS cascodes follow the demodulating chopper, so a threshold
 difference between them adds unchopped offset of 22.7 uV per mV at tt,
-35.7 uV per mV at ff, 70 C and 1.62 V, and 50.8 uV per mV at 85 C beyond
-the operating range (`signoff sim signoff/sutchoprfdet.toml cascode_step`
+35.7 uV per mV at ff, 70 C and 1.62 V, and 50.8 uV per mV at 85 C
+(`signoff sim signoff/sutchoprfdet.toml cascode_step`
 at those conditions, schematic of the amplifier, extracted core). A
 systematic difference of 0.70 mV would take the whole margin of the
 low-supply offset row, so the amplifier's layout must draw the cascodes in

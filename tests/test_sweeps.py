@@ -126,3 +126,29 @@ def test_drift_limit_comes_from_the_drift_row(tmp_path):
     config.write_text('[[spec]]\nname = "gain"\nmax = 1\n')
     with pytest.raises(ValueError, match="one drift row"):
         sweeps.drift_limit_db(config)
+
+
+# ----------------------------------------------------------------------------
+# Transistor points
+# ----------------------------------------------------------------------------
+
+def drift_transient_run(root, text):
+    folder = root / "drift_transient" / "spec" / "drift_transient" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_transistor_points_come_from_the_drift_transient_run(tmp_path):
+    drift_transient_run(tmp_path, "error_m40c_db = 0.19624\nerror_85c_db = -0.28868\n")
+    sweeps.transistor_points(tmp_path, tmp_path / "points.csv")
+    rows = written_rows(tmp_path / "points.csv")
+    assert [(float(r["temp_c"]), float(r["error_db"])) for r in rows] == [
+        (-40.0, pytest.approx(0.1962)), (27.0, 0.0), (85.0, pytest.approx(-0.2887))]
+    assert {float(r["p_dbm"]) for r in rows} == {-40.0}
+
+
+def test_a_drift_transient_run_without_its_errors_fails(tmp_path):
+    drift_transient_run(tmp_path, "error_m40c_db = 0.19624\n")
+    with pytest.raises(ValueError):
+        sweeps.transistor_points(tmp_path, tmp_path / "points.csv")
+    assert not (tmp_path / "points.csv").exists()
