@@ -57,7 +57,9 @@ SWEEP_JOBS  ?= 2
 
 span: extracted
 	rm -rf build/span
-	-$(SIGNOFF) sim $(SWEEPS) model_wide --corner tt,slow,fast -j $(SWEEP_JOBS) --out build/span/model
+	-$(SIGNOFF) sim $(SWEEPS) model_wide --corner tt --at temp=27 --out build/span/model_tt
+	-$(SIGNOFF) sim $(SWEEPS) model_wide --corner slow --at temp=0 --out build/span/model_slow
+	-$(SIGNOFF) sim $(SWEEPS) model_wide --corner fast --at temp=70 --out build/span/model_fast
 	-$(SIGNOFF) sim $(SWEEPS) point --corner tt --at prf_dbm=$(SPAN_POINTS) -j $(SWEEP_JOBS) --out build/span/points
 	$(PYTHON) doc/sweeps.py span build/span doc/span.csv doc/span.png
 

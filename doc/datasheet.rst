@@ -340,10 +340,10 @@ are the model's at the three corners from the sign-off run, except the
 plot. OUTP - OUTN carries the
 signal and a 50 kHz square wave, which is the unchopped offset of the input
 pairs times G. A part at 3 sigma of that offset (abs(mean) + 3 sigma of the
-model's 30 seeds, 3.2 mV) shows 103 to 108 mV of amplitude (model runs). The
-video filter turns it into a triangle at VOP - VON of 2.8 to 4.1 mV
-amplitude, five to seven times the output at the span's floor (about
-0.6 mV). The output must therefore be read in one of two ways:
+model's 30 seeds, 3.2 mV) shows 105 to 109 mV of amplitude (model, sign-off
+run). The video filter turns it into a triangle at VOP - VON of 2.8 to
+4.1 mV amplitude, four to six times the output at the span's floor (about
+0.7 mV). The output must therefore be read in one of two ways:
 
 - averaged over a whole number of chopper periods (20 us each), or
 - sampled once per period in step with CLK, a quarter period after an
@@ -375,20 +375,23 @@ top is the lower of the diode's 1 dB compression point and the power at
 which the output, with its ripple, reaches the amplifier's clip level (the
 output at which the held-phase transfer falls 1 % short of its line, for a
 part at 3 sigma of the unchopped offset). The table gives the model's figures
-at each corner from the model runs named in section 5.
+at each corner from the runs named in section 5.
 
 ====== ========== =========== ============ ============ ============
 Corner Floor      Top (diode) Top (clip)   Top set by   Span
 ====== ========== =========== ============ ============ ============
-tt     -51.6 dBm  -19.4 dBm   -20.0 dBm    clip         31.6 dB
-slow   -51.1 dBm  -19.5 dBm   -21.7 dBm    clip         29.4 dB
-fast   -50.8 dBm  -18.7 dBm   -19.4 dBm    clip         31.4 dB
+tt     -49.7 dBm  -20.4 dBm   -18.0 dBm    diode        29.3 dB
+slow   -48.5 dBm  -20.6 dBm   -19.2 dBm    diode        27.9 dB
+fast   -49.5 dBm  -19.4 dBm   -18.7 dBm    diode        30.2 dB
 ====== ========== =========== ============ ============ ============
 
 The figure below shows the detected voltage VREF - VDET of the model at each
 corner with the tt square law and its 1 dB band, and the extracted
-transistors at tt from transients at five powers (make span). The
-transistors lie within 0.11 dB of the model from -45 to -15 dBm.
+transistors at tt from transients at five powers (make span). The model's
+detected voltage lies 0.07 dB under the transistors' at -45 and -35 dBm,
+and 0.19, 0.38 and 0.47 dB under them at -25, -20 and -15 dBm, so the model
+compresses earlier and its span top is on the safe side (channel model
+notes, section 2.7).
 
 .. image:: span.png
 
@@ -463,12 +466,13 @@ The drawn core measures 203.1 by 191.1 um (38,798 um^2, the LVS figure).
 The other blocks are not drawn. doc/area.py estimates them from their device
 footprints, with the MIM arrays at 1.2 times their area and the other devices
 at the drawn core's ratio of routed area to device footprint (4.1). The
-channel then comes to about 0.16 mm^2 without the coil and pads, of which
-the video filter's 50 pF takes 0.055 mm^2. The coil (9.35 nH, Q 15) is
+channel then comes to about 0.18 mm^2 without the coil and pads, of which
+the video filter's 50 pF takes 0.055 mm^2 and the bias block, with the
+video shunt's loop and its 1200 um resistor, 0.033 mm^2. The coil (9.35 nH, Q 15) is
 simulated as an inductor with series resistance and is not part of the
 estimate.
 
-The channel draws 85.7 uW from 1.8 V at tt with the chopper running and no
+The channel draws 93.5 uW from 1.8 V at tt with the chopper running and no
 RF, from the power bench's transient over whole chopper periods on the
 extracted core (sign-off).
 

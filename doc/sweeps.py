@@ -103,7 +103,12 @@ SPAN_FIGURES = ["sensitivity_qs_v_per_w", "floor_dbm", "top_dbm", "top_compressi
 def span(run_dir, csv_path, png_path):
     rows, failures, models, points = [], [], {}, []
 
-    for corner, temp, _, folder in runs(Path(run_dir) / "model" / "spec" / "model_wide"):
+    # one model run a corner, at the corner's own temperature
+    model_runs = [run for bench_dir in sorted(Path(run_dir).glob("model_*/spec/model_wide"))
+                  for run in runs(bench_dir) if run[1] == CORNER_TEMP_C[run[0]]]
+    if not model_runs:
+        raise ValueError(f"{run_dir}: expected model runs at each corner's temperature, found none")
+    for corner, temp, _, folder in model_runs:
         values, status = figures(folder, SPAN_FIGURES)
         if values is None:
             failures.append(f"model {corner}: {status}")

@@ -184,3 +184,23 @@ fast and -40 C, just beyond the end of the sweep.
 
 The current sweep of the clip deck now runs to 1 uA at the same 5 nA step,
 so that the points below 600 nA and every figure found there stay the same.
+
+2.7 The loaded law compresses early
+-----------------------------------
+
+With the video shunt in place, `make span` reads the model's detected voltage
+at tt 0.07 dB under the extracted transistors at -45 and -35 dBm, and 0.19,
+0.38 and 0.47 dB under them at -25, -20 and -15 dBm. Before the shunt the
+two agreed within 0.11 dB up to -15 dBm. The law takes the gate along the
+coupling for the whole drain voltage, the DC shift included, while the
+gate's DC sits at VGB through its 1.2 MOhm resistor. An open drain settles
+where the current averages to zero, which the device's scale does not move,
+but the loaded drain balances the device's current against the network's,
+so a gate held 15 to 20 mV too low at -20 dBm lowers the device's
+conductance and divides the detected voltage further. This is the most
+likely cause and has not been run to confirm. The fix is a law tabulated
+over the DC shift as well, with the gate following only the RF part. Until
+then the model's span top is on the safe side, and the drift rows at
+-25 dBm carry the change of this error with temperature, which the
+drift_transient bench checks only at -40 dBm (0.054 dB).
+
