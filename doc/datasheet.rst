@@ -410,7 +410,7 @@ on the schematic at -40, 0, 27, 70 and 85 C at each corner's process and
 supply, and the drift bench once a corner, which covers the five
 temperatures itself. The table gives the least and greatest value of each
 figure over those runs, with the source letters of section 5. The shunt
-attenuation is the drift bench's, which also covers fast and -40 C.
+attenuation is the drift bench's.
 
 ================================= ============ ============ ======
 Figure                            Least        Greatest     Source
@@ -429,10 +429,7 @@ common-mode phase margin          51.6 deg     55.9 deg     S
 The span is lowest at slow and 85 C, where the amplifier's clip sets the
 top at -22.9 dBm. At -40 C the diode's compression sets the top instead, at
 -23.0 dBm at tt and -22.2 dBm at slow, for spans of 26.7 and 26.1 dB. Every
-span measured is above the specification's 22 dB. The model run at fast and -40 C stopped in its clip block, because the block's
-sweep ends short of the clip when the shunt divides the input down (channel
-model notes, section 2.6). That run gives no span, offset or gain, and
-doc/temperature.csv lists it as failed. The figure below shows the model's
+span measured is above the specification's 22 dB. The figure below shows the model's
 and the loop bench's figures against temperature (make temperature, model
 on the extracted core, loop on the schematic).
 
@@ -444,8 +441,11 @@ from the detected voltage of each model run. Below -40 dBm it stays between
 -0.37 and +0.27 dB at every corner and temperature, and it falls past
 -1 dB between -22 and -18.5 dBm. The figure below shows it at -40, 27 and 85 C
 with the 1 dB of the span (make temperature, model on the extracted core).
-No transistor transient has been run at these temperatures, so the curves
-are the model's alone. The numbers are in doc/temperature_error.csv.
+The circles on the tt panel are the RF transients of the extracted core at
+-40 dBm (drift_transient bench in make temperature), each against the same
+run's 27 C pass: +0.20 dB at -40 C and -0.29 dB at 85 C, against the model's
++0.14 and -0.25 dB. The numbers are in doc/temperature_error.csv and
+doc/drift_transient.csv.
 
 .. image:: temperature_error.png
 

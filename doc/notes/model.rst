@@ -144,7 +144,9 @@ extracted core. Before is the previous model bench with ten seeds, run as
 `signoff sim signoff/sutchoprfdet.toml model --corner slow`, with fast from
 the sign-off run of the datasheet. After is
 `signoff sim signoff/sutchoprfdet.toml model --corner tt` and `--corner slow`,
-and `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`.
+and `signoff sim signoff/sweeps/sweeps.toml model_law --corner fast`
+(model_law was the model without its transient, now the bench
+model_wide). These runs are of the core before the video shunt was added.
 
 ======================================= ============= ============= =============
 Figure                                  tt            slow          fast
@@ -163,8 +165,8 @@ The 3 sigma unchopped offset is 3.2 mV at every corner. At slow the clip now
 sets the top 2.2 dB under the diode's 1 dB point and the span is 29.4 dB,
 7.4 dB over its limit. The floors moved as well (-51.6, -51.1 and -50.8 dBm),
 because the residual offset is now that of 30 seeds (13.8, 14.6 and 17.1 uV).
-The temperature sweep of section 2.3 has not been rerun with the 3 sigma
-clip.
+`make temperature` has since been rerun with the 3 sigma clip on the
+compensated core (datasheet, section 8).
 
 The 20 added offset decks cost CPU time. At slow the model bench took
 600.8 s of CPU against 526.6 s before (/usr/bin/time), about 3.3 s a seed

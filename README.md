@@ -180,8 +180,8 @@ the channel's rows simulate. `make crossings` runs the benches at the passive
 corners crossed against the transistor corners. `make span` runs the model
 at each corner and transients of the extracted core at five powers at tt,
 and writes doc/span.csv and doc/span.png. `make temperature` runs the model
-and the loop bench at -40, 0, 27, 70 and 85 C at each corner, and the drift
-bench once a corner. It writes doc/temperature.csv and doc/temperature.png,
+and the loop bench at -40, 0, 27, 70 and 85 C at each corner, the drift
+bench once a corner and the drift_transient bench at tt. It writes doc/temperature.csv and doc/temperature.png,
 the input-power error in doc/temperature_error.csv and .png, and the drift
 in doc/temperature_drift.csv and .png. Both targets record failed runs in
 their CSV and end in an error. The model's figures at one corner are
