@@ -319,8 +319,8 @@ division, 0.77, 0.70 and 0.89 at tt, slow and fast (model), which the
 compensation needs. The offset rows read 15.2, 16.9 and 18.6 uV before the
 shunt was added. A run at fast with the shunt held off read the same
 20.9 uV as with it on, so the rise is not the shunt's conduction (README,
-section 3). The stretch goal of 20 uV is missed at slow and fast and is
-listed in signoff/pending.
+section 3). The stretch goal of 20 uV is missed at slow and fast, which the
+sign-off run prints as a note on its stretch row.
 
 The NMOS cascodes follow the demodulating chopper, so a threshold
 difference between them adds unchopped offset of 22.7 uV per mV at tt,

@@ -101,7 +101,9 @@ The model at fast did not finish inside that run's 15 minutes, so its two
 figures come from `signoff sim signoff/sutchoprfdet.toml model --corner
 fast` after the bench's patience was raised to 30 minutes. The stretch goal
 of 20 uV offset is met at tt but not at slow (20.2 uV) or fast (20.9 uV). A
-stretch row gates nothing, and the miss is listed in signoff/pending.
+stretch row gates nothing. The sign-off run prints the miss as a note, and
+the row cannot stand in signoff/pending, because signoff refuses a pending
+row under which nothing fails.
 Before the video shunt was added the same rows read 15.2, 16.9 and 18.6 uV.
 A rerun at fast with the shunt's gate forced to 0 V in a scratch copy
 (`signoff sim signoff/sutchoprfdet.toml offset --corner fast --samples 30`)
