@@ -13,7 +13,8 @@ between VREF and VDET. Its unexcited twin carries no RF, and neither branch
 carries DC current, so device mismatch gives the detected voltage no offset.
 A subthreshold shunt between VDET and VREF, biased from a threshold-referenced
 loop, divides the detected voltage more when cold and holds the reading
-within 0.5 dB from -40 to 85 C.
+within 0.32 dB from -40 to 85 C at every corner (drift bench, model law on the
+extracted core; section 8).
 A chopped fully differential difference amplifier (FDDA) with 30 dB of gain
 and a 1 kHz RC video filter follow. The untrimmed residual input-referred
 offset is at most 50 uV at every corner, which sets the smallest power that

@@ -18,8 +18,11 @@ video resistance stays near 110 kOhm while its drain and source carry no DC.
 A subthreshold nfet_01v8_lvt between VDET and VREF shunts the detected
 voltage, and its gate bias from a threshold-referenced loop less a PTAT
 share makes the shunt conduct more when cold, which cancels most of the
-detector's fall with temperature (from +1.4 and -1.1 dB at -40 and 85 C to
-within 0.5 dB). The difference VREF - VDET drives the signal pair of the FDDA through a CMOS
+detector's fall with temperature: at -40 and 85 C against 27 C it read
++1.4 and -1.1 dB before the shunt (-40 dBm, tt) and reads within 0.25 dB at
+tt and 0.32 dB at slow and fast after it (at -40 and -25 dBm). Both come from
+the drift bench, the model's law on the extracted core (front-end notes,
+section 4.10). The difference VREF - VDET drives the signal pair of the FDDA through a CMOS
 chopper. A floating res_high_po divider (92/3 units) feeds the output back
 to the second PMOS pair through a second chopper. A demodulating NMOS chopper
 at the folding nodes and a PMOS chopper at the top current sources bring the
