@@ -458,11 +458,11 @@ proc draw_detector {} {
     set sd_in  [expr {$shunt_l / 2.0 + 0.03}]
     set sd_out [expr {$shunt_l / 2.0 + 0.6}]
     set sd_h   [expr {$shunt_w / 2.0 - 0.1}]
-    foreach side {-1 1} riser [list [expr {$video_c}] [expr {$video_c}]] {
+    foreach side {-1 1} {
         det_mrect m1 $side $sd_in [expr {$sh_y - $sd_h}] $sd_out [expr {$sh_y + $sd_h}]
         det_mvia $side [expr {$sd_out - 0.36}] [expr {$sh_y - $sd_h + 0.2}] [expr {$sd_out - 0.1}] [expr {$sh_y + $sd_h - 0.2}]
-        det_mrect m2 $side [expr {$sd_out - 0.42}] [expr {$sh_y - $sd_h + 0.2}] [expr {$riser + 1.0}] [expr {$sh_y + $sd_h - 0.2}]
-        det_mstack $side [expr {$riser - 1.0}] [expr {$sh_y - $sd_h + 0.2}] [expr {$riser + 1.0}] [expr {$sh_y + $sd_h - 0.2}] 2 4
+        det_mrect m2 $side [expr {$sd_out - 0.42}] [expr {$sh_y - $sd_h + 0.2}] [expr {$video_c + 1.0}] [expr {$sh_y + $sd_h - 0.2}]
+        det_mstack $side [expr {$video_c - 1.0}] [expr {$sh_y - $sd_h + 0.2}] [expr {$video_c + 1.0}] [expr {$sh_y + $sd_h - 0.2}] 2 4
     }
 
     # substrate tap under the device, tied to the VSS strip
