@@ -92,6 +92,24 @@ def plotting():
     return plt
 
 
+def limit_lines(axes, level, colour, label):
+    # dashed lines at -level and +level, labelled once
+    for line in (-level, level):
+        axes.axhline(line, color=colour, linestyle="--", linewidth=0.7,
+                     label=label if line > 0 else None)
+
+
+def panel(axes, title, xlabel, unread):
+    # title, axis and grid of one panel, with a note of the runs that were not read
+    if unread:
+        axes.text(0.5, 0.05, f"no run read {unread}, see the CSV",
+                  transform=axes.transAxes, ha="center", fontsize=6)
+    axes.set_title(title, fontsize=8)
+    axes.set_xlabel(xlabel, fontsize=7)
+    axes.tick_params(labelsize=6)
+    axes.grid(True, linewidth=0.3)
+
+
 # ----------------------------------------------------------------------------
 # Span
 # ----------------------------------------------------------------------------
@@ -350,9 +368,7 @@ def plot_error(curves, points, png_path):
             if curve:
                 axes.plot([p for p, _ in curve], [e for _, e in curve], color=TEMP_COLOURS[temp],
                           linewidth=1, label=f"{temp:g} C")
-        for level in (-SPAN_ERROR_DB, SPAN_ERROR_DB):
-            axes.axhline(level, color="0.5", linestyle="--", linewidth=0.7,
-                         label="1 dB of the span" if level > 0 else None)
+        limit_lines(axes, SPAN_ERROR_DB, "0.5", "1 dB of the span")
         if corner == "tt":
             for temp in sorted({temp for temp, _, _ in points}):
                 chosen = [(p, e) for t, p, e in points if t == temp]
@@ -360,13 +376,7 @@ def plot_error(curves, points, png_path):
                           markerfacecolor="none", color=TEMP_COLOURS.get(temp, "k"),
                           label=f"transistors {temp:g} C")
         unread = [f"{temp:g}" for temp in ERROR_TEMPS_C if (corner, temp) not in curves]
-        if unread:
-            axes.text(0.5, 0.05, f"no run read at {', '.join(unread)} C, see the CSV",
-                      transform=axes.transAxes, ha="center", fontsize=6)
-        axes.set_title(corner, fontsize=8)
-        axes.set_xlabel("input power (dBm)", fontsize=7)
-        axes.tick_params(labelsize=6)
-        axes.grid(True, linewidth=0.3)
+        panel(axes, corner, "input power (dBm)", unread and f"at {', '.join(unread)} C")
     panels[0].set_ylabel("error against 27 C law (dB)", fontsize=7)
     panels[0].set_ylim(-3, 1.5)
     panels[0].legend(fontsize=5, loc="lower left")
@@ -443,17 +453,9 @@ def plot_drift(curves, worst, limit_db, png_path):
             if curve:
                 axes.plot([t for t, _ in curve], [d for _, d in curve], "o-", markersize=3,
                           color=COLOURS[corner], label=f"{corner}, worst {worst[corner]:.2f} dB")
-        for level in (-limit_db, limit_db):
-            axes.axhline(level, color="tab:red", linestyle="--", linewidth=0.7,
-                         label=f"drift row {limit_db:g} dB" if level > 0 else None)
+        limit_lines(axes, limit_db, "tab:red", f"drift row {limit_db:g} dB")
         unread = [corner for corner in CORNERS if (corner, p_dbm) not in curves]
-        if unread:
-            axes.text(0.5, 0.05, f"no run read for {', '.join(unread)}, see the CSV",
-                      transform=axes.transAxes, ha="center", fontsize=6)
-        axes.set_title(f"{p_dbm:g} dBm", fontsize=8)
-        axes.set_xlabel("temperature (C)", fontsize=7)
-        axes.tick_params(labelsize=6)
-        axes.grid(True, linewidth=0.3)
+        panel(axes, f"{p_dbm:g} dBm", "temperature (C)", unread and f"for {', '.join(unread)}")
     panels[0].set_ylabel("drift against 27 C (dB)", fontsize=7)
     panels[0].legend(fontsize=6)
     figure.suptitle("Detector drift, model law on the extracted core (make temperature)", fontsize=8)
