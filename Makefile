@@ -70,6 +70,7 @@ temperature: extracted
 	-$(SIGNOFF) sim signoff/sutchoprfdet.toml loop --corner tt,slow,fast --at temp=$(TEMPS) -j $(SWEEP_JOBS) --out build/temperature/blocks
 	-$(SIGNOFF) sim signoff/sutchoprfdet.toml drift --corner tt,slow,fast -j $(SWEEP_JOBS) --out build/temperature/drift
 	-$(SIGNOFF) sim signoff/sutchoprfdet.toml drift_transient --corner tt --out build/temperature/drift_transient
+	-$(SIGNOFF) sim signoff/sutchoprfdet.toml drift_transient_25dbm --corner tt --out build/temperature/drift_transient_25dbm
 	$(PYTHON) doc/sweeps.py temperature build/temperature doc/temperature.csv doc/temperature.png \
 	  --error doc/temperature_error.csv doc/temperature_error.png \
 	  --drift doc/temperature_drift.csv doc/temperature_drift.png \

@@ -17,7 +17,10 @@ vp2b   p2b  0    {vdd}
 * ----------------------------------------------------------------------------
 * match and core, RF at node rf
 * ----------------------------------------------------------------------------
-xmatch rf   rfin 0    match
+* coil_tc is the coil loss's coefficient per kelvin, zero for the fixed-Q
+* coil, which a run can override.
+.param coil_tc=0
+xmatch rf   rfin 0    match coil_tc={coil_tc}
 xcore  rfin vgb  vsh  vcm  vcm  tails tailf da db sa sb p1 p1b p2 p2b vdd 0 core
 cwrfin rfin 0    5f
 cwvgb  vgb  0    10f

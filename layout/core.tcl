@@ -134,8 +134,8 @@ proc draw_detector {} {
     set rg_l         41.38
     set rg_count     29
     set riso_l       19
-    set shunt_w      2.5
-    set shunt_l      1
+    set shunt_w      7.5
+    set shunt_l      3
 
     # floorplan (um); dx counts outwards from the axis between the branches
     set half         50.0
@@ -466,8 +466,9 @@ proc draw_detector {} {
     }
 
     # substrate tap under the device, tied to the VSS strip
-    det_tap [expr {$xc - 2.5}] [expr {$sh_y - 3.7}] [expr {$xc + 2.5}] [expr {$sh_y - 3.2}]
-    det_stack [expr {$xc - 0.9}] [expr {$sh_y - 3.8}] [expr {$xc + 0.9}] [expr {$sh_y - 3.1}] 1 3
+    set tap_y [expr {$sh_y - $shunt_w / 2.0 - 2.45}]
+    det_tap [expr {$xc - 2.5}] $tap_y [expr {$xc + 2.5}] [expr {$tap_y + 0.5}]
+    det_stack [expr {$xc - 0.9}] [expr {$tap_y - 0.1}] [expr {$xc + 0.9}] [expr {$tap_y + 0.6}] 1 3
 
     # gate from its upper contact to a metal 3 line at the top edge
     set gc [expr {$sh_y + $shunt_w / 2.0 + 0.16}]

@@ -40,9 +40,9 @@ xmsk  vbp st  vss vss sky130_fd_pr__nfet_01v8 w=1   l=1  nf=1 ad=0.29  as=0.29  
 * distribution
 * ----------------------------------------------------------------------------
 
-* vbn diode, unit of the vbn definition
-xmp3  vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn3  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* vbn diode, four times the unit's area for the shunt's PTAT share
+xmp3  vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn3  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8  l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VCM, 1 uA into 400 kOhm
 xmp4  vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -78,18 +78,38 @@ xcg   vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmta  ng   vr   vss vss sky130_fd_pr__nfet_01v8     w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ weak inversion for a CTAT Vgs
 xmtb  pt   ng   vr  vss sky130_fd_pr__nfet_01v8     w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.58   ps=8.58
 xrt   vr   vss  vss sky130_fd_pr__res_high_po w=1 l=1200                                             $ 390 kOhm, 1.3 uA at 27 C
-xmtd  pt   pt   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2   nf=1 ad=2.32 as=2.32 pd=16.58  ps=16.58   $ lvt for headroom at 1.62 V
-xmtm  ng   pt   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2   nf=1 ad=2.32 as=2.32 pd=16.58  ps=16.58
+xmtd  pt   pt   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6   nf=1 ad=6.96 as=6.96 pd=48.58  ps=48.58   $ lvt for headroom, 144 um^2 for match
+xmtm  ng   pt   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6   nf=1 ad=6.96 as=6.96 pd=48.58  ps=48.58
 
 * The loop has a zero-current state. This pull-up is always on and adds
 * 0.6 uA to xmta, which moves its gate-source voltage by a few mV only.
 xmts  ng   vss  vdd vdd sky130_fd_pr__pfet_01v8     w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Loop current less a PTAT share from vbn, so the difference reaches zero
-* near 120 C and the shunt's conductance falls steeply when hot.
-xmto  vsh  pt   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2   nf=1 ad=2.32 as=2.32 pd=16.58  ps=16.58
-xmtk  vsh  vbn  vss vss sky130_fd_pr__nfet_01v8     w=1.75 l=4 nf=1 ad=0.51 as=0.51 pd=4.08   ps=4.08    $ 0.88 uA PTAT
-xmsr  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1   nf=1 ad=8.12 as=8.12 pd=56.58  ps=56.58   $ replica of the 2.5 um shunt, 28:2.5
+* The replica takes the loop current less a PTAT share of a quarter of it,
+* 1.25 uA at -40 C and 0.69 uA at 85 C at tt. A larger share would steepen
+* the law when hot, but it multiplies each mirror's error in the shunt's
+* conductance, and that error sets the drift over mismatch.
+xmto  vsh  pt   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24  l=6   nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58   $ equal to xmtd, 1.24 uA at 27 C
+xmtk  vsh  vbn  vss vss sky130_fd_pr__nfet_01v8     w=3.7 l=16  nf=1 ad=1.073 as=1.073 pd=7.98  ps=7.98    $ 0.30 uA PTAT, long for match
+
+* diode replica, sixteen units of the 7.5 x 3 um shunt
+xmsr1  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr2  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr3  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr4  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr5  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr6  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr7  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr8  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr9  vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr10 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr11 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr12 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr13 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr14 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr15 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsr16 vsh  vsh  vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
 xcs   vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends bias

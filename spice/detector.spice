@@ -77,6 +77,6 @@ xcvb  vref vss  sky130_fd_pr__cap_mim_m3_1   w=15.7 l=15.7
 * The shunt's conductance is I / VT of its subthreshold current, which falls
 * as the die warms, so VREF - VDET is divided down more when cold. No DC
 * flows, because VDET and VREF both sit at 0 V.
-xmsh  vdet vsh vref vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ a27 near 0.77
+xmsh  vdet vsh vref vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58   $ unit of the replica, a27 near 0.63
 
 .ends detector

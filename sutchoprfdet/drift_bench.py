@@ -8,7 +8,7 @@ import re
 import sys
 
 from sutchoprfdet import model
-from sutchoprfdet.model_bench import DECKS, BlockFailed, detector_block, environment_runner
+from sutchoprfdet.model_bench import DECKS, FULL_SWEEP, BlockFailed, detector_block, environment_runner
 from sutchoprfdet.post import print_figure, print_transient_drift, temperature_label, transient_drift
 
 TEMPS_C = (-40.0, 0.0, 27.0, 70.0, 85.0)
@@ -16,6 +16,11 @@ REFERENCE_C = 27.0
 POWERS_DBM = (-40.0, -25.0)
 TRANSIENT_TEMPS_C = (-40.0, 27.0, 85.0)
 TRANSIENT_DBM = -40.0
+
+# The mismatch row takes the ends of the range and a coarser sweep, which
+# holds the swing at -25 dBm and costs a fifth of the full one.
+MISMATCH_TEMPS_C = (-40.0, 27.0, 85.0)
+MISMATCH_SWEEP = (0.15, 2e-3)
 
 
 def temperature_header(header, temp_c):
@@ -35,17 +40,17 @@ def drift_db(gammas, reference):
     return {temp: 10 * math.log10(gamma / gammas[reference]) for temp, gamma in gammas.items()}
 
 
-def detector_at(runner, header, temp_c):
+def detector_at(runner, header, temp_c, sweep=FULL_SWEEP):
     runner.header = temperature_header(header, temp_c)
     runner.out_dir = runner.root_out / f"temp_{temp_c:g}"
-    return detector_block(runner, temp_c)
+    return detector_block(runner, temp_c, sweep)
 
 
-def run_drift(runner):
+def run_drift(runner, temps_c=TEMPS_C, sweep=FULL_SWEEP):
     header = runner.header
     gammas = {p: {} for p in POWERS_DBM}
-    for temp_c in TEMPS_C:
-        detector = detector_at(runner, header, temp_c)
+    for temp_c in temps_c:
+        detector = detector_at(runner, header, temp_c, sweep)
         for p_dbm in POWERS_DBM:
             gammas[p_dbm][temp_c] = gamma_v_per_w(detector, p_dbm)
         tag = f"{temp_c:g}".replace("-", "m")
@@ -66,15 +71,15 @@ def run_drift(runner):
     print_figure("drift_db", worst)
 
 
-def run_transient(runner):
+def run_transient(runner, p_dbm=TRANSIENT_DBM):
     # the sensitivity bench's transient at three temperatures, against the model's law
     header = runner.header
     folder = runner.run("transient", DECKS / "drift_transient.sp",
-                        preamble=[f".param prf_dbm={TRANSIENT_DBM:g}"])
+                        preamble=[f".param prf_dbm={p_dbm:g}"])
     paths = [folder / f"detected_{temp_c:g}.txt" for temp_c in TRANSIENT_TEMPS_C]
-    sensitivities, errors = transient_drift(paths, TRANSIENT_DBM, REFERENCE_C)
+    sensitivities, errors = transient_drift(paths, p_dbm, REFERENCE_C)
 
-    gammas = {temp_c: gamma_v_per_w(detector_at(runner, header, temp_c), TRANSIENT_DBM)
+    gammas = {temp_c: gamma_v_per_w(detector_at(runner, header, temp_c), p_dbm)
               for temp_c in TRANSIENT_TEMPS_C}
     model_errors = drift_db(gammas, REFERENCE_C)
 
@@ -89,15 +94,24 @@ def run_transient(runner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sutchoprfdet.drift_bench")
-    parser.add_argument("mode", nargs="?", default="model", choices=["model", "transient"],
-                        help="the model's drift at five temperatures, or the RF transient at "
-                             "three against the model")
+    parser.add_argument("mode", nargs="?", default="model", choices=["model", "mismatch", "transient"],
+                        help="the model's drift at five temperatures, the same at the range's "
+                             "ends with a coarser sweep, or the RF transient at three against "
+                             "the model")
+    parser.add_argument("--coil-tc", type=float, default=0.0,
+                        help="the match coil's loss coefficient per kelvin from 27 C "
+                             "(0 for the fixed-Q coil, 0.002 for a copper coil)")
+    parser.add_argument("--p-dbm", type=float, default=TRANSIENT_DBM,
+                        help="available power of the transient mode (dBm)")
     arguments = parser.parse_args(argv)
     try:
         runner = environment_runner()
         runner.root_out = runner.out_dir
+        runner.overrides = [f".param coil_tc={arguments.coil_tc:g}"]
         if arguments.mode == "transient":
-            run_transient(runner)
+            run_transient(runner, arguments.p_dbm)
+        elif arguments.mode == "mismatch":
+            run_drift(runner, MISMATCH_TEMPS_C, MISMATCH_SWEEP)
         else:
             run_drift(runner)
     except (BlockFailed, ValueError, OSError) as error:

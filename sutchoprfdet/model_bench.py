@@ -46,6 +46,8 @@ class Runner:
         self.out_dir = Path(out_dir)
         self.header = Path(header_path).read_text()
         self.netlist_path = Path(netlist_path)
+        # .param lines that must win over the deck's own, placed after it
+        self.overrides = []
 
     def seeded_header(self, seed):
         text, switches = re.subn(r"(?m)^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1",
@@ -64,6 +66,11 @@ class Runner:
             if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
                 line = f".include {self.root / words[1]}"
             body.append(line)
+        if self.overrides:
+            ends = [i for i, line in enumerate(body) if line.strip().lower() == ".end"]
+            if not ends:
+                raise BlockFailed(f"{deck}: expected an .end line to place the overrides ahead of")
+            body[ends[-1]:ends[-1]] = self.overrides
         return "\n".join([lines[0], ".include header.spice", f".include {self.netlist_path}",
                           *preamble, *body]) + "\n"
 
@@ -98,8 +105,14 @@ def law_fit_error_pct(law, vt, span_v=0.05):
     return 100 * np.max(np.abs(fitted - measured)) / np.max(np.abs(measured))
 
 
-def detector_block(runner, temp_c):
-    folder = runner.run("detector", DECKS / "detector.sp")
+# half range and step of the detector deck's DC sweeps, V
+FULL_SWEEP = (0.3, 0.5e-3)
+
+
+def detector_block(runner, temp_c, sweep=FULL_SWEEP):
+    span_v, step_v = sweep
+    folder = runner.run("detector", DECKS / "detector.sp",
+                        preamble=[f".param law_span={span_v:g} law_step={step_v:g}"])
     names = ["amplitude_a_v", "amplitude_b_v", "power_w", "coupling_a", "coupling_b",
              "conductance_s", "vsh_v", "probe_total_ohm", "probe_video_ohm", "source_diff_ohm",
              "gate_p_f", "gate_n_f"]

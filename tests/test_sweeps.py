@@ -132,23 +132,37 @@ def test_drift_limit_comes_from_the_drift_row(tmp_path):
 # Transistor points
 # ----------------------------------------------------------------------------
 
-def drift_transient_run(root, text):
-    folder = root / "drift_transient" / "spec" / "drift_transient" / "tt"
+def drift_transient_run(root, text, bench="drift_transient"):
+    folder = root / bench / "spec" / bench / "tt"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(text)
 
 
+MINUS_40_DBM = ("sensitivity_m40c_v_per_w = 2000\nsensitivity_27c_v_per_w = 1600\n"
+                "sensitivity_85c_v_per_w = 1500\n")
+
+
 def test_transistor_points_come_from_the_drift_transient_run(tmp_path):
-    drift_transient_run(tmp_path, "error_m40c_db = 0.19624\nerror_85c_db = -0.28868\n")
+    drift_transient_run(tmp_path, MINUS_40_DBM)
     sweeps.transistor_points(tmp_path, tmp_path / "points.csv")
     rows = written_rows(tmp_path / "points.csv")
     assert [(float(r["temp_c"]), float(r["error_db"])) for r in rows] == [
-        (-40.0, pytest.approx(0.1962)), (27.0, 0.0), (85.0, pytest.approx(-0.2887))]
+        (-40.0, pytest.approx(0.9691, abs=1e-4)), (27.0, 0.0), (85.0, pytest.approx(-0.2803, abs=1e-4))]
     assert {float(r["p_dbm"]) for r in rows} == {-40.0}
 
 
+def test_points_at_minus_25_dbm_take_the_minus_40_dbm_reference(tmp_path):
+    drift_transient_run(tmp_path, MINUS_40_DBM)
+    drift_transient_run(tmp_path, "sensitivity_m40c_v_per_w = 1500\nsensitivity_27c_v_per_w = 1400\n"
+                                  "sensitivity_85c_v_per_w = 1700\n", "drift_transient_25dbm")
+    sweeps.transistor_points(tmp_path, tmp_path / "points.csv")
+    rows = [r for r in written_rows(tmp_path / "points.csv") if float(r["p_dbm"]) == -25.0]
+    assert [float(r["error_db"]) for r in rows] == [
+        pytest.approx(-0.2803, abs=1e-4), pytest.approx(-0.5799, abs=1e-4), pytest.approx(0.2633, abs=1e-4)]
+
+
 def test_a_drift_transient_run_without_its_errors_fails(tmp_path):
-    drift_transient_run(tmp_path, "error_m40c_db = 0.19624\n")
+    drift_transient_run(tmp_path, "sensitivity_m40c_v_per_w = 2000\nsensitivity_27c_v_per_w = 1600\n")
     with pytest.raises(ValueError):
         sweeps.transistor_points(tmp_path, tmp_path / "points.csv")
     assert not (tmp_path / "points.csv").exists()

@@ -14,6 +14,11 @@ model block: detector law, RF amplitude, video resistance and switched load
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param coupling=0 iprobe=0 idiff=0 agate_p=0 agate_n=0
 
+* The run sets law_span and law_step, the half range and step of the law's
+* sweeps.
+.csparam law_span={law_span}
+.csparam law_step={law_step}
+
 * RF source of the sensitivity bench, as an AC source
 vrf    src  0    dc 0 ac {vpk}
 rsrc   src  rf   50
@@ -53,7 +58,7 @@ xq4    qd   qg   0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 
 * across the shunt, which is VDET - VREF.
 vn     nx   0    0
 xnra   nx   nd   0    sky130_fd_pr__res_high_po_0p35 l=19
-xnsh   nd   vsh  nr   0  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnsh   nd   vsh  nr   0  sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xnrb   nr   nb   0    sky130_fd_pr__res_high_po_0p35 l=19
 xnb1   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xnb2   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -61,6 +66,8 @@ xnb3   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 
 xnb4   nb   vgb  0    0  sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
 .control
+let law_low = -law_span
+
 * RF amplitude at both drains and the gate-drain coupling
 ac lin 1 2.4g 2.4g
 let ka = v(xcore.xdet_ga)/v(xcore.xdet_da)
@@ -84,21 +91,21 @@ let id = -i(vs)
 let g = (id[3] - id[1])/2e-3
 echo "conductance_s = $&g" >> detector.txt
 
-* current along each branch's coupling, 0.5 mV steps to 300 mV
+* current along each branch's coupling
 alterparam coupling = $ka_text
 reset
-dc vs -300m 300m 0.5m
+dc vs $&law_low $&law_span $&law_step
 let id_a = -i(vs)
 wrdata law_a.dat id_a
 
 alterparam coupling = $kb_text
 reset
-dc vs -300m 300m 0.5m
+dc vs $&law_low $&law_span $&law_step
 let id_b = -i(vs)
 wrdata law_b.dat id_b
 
 * video network, same steps as the law
-dc vn -300m 300m 0.5m
+dc vn $&law_low $&law_span $&law_step
 let i_net = -i(vn)
 let v_shunt = v(nd) - v(nr)
 wrdata network.dat i_net v_shunt
