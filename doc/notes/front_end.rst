@@ -13,9 +13,9 @@ capacitor and a 1.2 MOhm gate resistor to VGB. The device gives only 0.39 pF
 of RF capacitance (about 1 fF/um), so a 0.17 pF MIM pad from the drain to VSS
 brings Cd to 0.55 pF and keeps the network Q near 3. The video node leaves
 through 20 kOhm to a 0.5 pF capacitor. The twin branch is identical and its
-DC block goes to VSS. A video shunt (nfet_01v8_lvt, W = 2.5 um, L = 1 um)
+DC block goes to VSS. A video shunt (nfet_01v8_lvt, W = 7.5 um, L = 3 um)
 sits between VDET and VREF, behind the isolation resistors, and divides the
-detected voltage more when cold (section 4.10).
+detected voltage more when cold (sections 4.10 and 4.12).
 
 The bias block is a beta multiplier with an nfet_01v8 pair of ratio 1:8 in
 weak inversion and a 67 kOhm res_high_po. Its PMOS mirror units
@@ -28,8 +28,9 @@ reference current through two series mirror units. The replica sits at the
 detector's current density but is saturated, while the detector works at
 Vds = 0, so the ratio was set by simulation. The start-up pulls VBP low
 while VBN is low, and its pull-up PMOS has its gate on VBN so that it draws
-tens of nA once the core runs. VSH, the shunt's gate, comes from a
-threshold-referenced loop with a PTAT share subtracted (section 4.10).
+tens of nA once the core runs. VSH, the shunt's gate, is the gate-source
+voltage of a replica of sixteen shunt units fed with a threshold-referenced
+loop current less a PTAT share of about a quarter (section 4.12).
 
 2. Ports
 ========
@@ -47,7 +48,7 @@ bias     vbp                PMOS gate bias, 1.0 uA into W = 2 um L = 4 um
 bias     vbn                NMOS gate bias, 1.0 uA into W = 2 um L = 4 um
 bias     vcm                0.40 V reference, gate load only
 bias     vgb                detector gate bias
-bias     vsh                video shunt gate, 0.36 V at tt and 27 C
+bias     vsh                video shunt gate, 0.34 V at tt and 27 C
 detector vsh                video shunt gate from the bias block
 ======== ================== ===========================================
 
