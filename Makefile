@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout extracted signoff pending channel span temperature crossings
+.PHONY: check test layout extracted signoff pending channel rf_long span temperature crossings
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -40,6 +40,14 @@ pending:
 # whole channel at the typical corner, figures printed
 channel:
 	$(SIGNOFF) sim signoff/sutchoprfdet.toml channel --corner tt
+
+# RF transients in their long forms for the datasheet: 10 us at 10 ps for the
+# sensitivity and the model's transient, 10 ps for the channel
+RF_JOBS ?= 3
+
+rf_long: extracted
+	$(SIGNOFF) sim signoff/sutchoprfdet.toml sensitivity channel model --corner tt,slow,fast \
+	  --at rf_long=1 -j $(RF_JOBS) --out build/rf_long
 
 # passives crossed against the transistor corners, once outside CI
 CROSSED := slow_passives_low,fast_passives_high

@@ -11,21 +11,39 @@ whole channel responsivity at 5 us, 2.4 GHz and -30 dBm, chopper running
 .options reltol=1e-6 vntol=1e-10 trtol=1000
 
 .param prf_dbm=-30
+.param f_rf=2.4g
 .param vpk={2*sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param rfon=0
+
+* The run selects the long form, 10 ps at 2.4 GHz, with --at rf_long=1.
+.param rf_long=0
+.csparam long_form={rf_long}
+.csparam rf_frequency={f_rf}
+.csparam rf_amplitude={vpk}
 
 * The clock starts in the straight phase and falls at 4 us, so the 3 to 5 us
 * window spans one chopper transition.
 vdd    vdd  0    {vdd}
 vclk   clk0 0    pulse({vdd} 0 4u 2n 2n {10u-2n} 20u)
 rclk   clk0 clk  1k
-vrf    src  0    dc 0 sin(0 {rfon*vpk} 2.4g)
+vrf    src  0    dc 0 sin(0 {rfon*vpk} {f_rf})
 rsrc   src  rf   50
 xchan  vdd  0    rf clk vop von channel
 
 .save v(xchan.outp) v(xchan.outn)
 
 .control
+* The short form takes 20 ps with the source prewarped as in
+* rf_transient.inc, which reads 0.34 % over the long form at tt in half its
+* CPU (front-end notes, section 4.12).
+set rf_step = 10p
+if long_form = 0
+  set rf_step = 20p
+  let step_s = 20p
+  let f_drive = atan(pi*rf_frequency*step_s)/(pi*step_s)
+  set rf_sine = "0 $&rf_amplitude $&f_drive"
+end
+
 * RF off, then RF on, both from the RF-off operating point. The 3 to 5 us
 * window holds about 87% of the settled output, because the closed loop
 * (1.1 to 1.8 us) follows the detector (0.7 us) and its slow 4.4 us tail.
@@ -36,7 +54,10 @@ set v_off_text = "$&v_off"
 
 alterparam rfon=1
 reset
-tran 10p 5u 0 10p
+if $?rf_sine
+  alter @vrf[sin] = [ $rf_sine ]
+end
+tran $rf_step 5u 0 $rf_step
 rusage trantime
 let vout = v(xchan.outp) - v(xchan.outn)
 meas tran v_on avg vout from=3u to=5u

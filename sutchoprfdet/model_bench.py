@@ -204,7 +204,13 @@ def noise_block(runner):
 # Transistor transient
 # ----------------------------------------------------------------------------
 
-def transient_block(runner, name, preamble=()):
+def long_transient():
+    # --at rf_long=1 selects the 10 us, 10 ps form of the transient
+    return float(os.environ.get("SIGNOFF_RF_LONG", "0")) == 1
+
+
+def transient_block(runner, name, preamble=(), long_form=False):
+    preamble = [*preamble, f".param rf_long={int(long_form)}"]
     folder = runner.run(name, DECKS / "transient.sp", preamble=preamble)
     names = ["v_off", "v_early", "v_prev", "v_on"]
     v_off, v_early, v_prev, v_on = require(read_figures(folder / "detected.txt", known=names), names)
@@ -295,7 +301,8 @@ def run_model(runner, temp_c, with_transient):
     if with_transient:
         model_v = float(model.detected(model.dbm_to_w(AGREEMENT_DBM), excited, twin, net))
         transistor_v, last_window_v, rest_pct = transient_block(
-            runner, "transient", preamble=[f".param prf_dbm={AGREEMENT_DBM}"])
+            runner, "transient", preamble=[f".param prf_dbm={AGREEMENT_DBM}"],
+            long_form=long_transient())
         print_figure("detected_model_uv", 1e6 * model_v)
         print_figure("detected_transistor_uv", 1e6 * transistor_v)
         print_figure("detected_last_window_uv", 1e6 * last_window_v)
@@ -306,7 +313,8 @@ def run_model(runner, temp_c, with_transient):
 def run_point(runner):
     if not re.search(r"(?m)^\.param prf_dbm=", runner.header):
         raise BlockFailed("expected the input power as prf_dbm from the run (--at prf_dbm=...)")
-    transistor_v, last_window_v, rest_pct = transient_block(runner, "transient")
+    # the span's points are datasheet runs, so they keep the long form
+    transistor_v, last_window_v, rest_pct = transient_block(runner, "transient", long_form=True)
     print_figure("detected_transistor_uv", 1e6 * transistor_v)
     print_figure("detected_last_window_uv", 1e6 * last_window_v)
     print_figure("transistor_unsettled_pct", rest_pct)

@@ -394,6 +394,42 @@ def test_a_failing_deck_stops_the_bench(tmp_path):
         runner.run("broken", deck)
 
 
+class PreambleRunner(CannedRunner):
+    # keeps the preamble of the last run
+    def run(self, name, deck, seed=None, preamble=()):
+        self.preamble = list(preamble)
+        return self.folder
+
+
+def transient_outputs(folder):
+    folder.mkdir()
+    (folder / "detected.txt").write_text("v_off = 0\nv_early = 5.00e-04\nv_prev = 5.05e-04\n"
+                                         "v_on = 5.09e-04\n")
+    return PreambleRunner(folder)
+
+
+def test_transient_block_runs_the_short_form_unless_asked_for_the_long(tmp_path):
+    runner = transient_outputs(tmp_path / "transient")
+    settled_v, last_v, rest_pct = model_bench.transient_block(runner, "transient",
+                                                              preamble=[".param prf_dbm=-35"])
+    assert runner.preamble == [".param prf_dbm=-35", ".param rf_long=0"]
+    assert last_v == pytest.approx(5.09e-4)
+    assert settled_v == pytest.approx(5.09e-4 + 0.004e-3 * 0.8 / 0.2)
+    assert rest_pct > 0
+
+    model_bench.transient_block(runner, "transient", long_form=True)
+    assert runner.preamble == [".param rf_long=1"]
+
+
+def test_the_run_selects_the_long_transient(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RF_LONG", raising=False)
+    assert not model_bench.long_transient()
+    monkeypatch.setenv("SIGNOFF_RF_LONG", "1.0")
+    assert model_bench.long_transient()
+    monkeypatch.setenv("SIGNOFF_RF_LONG", "0")
+    assert not model_bench.long_transient()
+
+
 def test_the_bench_needs_the_sign_off_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

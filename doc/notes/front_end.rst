@@ -176,6 +176,8 @@ sens_h5             5 ps, trtol=1000         9.5 to 10  282.17    723 s, 10 us
 
 Halving the bench's 10 ps step moves its figure by 0.33%, and 20 to 10 ps
 moved the window by 1.0%. The bench keeps 10 ps, which reads about 0.3% low.
+That is now the long form of the bench, and CI runs the short form of
+section 4.12.
 
 The detected voltage settles in two stages. The video node takes about
 0.5 us, and a tail of 4.4 us follows because the excited gate first follows
@@ -426,3 +428,126 @@ drift_transient --corner tt`, now a command bench that runs the same deck
 beside the model's law) read 1,961, 1,874 and 1,753 V/W at -40, 27 and
 85 C, errors of +0.20 and -0.29 dB against the model's +0.14 and -0.25 dB,
 a largest difference of 0.054 dB, in 508 s of CPU.
+
+4.12 Short RF transients
+------------------------
+
+CI runs a short form of each RF transient, and `make rf_long` runs the long
+forms of section 4.8 and of the model for the datasheet (`--at rf_long=1`, a
+parameter of the sensitivity, channel and model benches). The sensitivity
+bench and the model's transient take 6 us at 20 ps in place of 10 us at
+10 ps, and read the same three 0.5 us windows at the end with the same tail
+estimate. The channel bench keeps its 5 us and its 3 to 5 us window at
+20 ps. Every short form drives the RF source at a prewarped frequency. The
+drift_transient bench keeps its own 6 us at 20 ps without prewarping.
+
+At a fixed step h the trapezoidal rule answers a sine of frequency f as the
+circuit would answer one of tan(pi f h) / (pi h), which is 0.19 % high at
+10 ps and 0.76 % high at 20 ps. The match and the detector's RF network then
+see a detuned carrier, and the detected voltage reads 0.29 % low at 10 ps
+and 1.16 % low at 20 ps. A source at atan(pi f h) / (pi h) (2.38205 GHz at
+20 ps) is seen at 2.4 GHz exactly. rf_transient.inc moves the source there
+with `alter` when the including deck sets rf_prewarp, and it then places
+its windows on whole cycles of the source. The channel deck moves its source
+the same way after its RF-off run and keeps its window, since it takes no
+tail estimate.
+
+The step and the source frequency were chosen from the scratch runs below,
+which wrote VREF - VDET of the sensitivity fixture at every step for 10 us,
+so that any window could be read afterwards. They are `signoff sim` runs of
+scratch decks that differ from the bench only in that output and in setting
+the frequency in the netlist, on the extracted core at tt and -40 dBm. The
+last-window figure is the bench's, and the tail is the estimate of the model
+and the drift_transient bench (measure.settled). CPU is user and system
+time of the whole run.
+
+====== ====================== =========== =========== =========== ===========
+Run    Step, source           Last window With tail,  With tail,  CPU (s)
+                              at 10 us    10 us       6 us
+                              (V/W)       (V/W)       (V/W)
+====== ====================== =========== =========== =========== ===========
+s10    10 ps, 2.4 GHz         1,879.7     1,890.8     1,890.5     371
+s20    20 ps, 2.4 GHz         1,863.2     1,874.3     1,874.0     192
+s10w   10 ps, 2.39547 GHz     1,885.2     1,896.3     1,896.0     341
+s20w   20 ps, 2.38205 GHz     1,886.9     1,898.3     1,896.2     186
+====== ====================== =========== =========== =========== ===========
+
+If the unwarped error goes as h squared, as the frequency error does, the
+0.87 % by which 20 ps reads under 10 ps is three times the 10 ps error, and
+the zero-step figure is 1,896.3 V/W. The prewarped 10 ps run reads exactly
+that, and the prewarped 20 ps run 0.1 % above it. s10 is the present bench,
+whose long-form run below reads the same 1,879.66 V/W.
+
+The window lengths come from the same runs. The table below gives the
+prewarped 20 ps runs at -40 dBm (s20w) and at the model's -35 dBm (p20w,
+180.9 s of CPU, against p10 at 10 ps and 2.4 GHz, 362.7 s) with their last
+window ending at each time.
+
+=============================== ======= ======= ======= ======= ======= =======
+Last window ends at (us)        5       5.5     6       7       8       10
+=============================== ======= ======= ======= ======= ======= =======
+s20w, last window (V/W)         1,864.6 1,868.1 1,871.2 1,876.5 1,880.7 1,886.9
+s20w, with tail (V/W)           1,894.5 1,897.3 1,896.2 1,898.5 1,898.3 1,898.3
+s20w, unsettled share (%)       1.58    1.54    1.32    1.16    0.93    0.60
+p20w, with tail (V/W)           1,881.2 1,883.3 1,883.7 1,883.8 1,883.8 1,883.9
+p10, with tail (V/W)            1,874.9 1,877.0 1,877.4 1,877.5 1,877.5 1,877.6
+=============================== ======= ======= ======= ======= ======= =======
+
+From 6 us the tail estimate stays within 0.12 % of its value at 10 us. At
+5 us the video node's own settling still shares the windows and the estimate
+falls 0.2 % short, and at 4 us 1.3 % short. A shorter sensitivity run would
+still meet its row, but its printed unsettled share would be wrong and the
+model needs the tail, so both take 6 us.
+
+The benches themselves were then run in both forms on the extracted core
+with the other blocks on their schematics, with `/usr/bin/time -v signoff
+sim signoff/sutchoprfdet.toml sensitivity --corner tt --out build/sens_tt`,
+the same with `--corner slow`, and `channel --corner tt`, each once more with
+`--at rf_long=1`. CPU is user and system time.
+
+============================ ========== ========== ========== ====== ======
+Figure                       Long form  Short form Difference CPU,   CPU,
+                                                              long   short
+                                                              (s)    (s)
+============================ ========== ========== ========== ====== ======
+sensitivity, tt (V/W)        1,879.66   1,871.21   -0.45 %    363.9  107.5
+unsettled share, tt (%)      0.62       1.45
+sensitivity, slow (V/W)      1,600.71   1,589.65   -0.69 %    351.9  104.7
+unsettled share, slow (%)    1.07       2.00
+channel, tt (V/W)            52,305.4   52,482.1   +0.34 %    459.4  233.7
+============================ ========== ========== ========== ====== ======
+
+The short sensitivity reads low because its last window is 4 us earlier on
+the gate coupling's tail. With the tail added the short form reads 0.4 %
+over the long one at tt (1,899 and 1,891 V/W) and 0.25 % at slow (1,622 and
+1,618 V/W). That and the channel's 0.34 % are about the error of the long
+form's 10 ps step, which prewarping removes. A third of each row's margin at
+the worst corner of the last CI run (1,601 V/W against 800 for the
+sensitivity, 40,918 V/W against 23,880 for the channel) is 17 % of the
+sensitivity and 14 % of the channel figure, and a design change that lowered
+both figures by a quarter would leave 11 % and 7 %. The short forms save
+about 250 s of CPU a corner in the sensitivity bench and 225 s in the
+channel bench.
+
+At 6 us the tail estimate responds to nanovolts in the window means, whose
+steps are about 0.3 uV. The bench's short run at tt printed 1.45 %
+unsettled where the waveform of s20w gives 1.32 %, because its means differ
+from those of the scratch run by 2 nV. That is 0.13 % of the figure.
+
+Attempts that failed, with their cause and fix:
+
+* The first prewarped runs kept windows of exactly 0.5 us. The video node
+  carries about 46 uV of RF, and 0.5 us at 2.39547 GHz is 1,197.7 cycles,
+  so each window mean held part of a cycle. The means of 0.1 us windows
+  scattered with an rms second difference of 171 nV against 1.1 nV in the
+  unwarped runs, and the tail estimate of s10w jumped between 1,883 and
+  1,920 V/W from one window end to the next. The windows now hold whole
+  cycles of the source, which brings the scatter back to 1.1 nV.
+* A 25 ps step, prewarped (run s25w, 8 us), took 143 s, only 4 % less CPU
+  per microsecond than 20 ps, because the truncation check cut 36 % of its
+  steps against 13 % at 20 ps. It read 0.4 % over the 20 ps run with a tail
+  estimate that wandered by 0.2 %. 20 ps is the coarsest useful step.
+* A 4 us channel run with the clock edge at 3 us and the window from 2 to
+  4 us (run c20w4, 20 ps, prewarped) read 46,965 V/W, 10.2 % under the long
+  form, and saved only 53 s of CPU against the 5 us short form. The channel
+  keeps 5 us.

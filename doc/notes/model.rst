@@ -24,12 +24,13 @@ clip         DC sweep of the channel in each held clock phase at   37 s
              ripple of a 3 sigma part
 noise        .noise at 50 kHz from zero-impedance detector         1 s
              outputs, video response, VOP source resistance
-transient    -35 dBm on the extracted core, 10 us at 10 ps, as     524 s
-             the sensitivity bench
+transient    -35 dBm on the extracted core, 6 us at 20 ps with     118 s
+             the source prewarped, as the sensitivity bench
 ============ ===================================================== ========
 
 The times are those of one model run at the slow corner, read from its run
-folders.
+folders, except that of the transient deck, which is from the tt run of
+section 2.8.
 
 The detected voltage is the shift at which the device's own DC current
 along its gate-drain coupling averages to zero over an RF cycle, with the
@@ -205,4 +206,37 @@ over the DC shift as well, with the gate following only the RF part. Until
 then the model's span top is on the safe side, and the drift rows at
 -25 dBm carry the change of this error with temperature, which the
 drift_transient bench checks only at -40 dBm (0.054 dB).
+
+2.8 Short transient
+-------------------
+
+The model's transient now runs the short form of the sensitivity bench, 6 us
+at 20 ps with the source prewarped (front-end notes, section 4.12), and
+`--at rf_long=1` selects the 10 us, 10 ps form for the datasheet
+(`make rf_long`). Because the transient's error moves the agreement figure
+directly, both forms were run through the whole model bench on the extracted
+core, with `/usr/bin/time -v signoff sim signoff/sutchoprfdet.toml model
+--corner tt --out build/model_tt`, the same with `--corner fast`, where the
+agreement has its least margin, and each once more with `--at rf_long=1`.
+The table below gives the transient's figures and the CPU (user and system
+time) of each run.
+
+============================ =========== =========== =========== ===========
+Figure                       tt, long    tt, short   fast, long  fast, short
+============================ =========== =========== =========== ===========
+detected, transistors (uV)   593.73      595.96      677.93      679.58
+unsettled share (%)          0.67        1.65        0.34        1.04
+agreement (dB)               0.0662      0.0337      0.1751      0.1540
+CPU of the model bench (s)   541.6       255.7       548.8       265.5
+============================ =========== =========== =========== ===========
+
+The short form reads the detected voltage 0.38 % higher at tt and 0.24 %
+higher at fast, which lowers the agreement by 0.033 and 0.021 dB. Most of
+that is the long form's own error of 0.29 % at its 10 ps step, which
+prewarping removes, and the rest is the tail estimate at 6 us, which moves
+by about 0.1 % of the figure with nanovolts in its window means. The scratch
+runs p10 and p20w of the front-end notes give the same at -35 dBm
+(+0.33 %). That is a fifteenth of the row's 0.5 dB. The model's detected
+voltage and every figure outside the transient are the same in both forms.
+The short form saves 286 s of CPU a model run at tt and 283 s at fast.
 
