@@ -17,7 +17,7 @@ Deck         Parameters                                            Time
 detector     RF amplitude per root watt at both drains, gate       2 s
              coupling, DC law along the coupling, video network,
              RV, source resistance, switched gate capacitance
-offset       OUTP - OUTN over 70 us at seeds 7001 to 7030:         30 x 3 s
+offset       OUTP - OUTN over 60 us at seeds 7001 to 7030:         30 x 2 s
              residual offset and chopper ripple
 clip         DC sweep of the channel in each held clock phase at   37 s
              the seed of largest ripple: gain, clip input and
@@ -29,8 +29,8 @@ transient    -35 dBm on the extracted core, 6 us at 20 ps with     118 s
 ============ ===================================================== ========
 
 The times are those of one model run at the slow corner, read from its run
-folders, except that of the transient deck, which is from the tt run of
-section 2.8.
+folders, except those of the offset and transient decks, which are from the
+tt runs of sections 2.8 and 2.9.
 
 The detected voltage is the shift at which the device's own DC current
 along its gate-drain coupling averages to zero over an RF cycle, with the
@@ -240,3 +240,39 @@ runs p10 and p20w of the front-end notes give the same at -35 dBm
 voltage and every figure outside the transient are the same in both forms.
 The short form saves 286 s of CPU a model run at tt and 283 s at fast.
 
+2.9 Offset decks of 60 us
+-------------------------
+
+The model takes each seed's mean over whole periods from 30 us and its
+ripple over the periods that start at a multiple of 20 us after 30 us. Over
+70 us, as in the offset bench, that is a mean over 30 to 70 us and a ripple
+from 40 to 60 us. The model's offset deck now stops at 60 us, so the mean
+covers 30 to 50 us and the ripple is unchanged, and it saves OUTP and OUTN
+alone, since the model never read VOP - VON.
+
+The 30 seeds of the tt model run were rerun in both forms in a scratch
+folder, each from its own header, alternating the two decks seed by seed
+with one ngspice run at a time. The 70 us deck took 69.1 s of CPU and the
+60 us deck 61.2 s, 0.26 s a seed. No seed's mean moved by more than
+0.004 uV at the input, and no ripple moved. The second period of the 70 us
+records (50 to 70 us) differed from the first by at most 0.008 uV at tt,
+0.021 uV at slow and -40 C, and 0.006 uV at fast and 70 C, so the channel
+is settled from 30 us at each. The model's figures from `signoff sim
+signoff/sutchoprfdet.toml model --corner tt` and `model_wide --corner slow
+--at temp=-40`, before and after the change, are below.
+
+============================== =========== =========== ============ ============
+Figure                         tt, 70 us   tt, 60 us   slow, -40 C, slow, -40 C,
+                                                       70 us        60 us
+============================== =========== =========== ============ ============
+offset_model_uv                17.2638     17.2645     21.9652      21.9635
+ripple_transient_3sigma_mv     105.909     105.909     104.946      104.946
+clip_level_3sigma_mv           780.047     780.047     646.632      646.632
+floor_dbm                      -49.7190    -49.7189    -48.2913     -48.2916
+span_db                        29.3356     29.3355     26.1307      26.1310
+============================== =========== =========== ============ ============
+
+The offset moves by under 0.002 uV, the floor by under 0.001 dB, and the
+ripple and clip level not at all. The model and model_wide rows run nine
+model benches in CI (three corners, and two temperatures at each for
+model_wide), so the change saves about 70 s of CPU there.
