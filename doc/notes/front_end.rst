@@ -282,6 +282,10 @@ noise and the input chopper's switched-capacitor loss.
 4.10 Temperature compensation
 -----------------------------
 
+This section records the first compensation, its mechanism and its sizes.
+Section 4.13 gives the bias and shunt that replaced them so that the drift
+holds over mismatch.
+
 The detected voltage of the zero-bias device goes as c / g, which is about
 1 / (n VT), so the uncompensated detector read +1.4 dB at -40 C and -1.1 dB
 at 85 C against 27 C (drift bench on the extracted core before the change,
@@ -552,3 +556,135 @@ Attempts that failed, with their cause and fix:
   4 us (run c20w4, 20 ps, prewarped) read 46,965 V/W, 10.2 % under the long
   form, and saved only 53 s of CPU against the 5 us short form. The channel
   keeps 5 us.
+
+4.13 Compensation over mismatch
+-------------------------------
+
+The first compensation met its drift at nominal devices but not on every
+part (design review, finding 30). A scratch configuration that adds a
+30-sample row to the drift bench read abs(mean) + 3 sigma of the worst
+error of 0.42 dB at tt on the rows' seeds 1 to 30 (`signoff sim` with
+`--samples 30`, extracted core), and the review read 0.47, 0.60 and
+0.55 dB at tt, slow and fast on other draws. VSH over the same 30 samples
+had a sigma of 3.6, 6.0 and 20.3 mV at -40, 27 and 85 C, so the replica's
+current varied by about 17 % (1 sigma) at 27 C. The kit's threshold
+mismatch coefficients (5.5 mV um for nfet_01v8_lvt, 10.9 mV um for
+pfet_01v8_lvt, 3.4 and 5.9 mV um for the regular devices) account for it.
+The 8 x 2 um lvt loop mirror alone differs by 3.9 mV between xmtd and xmto,
+5 to 8 % of the loop current, and the 2.5 x 1 um shunt against its 28 um
+replica by 3.6 mV, about 10 % of the shunt's conductance. The PTAT share
+then took 65 % of the loop current at 27 C and 87 % at 85 C, which
+multiplied those errors three to eight times.
+
+A linear current law cannot do much better at nominal devices than the
+first compensation did. A scratch calculation took the shunt's conductance
+and the replica's current from DC sweeps of the two devices at each
+temperature, the uncompensated sensitivity and RV from the drift bench, and
+formed the divider 1 / (1 + G 2 (RV + Riso)), which reproduces the bench's
+attenuation within 0.006. Over every mix of loop current and PTAT share it
+found a best worst error of 0.34 dB over the three corners and both powers
+for any attenuation at 27 C from 0.55 to 0.79. The spread of the corners and
+of the two powers at -40 C sets that figure, not the share. The share was
+therefore cut to a quarter of the loop current, which lowers the shunt's
+attenuation at 27 C from 0.77 to 0.63 and the sensitivity by 18 %.
+
+The table gives the present bias. Every device whose error reaches the
+shunt was enlarged, and the replica is sixteen units of the shunt itself.
+
+========= ============================================ ===================================
+Device    Size                                         Reason
+========= ============================================ ===================================
+xmtd/m/o  pfet_01v8_lvt W = 24 um, L = 6 um            1:1 mirror, 144 um^2 each
+xmp3/xmn3 pfet_01v8 and nfet_01v8 W = 8 um, L = 16 um  vbn diode, four times the unit area
+xmtk      nfet_01v8 W = 3.7 um, L = 16 um on VBN       PTAT share, 0.30 uA at 27 C
+xmsr1-16  nfet_01v8_lvt W = 7.5 um, L = 3 um           replica, sixteen shunt units
+xmsh      nfet_01v8_lvt W = 7.5 um, L = 3 um           shunt, 22.5 um^2
+========= ============================================ ===================================
+
+The replica's current is 1.25, 0.94 and 0.69 uA at -40, 27 and 85 C at tt,
+and VSH 410, 341 and 278 mV (scratch operating points of the bias block).
+The loop and the start-up are unchanged, and the start-up bench reads VSH of
+at least 263 mV at the end of every ramp from -40 to 85 C (fast, 85 C).
+
+The attempts below were run with `signoff sim signoff/sutchoprfdet.toml
+drift --corner tt,slow,fast` on the extracted core as it then was, the
+model deck's copy of the shunt carrying the new size.
+
+============================================ ========== =================================
+Attempt                                      worst (dB) cause and fix
+============================================ ========== =================================
+devices enlarged, share kept at 65 %         0.81       the 3 um shunt conducts more for
+                                                        its current than the 1 um one, so
+                                                        the cold end was overcompensated
+                                                        (-0.71 dB at fast, -40 C,
+                                                        -25 dBm); share cut
+share half of the loop current, 15 units     0.38       fast, -40 C, -25 dBm still
+                                                        overcompensated; share cut to
+                                                        40 % of that, 16 units
+share a quarter, 16 units (present)          0.33       slow at 85 C and fast at -40 C
+                                                        balanced
+============================================ ========== =================================
+
+The drift of the present design at nominal devices, in dB against 27 C, is
+below (`signoff sim signoff/sutchoprfdet.toml drift --corner tt,slow,fast`,
+extracted core with the new shunt drawn).
+
+================== ======= ======= ======= ======= ======= ==========
+Corner, power      -40 C   0 C     70 C    85 C    worst   S27 (V/W)
+================== ======= ======= ======= ======= ======= ==========
+tt, -40 dBm        +0.03   +0.07   -0.20   -0.29   0.29    1,576
+tt, -25 dBm        -0.21   -0.02   -0.11   -0.17   0.21
+slow, -40 dBm      +0.09   +0.09   -0.23   -0.33   0.33    1,278
+slow, -25 dBm      -0.10   +0.02   -0.16   -0.24   0.24
+fast, -40 dBm      -0.04   +0.04   -0.16   -0.24   0.24    1,892
+fast, -25 dBm      -0.31   -0.06   -0.05   -0.10   0.31
+================== ======= ======= ======= ======= ======= ==========
+
+Over mismatch the spread that remains comes mostly from the detector itself.
+Over 30 samples at fast the error at -40 C has a sigma of 0.06 dB and a
+correlation of -0.82 with RV, which varies by 4 % at 27 C and 5 % at -40 C
+(threshold mismatch between the detector units and their VGB replica).
+VSH varies by 0.85 mV at 27 C against 6 mV before. A scratch run with the
+model deck's shunt 2.8 % wider, which is what a threshold difference of
+1 mV between shunt and replica does, moved the errors by -0.021 dB at
+-40 C and +0.015 dB at 85 C. The drift is therefore insensitive to a
+systematic difference between the shunt and a replica in another block
+(layout notes, section 1).
+
+The row drift_mismatch runs the drift bench at -40, 27 and 85 C only, with
+the detector deck's DC sweeps at 2 mV steps over +/-150 mV in place of
+0.5 mV over +/-300 mV. That sweep holds the swing at -25 dBm with room to
+spare, and the cubic spline of the law is exact to far below the figures'
+last digit at that step. A scratch configuration with a 30-sample row on
+the full drift bench ran both on the same samples (`--samples 30`). On the
+first compensation at tt the worst error of each sample differed by at most
+0.0011 dB, and on the present design at slow by at most 0.0005 dB (0.0034 dB
+on the error at -40 C and -40 dBm, which the full bench reads at 0 C as
+well). abs(mean) + 3 sigma read 0.4352 dB on the full bench and 0.4354 dB on
+the reduced one at slow. The reduced bench takes about 9.5 s of CPU a
+sample, 850 s for the row's 90 samples.
+
+The match's coil is the specification's fixed-Q coil, whose loss has no
+temperature coefficient. A wound copper coil's loss rises by about 0.2 %/K
+at 2.4 GHz. The bench drift_copper_coil gives the coil that coefficient from
+27 C (match parameter coil_tc = 0.002) and reads, in dB
+(`signoff sim signoff/sutchoprfdet.toml drift_copper_coil --corner
+tt,slow,fast`, extracted core):
+
+================== ======= ======= ======= ======= =======
+Corner, power      -40 C   0 C     70 C    85 C    worst
+================== ======= ======= ======= ======= =======
+tt, -40 dBm        +0.19   +0.13   -0.30   -0.42   0.42
+tt, -25 dBm        -0.07   +0.04   -0.20   -0.30   0.30
+slow, -40 dBm      +0.25   +0.15   -0.33   -0.46   0.46
+slow, -25 dBm      +0.04   +0.08   -0.25   -0.36   0.36
+fast, -40 dBm      +0.12   +0.10   -0.26   -0.38   0.38
+fast, -25 dBm      -0.18   0.00    -0.14   -0.22   0.22
+================== ======= ======= ======= ======= =======
+
+The copper coil adds about +0.16 dB at -40 C and -0.13 dB at 85 C, in the
+direction of the residual drift. With mismatch added it would reach the
+0.5 dB limit, so a product that uses a copper coil should recentre the
+compensation with a larger PTAT share, at some cost in the spread over
+mismatch. That share was not designed or run. The rows keep the specification's
+fixed-Q coil.

@@ -24,11 +24,19 @@ Branch A and branch B are mirror images about the vertical axis, so every
 passive is drawn as a side-by-side pair. The DC block and the coupling
 capacitor are four MIM units of 19 and 19.3 um each, because the kit's
 generator stops at 30 um. RFIN enters on the left edge, away from the twin.
-The video shunt sits on the axis between the VDET and VREF risers, under
-the VSS strip, with its channel across the axis so that both risers reach it
-through equal lengths of metal 2. Its gate leaves on metal 3 to the top edge
-as the port VSH, and a substrate tap below it keeps its diffusion within the
-latch-up distance.
+The video shunt (W = 7.5 um, L = 3 um) sits on the axis between the VDET
+and VREF risers, under the VSS strip, with its channel across the axis so
+that both risers reach it through equal lengths of metal 2. Its gate leaves
+on metal 3 to the top edge as the port VSH, and a substrate tap below it
+keeps its diffusion within the latch-up distance.
+Its diode replica, sixteen units of the same size, stays in the bias block,
+which is not drawn. The units and their dummies would need about 50 x 25 um,
+which the detector part can give only by moving the video capacitors and
+their risers. The drift moves by about 0.02 dB for each mV of threshold
+difference between shunt and replica (front-end notes, section 4.13), so a
+systematic difference between the two blocks costs far less than the random
+spread that the drift_mismatch row carries. The replica should be drawn as
+one common-centroid array with dummies when the bias block is drawn.
 A p+ guard ring on VSS runs round the whole part and separates it from the
 pairs.
 
