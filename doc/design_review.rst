@@ -9,7 +9,9 @@ cases 14 to 20, and a review of the drawn core, the model and the
 datasheet added cases 21 to 25. A review of the plan for the compensated
 detector and the calibration added cases 26 to 29. Case 27 and that
 review's notes on the drift benches are built, and cases 26, 28 and 29
-belong to the calibration, which is not built yet. Each row gives the failing case, its
+belong to the calibration, which is not built yet. A review of the
+compensated detector and of the channel from -40 to 85 C added cases 30 to
+33. Each row gives the failing case, its
 severity, the fix (or the reason for none) and the row, bench or test that
 covers it.
 
@@ -287,4 +289,34 @@ covers it.
        sensitivity bench.
      - drift and drift_transient rows; s11_wide and video_resistance_cold
        rows
-
+   * - 30
+     - The drift held only at nominal devices. Over 30 mismatch samples the
+       drift bench read abs(mean) + 3 sigma of 0.47, 0.60 and 0.55 dB at
+       tt, slow and fast, because the shunt's current was the loop current
+       less a PTAT share of 65 to 87 %, which multiplied each small
+       mirror's error several times.
+     - serious
+     - Loop mirrors of 144 um^2, a vbn diode of four unit areas, a PTAT
+       share of a quarter, and a 7.5 x 3 um shunt with a replica of sixteen
+       of its units. The attenuation at 27 C falls from 0.77 to 0.63
+       (front-end notes, section 4.13).
+     - drift_mismatch row, 30 samples at every corner, on a reduced drift
+       deck shown against the full bench on the same samples; drift row
+   * - 31
+     - The match's coil loss has no temperature coefficient, while a copper
+       coil's rises by about 0.2 %/K with the same sign as the residual
+       drift.
+     - minor
+     - The coil's coefficient is a parameter of the match (coil_tc, zero by
+       default). The rows keep the specification's fixed-Q coil, the
+       datasheet gives the drift with a copper coil beside it, and the notes
+       advise recentring for a copper coil.
+     - drift_copper_coil bench (no row); datasheet, section 8
+   * - 32
+     - The -25 dBm drift came from the model's law alone, whose loaded law
+       reads low against the transistors near the top of the span.
+     - minor
+     - make temperature runs the drift transient at -25 dBm as well
+       (bench drift_transient_25dbm) and draws both powers' points on the
+       error curve; the model notes give the difference from the model.
+     - make temperature
