@@ -287,4 +287,20 @@ covers it.
        sensitivity bench.
      - drift and drift_transient rows; s11_wide and video_resistance_cold
        rows
+   * - 33
+     - The tightest rows of the range from -40 to 85 C had little margin.
+       Noise at ss, 1.62 V and 85 C read 59.4 nV/rtHz against 60, and the
+       offset at ff, 1.62 V and 85 C read 41.0 uV on the rows' samples
+       against 50, about two standard errors, while every added device
+       redraws the samples.
+     - serious
+     - Tails at 15 uA and sinks to match, for more gm in the signal pair
+       and more drain-source voltage for it when hot. NMOS cascodes of
+       twice the area at half the W/L, which lowers the folding nodes and
+       the sigma of the cascodes' threshold difference, and a longer CMFB
+       pair for the CM phase margin. The noise there reads 51.2 nV/rtHz,
+       the offset 22.9 uV on the rows' seeds and 16.1 uV on seeds 20001 to
+       20030, and the power 111.6 uW at tt (amplifier notes, entry 17).
+     - noise_wide row; offset_hot_low_supply row; cascode_step bench at
+       ff, 1.62 V and 85 C
 

@@ -389,7 +389,8 @@ Three changes would lower the figure, each at a cost to other rows.
   folding-node headroom that entry 13 balances between the signal pair and
   the sinks at ff and 1.62 V.
 
-None was taken. The row holds at 59.4 nV/rtHz, 0.6 nV/rtHz under the limit.
+None was taken at first. The row held at 59.4 nV/rtHz, 0.6 nV/rtHz under
+the limit, until entry 17 raised the tail current.
 
 16. Offset at ff, 1.62 V and 85 C
 ---------------------------------
@@ -457,5 +458,214 @@ capacitance at the folding nodes, which lowers the non-dominant pole. A
 different folding-node bias was tried in entry 13 and trades this corner
 against tt. A start-up calibration removes the static part, but the
 term drifts by 15 uV per mV of cascode difference between 70 and 85 C.
-None of these was run through the offset bench, and the amplifier is
-unchanged.
+None of these was run through the offset bench here. Entry 17 takes the
+larger cascodes with a lower folding node and more tail current.
+
+17. Tail current and NMOS cascodes for the wider range
+------------------------------------------------------
+
+The noise at ss, 1.62 V and 85 C (entry 15) and the offset at ff, 1.62 V
+and 85 C (entry 16) were the two rows closest to their limits over -40 to
+85 C (design review, finding 33). Four sizes in the amplifier changed
+together, and the table lists them.
+
+================================ ========================= =========================
+Devices                          Before                    After
+================================ ========================= =========================
+tails xmts, xmtf                 10 fingers, 10 uA at tt   15 fingers, 15 uA at tt
+folding sinks xms1, xms2         11 fingers, 660 um^2      16 fingers, 960 um^2
+NMOS cascodes xmna, xmnb         W = 128 um, L = 4 um      W = 128 um, L = 8 um
+CMFB pair xmc1, xmc2             W = 4 um, L = 1 um        W = 4 um, L = 3 um
+================================ ========================= =========================
+
+Each sink gains the five fingers that the tails add, so each folding node
+keeps its balance of tail current plus 3 uA of cascode current less 2 uA of
+CMFB share. The output common mode rises by 11 to 23 mV.
+
+Noise. A sink's channel noise at the input goes as gm_sink / gm_sig^2
+(entry 15). At ss, 1.62 V and 85 C the gm of one signal device rises from
+83.3 to 118.9 uS and that of a sink from 105 to 153 uS, so the sinks' share
+falls from 36.8 to 30.9 nV/rtHz and the pairs' own from 24.5 to
+21.2 nV/rtHz. The noise bench reads 51.2 nV/rtHz there. The divider and
+the chopper switches, which are not in the amplifier, now carry 28 % of the
+noise power there.
+
+Offset. More tail current lifts the signal pair's source, and the cascodes'
+W/L of 16 in place of 32 raises their gate-source voltage and sets the
+folding nodes about 20 mV lower. Entry 15 expected the cascode step not to
+improve with tail current, because gm and drain conductance rise alike.
+That holds at a fixed drain-source voltage only. The operating point of the
+noise bench's deck at ff, 1.62 V and 85 C (clock held, scratch run with
+signoff's .spiceinit) gives the parts of the step in the next table, laid
+out as in entry 13.
+
+===================================== ========== ==========
+Quantity                              Before     After
+===================================== ========== ==========
+signal pair source (V)                0.528      0.549
+folding node (V)                      0.358      0.339
+signal unit Vds (mV)                  169        211
+signal unit Vdsat (mV)                93         105
+signal device drain conductance (uS)  4.41       3.93
+feedback device (uS)                  0.70       0.91
+sink xms1 (uS)                        0.92       1.69
+CMFB share xmv1 (uS)                  0.15       0.17
+folding node, total (uS)              6.19       6.70
+signal device gm (uS)                 102.2      144.8
+estimate, node over gm (uV/mV)        60.5       46.3
+cascode step bench (uV/mV)            50.8       39.6
+===================================== ========== ==========
+
+The doubled gate area of the cascodes lowers the sigma of their threshold
+difference by a factor of 1.41, from 0.224 mV (entry 16) to about 0.16 mV.
+With the smaller step this takes the cascode term of the hot offset from
+11.6 uV to about 6.3 uV sigma. The offset bench measures a sigma of 7.2 uV
+against 12.9 uV on the same seeds. At the cold end the sinks keep about
+110 mV above their saturation voltage at ff and -40 C, where it is least
+(120 mV before), and the cascode step at -40 C did not move.
+
+Common mode. The cascode's gate-source capacitance sits at the folding node,
+where it sets a pole of the CMFB loop with the cascode's gm. At ff and
+-40 C it is 4.1 pF at L = 8 um against 1.9 pF at L = 4 um, and the CM phase
+margin there fell to 44.7 degrees with the old CMFB pair. The CMFB pair at
+L = 3 um has less gm, which takes the CM crossover there from 476 to
+354 kHz and the margin to 53.5 degrees, at a CM loop gain 3.4 dB lower.
+
+Attempts that were not kept, each from scratch runs of `signoff sim` on a
+copy of the tree with the same benches (schematic amplifier, extracted
+core), are listed below.
+
+- Tails at 20 fingers (sinks 21): 47.0 nV/rtHz at ss and 85 C and a step of
+  42.2 uV/mV at ff, 1.62 V and 85 C, against 51.2 nV/rtHz and 44.9 uV/mV at
+  15 fingers with the old cascodes. The step gained little more for another
+  18 uW, and the closed-loop gain at ff and -40 C rose to 30.32 dB.
+- Cascodes of four times the area at W/L = 32 (W = 256 um, L = 8 um,
+  with 20-finger tails): the step rose to 45.4 uV/mV, because the
+  longer device's lower threshold lifts the folding node. At W/L = 16 and
+  with the same tails the step was 38.0 to 38.1 uV/mV for 1,024, 1,936 and
+  4,096 um^2, so the area sets only the sigma.
+- Cascodes of 1,936 um^2 (W = 176 um, L = 11 um) with 15-finger tails: the
+  hot offset read 17.5 and 12.5 uV on the two seed sets below, but the CM
+  phase margin at ff and -40 C fell to 40.7 degrees with the CMFB pair at
+  L = 1 um, and to 49.8 degrees at L = 3 um. A 3.2 pF MIM capacitor on the
+  cascode gate line recovered 2 degrees, and a fourth top-source finger
+  (more cascode gm) 2.5 degrees at 1,024 um^2. The smaller cascodes were
+  kept for their margin against the passive corners of entry 10.
+
+The figures below come from the netlists of this entry's commit, with the
+core extracted by `make extracted` and the rest of the channel on the
+schematic. The figures before the change came from the same commands on
+the parent commit. The change resized devices and added none, so the offset
+samples are the same draws before and after. Mismatch draws follow the order of the
+devices in the whole deck, so any change that adds or reorders devices, in
+the bias block for example, redraws every sample, and the offset figures
+must then be rerun. The noise bench gives the figures in the next table
+(`signoff sim signoff/sutchoprfdet.toml noise --corner tt,slow,fast`, the
+same with `--at temp=-40,85`, and `--corner fast --at vdd=1.62 --at
+temp=70,85`, schematic).
+
+============================= ============ ============
+Condition (nV/rtHz)           Before       After
+============================= ============ ============
+tt, 1.8 V, 27 C               50.5         42.7
+slow, ss, 1.62 V, 0 C         52.6         44.3
+fast, ff, 1.98 V, 70 C        49.3         42.1
+tt, -40 C                     44.4         37.0
+tt, 85 C                      54.6         46.7
+slow, -40 C                   48.5         40.4
+slow, 85 C                    59.4         51.2
+fast, -40 C                   40.5         33.9
+fast, 85 C                    50.4         43.1
+ff, 1.62 V, 70 C              51.3         43.9
+ff, 1.62 V, 85 C              52.6         45.1
+============================= ============ ============
+
+The loop bench gives the next table (`signoff sim signoff/sutchoprfdet.toml
+loop` with the same corners and temperatures, schematic).
+
+============================= ============= ============= =============
+Condition                     Gain (dB)     PM (deg)      CM PM (deg)
+============================= ============= ============= =============
+tt, 27 C, before              30.22         88.5          53.4
+tt, 27 C, after               30.27         86.0          56.1
+slow, 0 C, before             30.22         88.7          54.0
+slow, 0 C, after              30.27         86.3          56.3
+fast, 70 C, before            30.19         88.4          55.1
+fast, 70 C, after             30.24         85.5          57.1
+tt, -40 C, before             30.23         88.6          52.2
+tt, -40 C, after              30.29         85.9          53.9
+tt, 85 C, before              30.18         88.5          54.1
+tt, 85 C, after               30.23         85.9          57.5
+slow, -40 C, before           30.23         88.7          53.4
+slow, -40 C, after            30.28         86.3          54.9
+slow, 85 C, before            30.19         88.5          54.2
+slow, 85 C, after             30.24         86.1          58.2
+fast, -40 C, before           30.25         88.4          51.6
+fast, -40 C, after            30.30         85.4          53.5
+fast, 85 C, before            30.14         88.4          55.9
+fast, 85 C, after             30.21         85.5          57.5
+ff, 1.62 V, 70 C, before      30.15         88.5          55.0
+ff, 1.62 V, 70 C, after       30.23         85.6          57.0
+ff, 1.62 V, 85 C, before      30.05         88.6          55.9
+ff, 1.62 V, 85 C, after       30.17         85.7          57.5
+============================= ============= ============= =============
+
+The offset bench with 30 samples gives the next table as abs(mean) +
+3 sigma (`signoff sim signoff/sutchoprfdet.toml offset --samples 30 -j 3`
+with `--corner tt,slow,fast`, with `--corner fast --at vdd=1.62 --at
+temp=70` and `--at temp=85`, and with `--corner slow --at temp=-40`, and
+the duty rows' benches `offset_duty_low offset_duty_high --corner tt
+--samples 30`). Seeds 1 to 30 are those of the rows. `--seed 2` draws seeds
+20001 to 20030, which no row uses. Each figure was run once, on the
+extracted core with the amplifier on the schematic.
+
+================================ ============ ============ ============
+Row and condition                Seeds        Before (uV)  After (uV)
+================================ ============ ============ ============
+offset, tt                       1 to 30      17.3         12.2
+offset, slow                     1 to 30      20.2         14.0
+offset, fast                     1 to 30      20.9         14.2
+offset_low_supply, ff, 70 C      1 to 30      29.6         18.9
+offset_hot_low_supply, ff, 85 C  1 to 30      41.0         22.9
+offset_hot_low_supply, ff, 85 C  20001-20030  29.5         16.1
+offset_cold_slow, ss, -40 C      1 to 30      22.4         15.3
+offset_duty_low, tt              1 to 30      19.0         14.4
+offset_duty_high, tt             1 to 30      19.4         14.6
+================================ ============ ============ ============
+
+At ff, 1.62 V and 85 C the mean and sigma were +2.3 and 12.9 uV before and
++1.2 and 7.2 uV after on seeds 1 to 30, and -0.8 and 9.5 uV before and
+-0.2 and 5.3 uV after on seeds 20001 to 20030. The stretch goal of 20 uV
+at tt, slow and fast is met on these draws. The cascode step bench
+(`signoff sim signoff/sutchoprfdet.toml cascode_step` at the conditions
+named) gives the next table.
+
+==================== ============ ============
+Condition (uV/mV)    Before       After
+==================== ============ ============
+tt                   22.6         22.6
+slow                 22.3         21.8
+fast                 27.7         26.8
+tt, -40 C            23.5         23.1
+slow, -40 C          23.2         22.4
+fast, -40 C          23.9         24.0
+ff, 1.62 V, 70 C     35.6         31.8
+ff, 1.62 V, 85 C     50.8         39.6
+==================== ============ ============
+
+The power bench at tt (`signoff sim signoff/sutchoprfdet.toml power
+--corner tt`, extracted core) reads 111.6 uW against 93.5 uW before. The startup rows read as before at every corner and at
+-40 and 85 C, because the bias block did not change. The model without its
+transient (`signoff sim signoff/sutchoprfdet.toml model_wide --corner
+tt,slow,fast --at temp=-40,85 -j 3`) gives the span_wide row 26.7 to
+31.8 dB against 25.2 to 29.8 dB before, lowest at slow and 85 C, with its
+lower noise and offset. doc/area.py puts the amplifier at 28,700 um^2
+against 20,800 um^2 before, which takes the channel's estimate from 0.178
+to 0.186 mm^2.
+
+The RF benches (sensitivity, s11 and the model's detector decks) load the
+core through benches/core_fixture.inc, whose tails and folding-node
+voltage copy the amplifier's. It still holds 10-finger tails and 0.284 V,
+so those figures do not see this change until the fixture follows it
+(15 fingers, and a folding node about 15 mV lower at tt). The S11 bench
+read the same with the fixture changed that way in a scratch copy.
