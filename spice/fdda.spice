@@ -23,12 +23,11 @@ xmv2   db    vcmfb vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=6    nf=4  
 * ----------------------------------------------------------------------------
 * NMOS cascodes
 * ----------------------------------------------------------------------------
-
-* The cascodes' threshold difference reaches the folding nodes unchopped.
-* W/L = 16 sets the folding nodes 20 mV lower than W/L = 32 would, which
-* gives the signal pair its drain-source voltage at ff, 1.62 V and 85 C.
 xmbnf  vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1 uA into the cascode bias
 xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak device, folding nodes near 0.3 V
+
+* W/L = 16 sets the folding nodes 20 mV lower than W/L = 32 would, and the
+* signal pair needs that drain-source voltage at ff, 1.62 V and 85 C.
 xmna   oa    vbnc  sa    vss   sky130_fd_pr__nfet_01v8     w=128   l=8    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22   $ 1024 um^2, its mismatch is not chopped
 xmnb   ob    vbnc  sb    vss   sky130_fd_pr__nfet_01v8     w=128   l=8    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 
 

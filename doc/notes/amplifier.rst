@@ -667,5 +667,24 @@ The RF benches (sensitivity, s11 and the model's detector decks) load the
 core through benches/core_fixture.inc, whose tails and folding-node
 voltage copy the amplifier's. It still holds 10-finger tails and 0.284 V,
 so those figures do not see this change until the fixture follows it
-(15 fingers, and a folding node about 15 mV lower at tt). The S11 bench
-read the same with the fixture changed that way in a scratch copy.
+(15 fingers, and a folding node about 15 mV lower at tt). With the fixture
+changed that way in a scratch copy, the sensitivity bench at tt read
+1,879.6 V/W against 1,879.7 V/W with the present fixture (`signoff sim
+signoff/sutchoprfdet.toml sensitivity --corner tt`, extracted core), and the
+S11 bench read the same at tt, slow and fast and at -40 and 85 C.
+
+The higher gm of the signal pair raises the loop's crossover from 85 to
+150 kHz before to 123 to 210 kHz after over the loop table's conditions. The
+channel bench at tt (`signoff sim signoff/sutchoprfdet.toml channel --corner
+tt`, extracted core, run once for each netlist) reads 55,427 V/W against
+52,305 V/W before. Its figure is read at 5 us from the RF-off operating
+point, with part of its tail still to come, so a faster amplifier probably
+accounts for much of the rise. The channel bench at slow and fast and the
+model with its transistor transient were not run.
+
+The passive corners of entry 12 were rerun for the loop and noise benches
+alone (`signoff sim signoff/crossings/passives.toml loop noise --corner
+slow_passives_low,fast_passives_high --samples 0`, schematic, also at -40
+and 85 C). The lowest CM phase margin, at ss with resistors and capacitors
+low and -40 C, reads 52.8 degrees against 49.5 before. The highest noise,
+at ff with them high and 85 C, reads 48.8 nV/rtHz against 57.5 before.
