@@ -33,7 +33,7 @@ cwvsh  vsh  0    10f
 * holding them at the channel's operating point (tt, clock high) gives the
 * pair gates their load with half of the channel's transistors. The
 * feedback pair's gates sit at VCM, as the loop holds them.
-xmts   tails vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmtf   tailf vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-vda    da   0    0.284
-vdb    db   0    0.284
+xmts   tails vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=30 l=4 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xmtf   tailf vbp vdd  vdd  sky130_fd_pr__pfet_01v8 w=30 l=4 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
+vda    da   0    0.269
+vdb    db   0    0.269
