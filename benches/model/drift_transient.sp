@@ -1,9 +1,9 @@
-detector sensitivity at -40, 27 and 85 C, 2.4 GHz and -40 dBm
+detector sensitivity at -40, 27 and 85 C, 2.4 GHz
 * ============================================================================
 * drift_transient.sp   sensitivity bench's transient at three temperatures
 * ============================================================================
 
-.param prf_dbm=-40
+* The drift bench sets prf_dbm.
 
 * 6 us at 20 ps in place of the sensitivity bench's 10 us at 10 ps keeps the
 * three passes near 7 minutes of CPU. Each figure reads 1 to 1.5 % low, but
