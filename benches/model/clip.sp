@@ -21,14 +21,14 @@ xchan  vdd  0    rf clk vop von channel
 idet   xchan.xcore.vdet 0 dc {idraw}
 
 .control
-dc idet -150n 1u 5n
+dc idet -150n 2u 5n
 let vin = v(xchan.xcore.vref) - v(xchan.xcore.vdet)
 let vout = v(xchan.outp) - v(xchan.outn)
 wrdata clip_p1.dat vin vout
 
 alterparam clock = 0
 reset
-dc idet -150n 1u 5n
+dc idet -150n 2u 5n
 let vin = v(xchan.xcore.vref) - v(xchan.xcore.vdet)
 let vout = v(xchan.outp) - v(xchan.outn)
 wrdata clip_p2.dat vin vout
