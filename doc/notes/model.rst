@@ -276,3 +276,18 @@ The offset moves by under 0.002 uV, the floor by under 0.001 dB, and the
 ripple and clip level not at all. The model and model_wide rows run nine
 model benches in CI (three corners, and two temperatures at each for
 model_wide), so the change saves about 70 s of CPU there.
+
+2.10 The clip sweep ends short when cold
+----------------------------------------
+
+With the stronger video shunt of the present compensation (front-end notes,
+section 4.13), the clip deck's current of 1 uA drawn from VDET no longer
+reached the amplifier's clip at -40 C. The shunt's conductance grows
+exponentially as VDET falls, so VREF - VDET stopped near 24 mV, and the
+model bench failed at tt and fast at -40 C with "expected the transfer to
+compress by 0.01 within 0.0247145 V of input" (`make signoff`). The sweep
+now runs to 2 uA in the same 5 nA steps. `signoff sim
+signoff/sutchoprfdet.toml model_wide --corner tt,fast --at temp=-40` then
+read clip inputs of 20.5 and 19.5 mV for a 3 sigma part and spans of 27.3 dB
+at both, the top set by the diode. Those two runs took about 270 s of CPU
+each, against about 250 s for a model_wide run in the last CI.

@@ -16,13 +16,15 @@ device is diode-connected at RF through a MIM capacitor and held in
 subthreshold by a gate bias from a replica fed with a PTAT current, so its
 video resistance stays near 110 kOhm while its drain and source carry no DC.
 A subthreshold nfet_01v8_lvt between VDET and VREF shunts the detected
-voltage, and its gate bias from a threshold-referenced loop less a PTAT
-share makes the shunt conduct more when cold, which cancels most of the
-detector's fall with temperature: at -40 and 85 C against 27 C it read
-+1.4 and -1.1 dB before the shunt (-40 dBm, tt) and reads within 0.25 dB at
-tt and 0.32 dB at slow and fast after it (at -40 and -25 dBm). Both come from
-the drift bench, the model's law on the extracted core (front-end notes,
-section 4.10). The difference VREF - VDET drives the signal pair of the FDDA through a CMOS
+voltage. Its gate comes from a diode replica of sixteen of its units, fed
+with a threshold-referenced loop current less a PTAT share of about a
+quarter, so the shunt conducts more when cold and cancels most of the
+detector's fall with temperature. Against 27 C the detector read +1.4 and
+-1.1 dB at -40 and 85 C before the shunt (-40 dBm, tt), and it reads within
+0.29, 0.33 and 0.31 dB at tt, slow and fast with it (at -40 and -25 dBm,
+drift bench, the model's law on the extracted core). The share is kept
+small and the mirrors large so that the compensation holds on every part,
+not only at nominal devices (doc/notes/front_end.rst, section 4.13). The difference VREF - VDET drives the signal pair of the FDDA through a CMOS
 chopper. A floating res_high_po divider (92/3 units) feeds the output back
 to the second PMOS pair through a second chopper. A demodulating NMOS chopper
 at the folding nodes and a PMOS chopper at the top current sources bring the
@@ -58,62 +60,54 @@ A clock taken from a divide-by-two flip-flop meets it.
 
 ## 3. Results
 
-The core (detector and twin, both input choppers, both input pairs and the
-demodulating chopper) is drawn in Magic by layout/core.tcl and occupies
-38,798 um^2 (203.1 x 191.1 um, the LVS figure core.area_um2). Its own
-configuration, signoff/core.toml, passes DRC (Magic's full rules and the
-kit's KLayout deck), LVS and extraction, with S11 of the extracted core and
-its match at -20.0, -15.7 and -16.5 dB (tt, slow, fast) and its planted
-layout fault caught: SIGNOFF PASS in the `make signoff` run below.
+The core (detector and twin, both input choppers, both input pairs, the
+demodulating chopper and the video shunt) is drawn in Magic by
+layout/core.tcl and occupies 38,798 um^2 (203.1 x 191.1 um, the LVS figure
+core.area_um2). Its own configuration, signoff/core.toml, passes DRC
+(Magic's full rules and the kit's KLayout deck), LVS and extraction, with
+S11 of the extracted core and its match at -20.5, -15.6 and -17.0 dB (tt,
+slow, fast) and its planted layout fault caught: SIGNOFF PASS in the
+`make signoff` run below.
 
-The figures below are from one `signoff run signoff/sutchoprfdet.toml` on
-2026-12-24 on the compensated core, before the closing CI run, except where
-a row names a later `signoff sim` run. The datasheet (doc/datasheet.rst)
-gives every figure with
-its least, typical and greatest value, the output's ripple and load, the
-area and the main curves. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
-and capacitors high) and fast (ff, 1.98 V, 70 C, low). The column "Netlist"
-says what was simulated. "Extracted core" means the drawn core, extracted
-with capacitance only and its fingers merged into the schematic's units
-(doc/notes/layout.rst, section 5), inside the schematic of the blocks that
-are not drawn. The sign-off report marks every row "met on the schematic",
-because those other blocks are schematic. Its notes list the blocks
-simulated from their SPICE netlists, and no child of the core is among them
-in the benches that instantiate the core.
+The figures below are from one `make signoff` run on 2026-12-24 on the
+design as handed in (`signoff run` on both configurations), except where a
+row names a later `signoff sim` run. The datasheet (doc/datasheet.rst) gives
+every figure with its least, typical and greatest value, the output's ripple
+and load, the area and the main curves. Corners: tt (1.8 V, 27 C), slow (ss,
+1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 70 C,
+low). The column "Netlist" says what was simulated. "Extracted core" means
+the drawn core, extracted with capacitance only and its fingers merged into
+the schematic's units (doc/notes/layout.rst, section 5), inside the
+schematic of the blocks that are not drawn. The sign-off report marks every
+row "met on the schematic", because those other blocks are schematic. Its
+notes list the blocks simulated from their SPICE netlists, and no child of
+the core is among them in the benches that instantiate the core.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Sensitivity at -40 dBm (V/W) | >= 800 | 1,880 | 1,601 | 2,152 | sensitivity | extracted core |
+| Sensitivity at -40 dBm (V/W) | >= 800 | 1,548 | 1,288 | 1,772 | sensitivity | extracted core |
 | Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector | schematic |
 | Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -20.5 | -15.6 | -17.0 | s11 | extracted core |
-| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.22 | 30.22 | 30.18 | loop | schematic |
-| Differential phase margin (deg) | >= 60 | 88.5 | 88.7 | 88.4 | loop | schematic |
-| Common-mode phase margin (deg) | >= 45 | 53.4 | 54.0 | 55.1 | loop | schematic |
-| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 50.5 | 52.6 | 49.3 | noise | schematic |
-| Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.80 | 1.32 | startup | schematic |
-| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 17.3 | 20.2 | 20.9 | offset | extracted core |
-| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 19.0, 19.4 | | | offset_duty_low, offset_duty_high | extracted core |
-| Residual offset at 1.62 V (uV) | <= 50 | | | 29.6 | offset (row offset_low_supply) | extracted core |
-| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 52,305 | 40,918 | 62,952 | channel | extracted core |
+| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.27 | 30.27 | 30.24 | loop | schematic |
+| Differential phase margin (deg) | >= 60 | 86.0 | 86.3 | 85.5 | loop | schematic |
+| Common-mode phase margin (deg) | >= 45 | 56.1 | 56.3 | 57.1 | loop | schematic |
+| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 42.7 | 44.3 | 42.1 | noise | schematic |
+| Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.81 | 1.32 | startup | schematic |
+| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 12.0 | 13.9 | 14.0 | offset | extracted core |
+| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 14.2, 14.4 | | | offset_duty_low, offset_duty_high | extracted core |
+| Residual offset at 1.62 V (uV) | <= 50 | | | 18.7 | offset (row offset_low_supply) | extracted core |
+| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 46,482 | 37,354 | 53,952 | channel | extracted core |
 | Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.8 | nonoverlap | schematic |
-| Power (uW) | <= 180 at tt | 93.5 | | | power | extracted core |
-| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 29.3 | 27.9 | 30.2 | model | model |
-| Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.07 | -0.01 | 0.18 | model | model and extracted core |
+| Power (uW) | <= 180 at tt | 111.0 | | | power | extracted core |
+| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 29.6 | 28.3 | 30.3 | model | model |
+| Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.03 | -0.06 | 0.15 | model | model and extracted core |
 
-The model at fast did not finish inside that run's 15 minutes, so its two
-figures come from `signoff sim signoff/sutchoprfdet.toml model --corner
-fast` after the bench's patience was raised to 30 minutes. The stretch goal
-of 20 uV offset is met at tt but not at slow (20.2 uV) or fast (20.9 uV). A
-stretch row gates nothing. The sign-off run prints the miss as a note, and
-the row cannot stand in signoff/pending, because signoff refuses a pending
-row under which nothing fails.
-Before the video shunt was added the same rows read 15.2, 16.9 and 18.6 uV.
-A rerun at fast with the shunt's gate forced to 0 V in a scratch copy
-(`signoff sim signoff/sutchoprfdet.toml offset --corner fast --samples 30`)
-read 20.94 uV against 20.90 uV, so the shunt's conduction does not set the
-figure. The added devices take mismatch draws of their own ahead of others
-in the netlist, which most likely gives the fixed seeds a different set of
-offsets; that was not run to confirm.
+The stretch goal of 20 uV offset is met at every corner. The video shunt's
+division (0.63 at 27 C, section 1) lowers the sensitivity and the channel
+figure by about 18 % against the first compensated core, whose shunt
+divided by 0.77. The amplifier's tails now carry 15 uA, which lowered the
+noise and the offset and raised the power from 93.5 to 111.0 uW
+(doc/notes/amplifier.rst, entry 17).
 
 The rows of the project's own configuration below cover the compensation
 and the range from -40 to 85 C, each at every corner's process and supply
@@ -121,34 +115,50 @@ unless named. The locked rows above keep 0 to 70 C.
 
 | Figure | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Drift against 27 C over -40, 0, 70 and 85 C, at -40 and -25 dBm (dB) | <= 0.5 (aim 0.25) | 0.32 | slow, 85 C, -40 dBm | drift | model law, extracted core |
-| Drift of the RF transient at -40 and 85 C, tt (dB) | <= 0.5 | 0.29 | 85 C | drift_transient | extracted core |
-| Sensitivity of that transient at -40 and 85 C (V/W) | >= 800 | 1,753 | 85 C | drift_transient | extracted core |
-| Transient drift less the model's (dB) | <= 0.1 | 0.054 | -40 C | drift_transient | both |
+| Drift against 27 C over -40, 0, 70 and 85 C, at -40 and -25 dBm (dB) | <= 0.5 (aim 0.25) | 0.33 | slow, 85 C, -40 dBm (tt 0.29, fast 0.31) | drift | model law, extracted core |
+| Drift over mismatch, abs(mean) + 3 sigma of 30 samples (dB) | <= 0.5 (aim 0.3) | {DM_WORST} | {DM_WHERE} | drift_mismatch | model law, extracted core |
+| Drift of the RF transient at -40 and 85 C, tt (dB) | <= 0.5 | 0.33 | 85 C | drift_transient | extracted core |
+| Sensitivity of that transient at -40 and 85 C (V/W) | >= 800 | 1,431 | 85 C | drift_transient | extracted core |
+| Transient drift less the model's (dB) | <= 0.1 | 0.054 | 85 C | drift_transient | both |
 | Video resistance at -40 C (kOhm) | <= 1000 | 172 | slow | detector | schematic |
 | Worst S11 at -40 and 85 C (dB) | <= -10 | -14.3 | slow 85 C, fast -40 C | s11 | extracted core |
-| Closed-loop gain at -40 and 85 C (dB) | 29.5 to 30.5 | 30.14 to 30.25 | fast | loop | schematic |
-| Phase margin at -40 and 85 C (deg) | >= 60 | 88.4 | fast -40 C | loop | schematic |
-| Common-mode phase margin at -40 and 85 C (deg) | >= 45 | 51.6 | fast -40 C | loop | schematic |
-| Noise at -40 and 85 C (nV/rtHz) | <= 60 | 59.4 | slow 85 C | noise | schematic |
-| Bias current after a supply ramp at -40 and 85 C (uA) | >= 0.25 | 0.70 | slow -40 C | startup | schematic |
-| Video shunt gate after a supply ramp, 0 to 70 C and at -40 and 85 C (mV) | >= 150 | 240 | fast 85 C | startup | schematic |
-| Span at -40 and 85 C, 3 sigma part (dB) | >= 22 | 25.2 | slow 85 C (fast -40 C from a later `signoff sim`: 26.6) | model_wide | model |
-| Residual offset at ff, 1.62 V, 85 C and ss, 1.62 V, -40 C (uV) | <= 50 | 41.0, 22.4 | | offset | extracted core |
+| Closed-loop gain at -40 and 85 C (dB) | 29.5 to 30.5 | 30.21 to 30.30 | fast | loop | schematic |
+| Phase margin at -40 and 85 C (deg) | >= 60 | 85.4 | fast -40 C | loop | schematic |
+| Common-mode phase margin at -40 and 85 C (deg) | >= 45 | 53.5 | fast -40 C | loop | schematic |
+| Noise at -40 and 85 C (nV/rtHz) | <= 60 | 51.2 | slow 85 C | noise | schematic |
+| Bias current after a supply ramp at -40 and 85 C (uA) | >= 0.25 | 0.71 | slow -40 C | startup | schematic |
+| Video shunt gate after a supply ramp, 0 to 70 C and at -40 and 85 C (mV) | >= 150 | 263 | fast 85 C | startup | schematic |
+| Span at -40 and 85 C, 3 sigma part (dB) | >= 22 | 26.7 | slow -40 C (slow 85 C 26.8) | model_wide | model |
+| Residual offset at ff, 1.62 V, 85 C and ss, 1.62 V, -40 C (uV) | <= 50 | 22.7, 15.2 | | offset | extracted core |
 
-The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks and
-take a 10 ps step. Halving the step moved the sensitivity by 0.33% and the
-channel figure by 0.22%, and the settled sensitivity lies 2.6% under the
-quasi-static law at tt (doc/notes/front_end.rst, section 4.8). The
-sensitivity bench reads the last 0.5 us of 10 us, with 0.6, 1.1 and 0.3% of
-its tail still to come at tt, slow and fast. The channel figure is the
-responsivity at 5 us from the RF-off operating point, which a 16 us run at
-tt showed to be 87% of the settled output. Capacitance-only extraction
-leaves out the few ohms of wire in the RF loop, so the extracted sensitivity
-may read 5 to 10% high. The loop, noise, detector, startup and nonoverlap
-benches use the schematic of the blocks they need, since their rows do not
-depend on the core's layout. The noise figure is an estimate from .noise,
-since ngspice has no periodic noise analysis.
+The span at tt and fast at -40 C is from `signoff sim
+signoff/sutchoprfdet.toml model_wide --corner tt,fast --at temp=-40`
+(27.3 dB at both), because in the `make signoff` run the clip sweep ended
+short there and those two runs failed. The sweep now reaches 2 uA
+(doc/notes/model.rst, section 2.10). The drift over mismatch at slow and fast is from `signoff sim
+signoff/sutchoprfdet.toml drift_mismatch --corner slow,fast --samples 30`,
+because the `make signoff` run above sampled the row at tt alone. The row
+now names its three corners. The drift's aim of 0.25 dB and the mismatch
+aim of 0.3 dB are not met. The corners' and the two powers' spread at
+-40 C sets the nominal figure, and the detector's own RV mismatch sets most
+of what the samples add (doc/notes/front_end.rst, section 4.13).
+
+The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks. In
+CI the sensitivity bench and the model's transient run 6 us at a 20 ps step
+and the channel bench 5 us at 20 ps, each with its RF source prewarped so
+that the network sees 2.4 GHz exactly. Against the long forms (10 us at
+10 ps, `make rf_long`) on the same netlist they read -0.45 % (sensitivity,
+tt), +0.34 % (channel, tt) and 0.03 dB (agreement, tt) apart, at 30 to 50 %
+of the CPU (doc/notes/front_end.rst, section 4.12). The sensitivity bench
+reads the last 0.5 us of its transient with the rest of its tail estimated.
+The channel figure is the responsivity at 5 us from the RF-off operating
+point, which a 16 us run at tt on the first drawn core showed to be 87 % of
+the settled output. Capacitance-only extraction leaves out the few ohms of
+wire in the RF loop, so the extracted sensitivity may read 5 to 10 % high.
+The loop, noise, detector, startup and nonoverlap benches use the schematic
+of the blocks they need, since their rows do not depend on the core's
+layout. The noise figure is an estimate from .noise, since ngspice has no
+periodic noise analysis.
 
 The model (sutchoprfdet/model.py) is run by the command bench `model`,
 which simulates its blocks on the extracted core at the same corner: the
@@ -158,14 +168,26 @@ the chopper ripple, a closed-loop DC sweep of the channel in each held clock
 phase at the worst of those seeds for the gain and the clip level of a part
 at 3 sigma of the unchopped offset, the amplifier's .noise and the video
 filter's response, and one -35 dBm transient of the extracted core for the
-agreement row. With the video shunt dividing the detected voltage, the
-diode's 1 dB point sets the span's top at every corner from 0 to 70 C, and
-the clip of that part, ripple included, sets it at 85 C at every corner. Transients of the extracted core at five powers
-from -45 to -15 dBm at tt (make span) lie within 0.11 dB of the model's
-detected voltage (doc/notes/model.rst).
+agreement row. The diode's 1 dB point sets the span's top at every corner from 0 to 70 C
+and at -40 C, and the clip of that part, ripple included, sets it at slow
+and 85 C. Transients of the extracted core at five powers from -45 to
+-15 dBm at tt (make span) are compared with the model's detected voltage in
+doc/notes/model.rst.
 
-Crossings of the passive corners against the transistor corners, run once
-by `make crossings`, met every row (doc/notes/amplifier.rst, entry 12).
+The drift rows use the specification's coil, whose loss has a fixed Q of 15.
+A wound copper coil's loss rises by about 0.2 %/K. The bench
+drift_copper_coil, which no row reads, gives the worst drift with that coil
+as 0.42, 0.46 and 0.38 dB at tt, slow and fast (`signoff sim
+signoff/sutchoprfdet.toml drift_copper_coil --corner tt,slow,fast`), so a
+product with such a coil should recentre the compensation
+(doc/notes/front_end.rst, section 4.13).
+
+Crossings of the passive corners against the transistor corners
+(`make crossings`) met every row when last run whole, before the video
+shunt's bias and the amplifier's tails were changed. The loop and noise
+benches were rerun at the crossed corners with the 15 uA tails and met
+their rows (doc/notes/amplifier.rst, entry 17). The other crossed benches
+were not rerun.
 
 ## 4. Using it
 
@@ -186,11 +208,16 @@ corners crossed against the transistor corners. `make span` runs the model
 at each corner and transients of the extracted core at five powers at tt,
 and writes doc/span.csv and doc/span.png. `make temperature` runs the model
 and the loop bench at -40, 0, 27, 70 and 85 C at each corner, the drift
-bench once a corner and the drift_transient bench at tt. It writes doc/temperature.csv and doc/temperature.png,
+bench once a corner and the drift_transient bench at tt at -40 and
+-25 dBm. It writes doc/temperature.csv and doc/temperature.png,
 the input-power error in doc/temperature_error.csv and .png, and the drift
 in doc/temperature_drift.csv and .png. Both targets record failed runs in
-their CSV and end in an error. The model's figures at one corner are
-printed by `signoff sim signoff/sutchoprfdet.toml model --corner tt`.
+their CSV and end in an error. `make rf_long` runs the sensitivity, channel
+and model benches in their long forms (10 us at 10 ps) at every corner into
+build/rf_long. The model's figures at one corner are printed by
+`signoff sim signoff/sutchoprfdet.toml model --corner tt`, and the drift
+with a copper coil by `signoff sim signoff/sutchoprfdet.toml
+drift_copper_coil --corner tt`.
 
 ## 5. Tools
 
