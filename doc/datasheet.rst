@@ -13,8 +13,9 @@ between VREF and VDET. Its unexcited twin carries no RF, and neither branch
 carries DC current, so device mismatch gives the detected voltage no offset.
 A subthreshold shunt between VDET and VREF, biased from a threshold-referenced
 loop, divides the detected voltage more when cold and holds the reading
-within 0.32 dB from -40 to 85 C at every corner (drift bench, model law on the
-extracted core; section 8).
+within 0.33 dB from -40 to 85 C at every corner at nominal devices, and
+within 0.5 dB over mismatch (drift and drift_mismatch benches, model law on
+the extracted core; section 8).
 A chopped fully differential difference amplifier (FDDA) with 30 dB of gain
 and a 1 kHz RC video filter follow. The untrimmed residual input-referred
 offset is at most 50 uV at every corner, which sets the smallest power that
@@ -68,6 +69,8 @@ clock taken from a divide-by-two flip-flop meets it.
 
 Every figure of section 5 holds over the conditions below, with the
 temperature from 0 to 70 C. Section 8 gives the rows that cover -40 to 85 C.
+The drift figures assume the specification's coil, whose loss does not
+change with temperature. Section 8 also gives them for a copper coil.
 
 ======================== ========================= ===============================
 Condition                Range                     Note
@@ -78,6 +81,7 @@ RF frequency             2.400 to 2.4835 GHz       50 ohm source
 clock                    50 kHz, 50.0 +/- 0.1 %    edges of 2 ns through 1 kOhm
 output load, each side   at most 10 pF             section 6
 output load, resistive   at least 350 MOhm         across VOP and VON
+match coil               9.35 nH, Q 15             loss fixed over temperature
 ======================== ========================= ===============================
 
 5. Characteristics
@@ -91,9 +95,8 @@ capacitance only, inside the schematic of the other blocks; S is the
 schematic; M is the Python model, whose parameters come from block
 simulations of the extracted core at the same corner. Figures marked
 "sign-off" come from `signoff run signoff/sutchoprfdet.toml` on 2026-12-24
-on the compensated core, except the model's figures at fast, which come
-from `signoff sim signoff/sutchoprfdet.toml model --corner fast` after that
-run's model timed out there. Those marked "area" come from doc/area.py.
+(`make signoff`) on the design as handed in. Those marked "area" come from
+`python3 doc/area.py --core-um2 38798`.
 
 .. list-table::
    :header-rows: 1
@@ -107,16 +110,16 @@ run's model timed out there. Those marked "area" come from doc/area.py.
      - Source
      - Run
    * - Sensitivity at -40 dBm, 2.4 GHz (limit at least 800)
-     - 1,601
-     - 1,880
-     - 2,152
+     - 1,288
+     - 1,548
+     - 1,772
      - V/W
      - E
      - sign-off
    * - Small-signal sensitivity, quasi-static law
-     - 1,635
-     - 1,935
-     - 2,238
+     - 1,316
+     - 1,592
+     - 1,841
      - V/W
      - M
      - sign-off
@@ -135,117 +138,117 @@ run's model timed out there. Those marked "area" come from doc/area.py.
      - E
      - sign-off
    * - Closed-loop gain at 100 Hz (limit 29.5 to 30.5)
-     - 30.18
-     - 30.22
-     - 30.22
+     - 30.24
+     - 30.27
+     - 30.27
      - dB
      - S
      - sign-off
    * - Differential phase margin (limit at least 60)
-     - 88.4
-     - 88.5
-     - 88.7
+     - 85.5
+     - 86.0
+     - 86.3
      - deg
      - S
      - sign-off
    * - Common-mode phase margin (limit at least 45)
-     - 53.4
-     - 53.4
-     - 55.1
+     - 56.1
+     - 56.1
+     - 57.1
      - deg
      - S
      - sign-off
    * - Input noise of the unchopped amplifier at 50 kHz, .noise estimate
        (limit at most 60)
-     - 49.3
-     - 50.5
-     - 52.6
+     - 42.1
+     - 42.7
+     - 44.3
      - nV/rtHz
      - S
      - sign-off
    * - Residual offset, abs(mean) + 3 sigma of 30 samples (limit at most
        50, stretch 20)
-     - 17.3
-     - 17.3
-     - 20.9
+     - 12.0
+     - 12.0
+     - 14.0
      - uV
      - E
      - sign-off
    * - Residual offset at 49.9 % and 50.1 % clock duty, tt
-     - 19.0
+     - 14.2
      -
-     - 19.4
+     - 14.4
      - uV
      - E
      - sign-off
    * - Residual offset at ff, 70 C and 1.62 V
      -
      -
-     - 29.6
-     - uV
-     - E
+     -
+     -
+     - 18.7
      - sign-off
    * - Channel responsivity at -30 dBm, OUTP - OUTN at 5 us (limit at
        least 23,880)
-     - 40,918
-     - 52,305
-     - 62,952
+     - 37,354
+     - 46,482
+     - 53,952
      - V/W
      - E
      - sign-off
    * - Square-law span within 1 dB, 3 sigma part (limit at least 22)
-     - 27.9
-     - 29.3
-     - 30.2
+     - 28.3
+     - 29.6
+     - 30.3
      - dB
      - M
      - sign-off
    * - Span floor, output equal to offset plus noise
-     - -49.7
-     - -49.7
-     - -48.5
+     - -50.3
+     - -50.3
+     - -49.1
      - dBm
      - M
      - sign-off
    * - Span top, set by the diode's 1 dB point at every corner
-     - -20.6
-     - -20.4
-     - -19.4
+     - -20.8
+     - -20.7
+     - -20.0
      - dBm
      - M
      - sign-off
    * - Model over extracted transistors at -35 dBm (limit -0.5 to 0.5)
-     - -0.01
-     - 0.07
-     - 0.18
+     - -0.06
+     - 0.03
+     - 0.15
      - dB
      - M, E
      - sign-off
    * - Input noise in the video bandwidth, rms
-     - 2.83
-     - 3.05
-     - 3.36
+     - 2.48
+     - 2.69
+     - 2.98
      - uV
      - M
      - sign-off
    * - Chopper ripple at OUTP - OUTN, amplitude, 3 sigma part
-     - 105.0
-     - 107.3
-     - 109.0
+     - 99.0
+     - 100.5
+     - 101.8
      - mV
      - M
      - sign-off
    * - Chopper ripple at VOP - VON, amplitude, 3 sigma part
-     - 2.84
-     - 3.39
-     - 4.14
+     - 2.65
+     - 3.18
+     - 3.90
      - mV
      - M
      - sign-off
    * - Clip level at OUTP - OUTN, 3 sigma part, ripple included
-     - 568
-     - 780
-     - 838
+     - 558
+     - 793
+     - 899
      - mV
      - M
      - sign-off
@@ -264,7 +267,7 @@ run's model timed out there. Those marked "area" come from doc/area.py.
      - M
      - sign-off
    * - Smallest bias current after a supply ramp (limit at least 0.25)
-     - 0.80
+     - 0.81
      - 1.00
      - 1.32
      - uA
@@ -279,9 +282,9 @@ run's model timed out there. Those marked "area" come from doc/area.py.
      - sign-off
    * - Supply power, chopper running, no RF (limit at most 180)
      -
-     - 93.5
      -
-     - uW
+     - 111.0
+     -
      - E
      - sign-off
    * - Core area, drawn
@@ -293,15 +296,16 @@ run's model timed out there. Those marked "area" come from doc/area.py.
      - sign-off
    * - Channel area without the coil and pads, estimate
      -
-     - 178,400
      -
-     - um^2
+     - 190,900
+     -
      - S
      - area
 
-The sensitivity bench reads the last 0.5 us of a 10 us transient from the
-RF-off operating point, with 0.6, 1.1 and 0.3 % of its tail still to come at
-tt, slow and fast (extracted, sign-off). Capacitance-only extraction leaves out the few ohms of
+The sensitivity bench reads the last 0.5 us of a 6 us transient at a 20 ps
+step from the RF-off operating point and adds the rest of its tail from a
+geometric estimate. Its long form (10 us at 10 ps, `make rf_long`) read
+0.45 % higher at tt on the same netlist (front-end notes, section 4.12). Capacitance-only extraction leaves out the few ohms of
 wire in the RF loop, so the extracted sensitivity may read 5 to 10 % high.
 The noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis. The channel figure is the responsivity 5 us after the RF is
@@ -310,41 +314,39 @@ showed to be 87 % of the settled output (front-end notes, section 4.8).
 
 The model takes the amplifier's noise at 50 kHz as its chopped baseband
 density, and the detector's as the thermal noise of the differential
-source resistance at VREF - VDET (202, 227 and 176 kOhm at tt, slow and
+source resistance at VREF - VDET (166, 183 and 145 kOhm at tt, slow and
 fast), which the video shunt lowers. The residual offset in the model is
 that of its own 30 seeds (7001 to 7030), which the offset rows do not use,
-at 17.3, 19.8 and 21.1 uV at tt, slow and fast.
+at 12.0, 13.6 and 14.1 uV at tt, slow and fast.
 
 The sensitivity is lower than the detector's own by the video shunt's
-division, 0.77, 0.70 and 0.89 at tt, slow and fast (model), which the
-compensation needs. The offset rows read 15.2, 16.9 and 18.6 uV before the
-shunt was added. A run at fast with the shunt held off read the same
-20.9 uV as with it on, so the rise is not the shunt's conduction (README,
-section 3). The stretch goal of 20 uV is missed at slow and fast, which the
-sign-off run prints as a note on its stretch row.
+division, 0.63, 0.56 and 0.73 at tt, slow and fast (model), which the
+compensation needs. The stretch goal of 20 uV offset is met at every
+corner.
 
 The NMOS cascodes follow the demodulating chopper, so a threshold
-difference between them adds unchopped offset of 22.7 uV per mV at tt,
-35.7 uV per mV at ff, 70 C and 1.62 V, and 50.8 uV per mV at 85 C
+difference between them adds unchopped offset of 22.6 uV per mV at tt,
+31.8 uV per mV at ff, 70 C and 1.62 V, and 39.6 uV per mV at 85 C
 (`signoff sim signoff/sutchoprfdet.toml cascode_step`
-at those conditions, schematic of the amplifier, extracted core). A
-systematic difference of 0.70 mV would take the whole margin of the
-low-supply offset row, so the amplifier's layout must draw the cascodes in
-common centroid (amplifier notes, entry 13).
+at those conditions, schematic of the amplifier, extracted core, before the
+video shunt's bias was changed, amplifier notes, entry 17). A systematic
+difference of 0.7 mV would take most of the margin of the hot low-supply
+offset row, so the amplifier's layout must draw the cascodes in common
+centroid (amplifier notes, entry 13).
 
 6. Output
 =========
 
 The output VOUT = V(VOP) - V(VON) rises with RF power as G times the
-detected voltage, where G is 32.3 V/V (30.2 dB). The figures of this section
+detected voltage, where G is 32.4 V/V (30.2 dB). The figures of this section
 are the model's at the three corners from the sign-off run, except the
 plot. OUTP - OUTN carries the
 signal and a 50 kHz square wave, which is the unchopped offset of the input
 pairs times G. A part at 3 sigma of that offset (abs(mean) + 3 sigma of the
-model's 30 seeds, 3.2 mV) shows 105 to 109 mV of amplitude (model, sign-off
-run). The video filter turns it into a triangle at VOP - VON of 2.8 to
-4.1 mV amplitude, four to six times the output at the span's floor (about
-0.7 mV). The output must therefore be read in one of two ways:
+model's 30 seeds, 3.1 mV) shows 99 to 102 mV of amplitude (model, sign-off
+run). The video filter turns it into a triangle at VOP - VON of 2.6 to
+3.9 mV amplitude, five to eight times the output at the span's floor (about
+0.5 mV). The output must therefore be read in one of two ways:
 
 - averaged over a whole number of chopper periods (20 us each), or
 - sampled once per period in step with CLK, a quarter period after an
@@ -381,9 +383,9 @@ at each corner from the runs named in section 5.
 ====== ========== =========== ============ ============ ============
 Corner Floor      Top (diode) Top (clip)   Top set by   Span
 ====== ========== =========== ============ ============ ============
-tt     -49.7 dBm  -20.4 dBm   -18.0 dBm    diode        29.3 dB
-slow   -48.5 dBm  -20.6 dBm   -19.2 dBm    diode        27.9 dB
-fast   -49.5 dBm  -19.4 dBm   -18.7 dBm    diode        30.2 dB
+tt     -50.3 dBm  -20.7 dBm   -16.4 dBm    diode        29.6 dB
+slow   -49.1 dBm  -20.8 dBm   -17.9 dBm    diode        28.3 dB
+fast   -50.3 dBm  -20.0 dBm   -16.8 dBm    diode        30.3 dB
 ====== ========== =========== ============ ============ ============
 
 The figure below shows the detected voltage VREF - VDET of the model at each
@@ -467,13 +469,13 @@ The drawn core measures 203.1 by 191.1 um (38,798 um^2, the LVS figure).
 The other blocks are not drawn. doc/area.py estimates them from their device
 footprints, with the MIM arrays at 1.2 times their area and the other devices
 at the drawn core's ratio of routed area to device footprint (4.1). The
-channel then comes to about 0.18 mm^2 without the coil and pads, of which
+channel then comes to about 0.19 mm^2 without the coil and pads, of which
 the video filter's 50 pF takes 0.055 mm^2 and the bias block, with the
-video shunt's loop and its 1200 um resistor, 0.033 mm^2. The coil (9.35 nH, Q 15) is
+video shunt's loop, its replica and its 1200 um resistor, 0.038 mm^2. The coil (9.35 nH, Q 15) is
 simulated as an inductor with series resistance and is not part of the
 estimate.
 
-The channel draws 93.5 uW from 1.8 V at tt with the chopper running and no
+The channel draws 111.0 uW from 1.8 V at tt with the chopper running and no
 RF, from the power bench's transient over whole chopper periods on the
 extracted core (sign-off).
 
