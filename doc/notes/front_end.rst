@@ -640,6 +640,13 @@ fast, -40 dBm      -0.04   +0.04   -0.16   -0.24   0.24    1,892
 fast, -25 dBm      -0.31   -0.06   -0.05   -0.10   0.31
 ================== ======= ======= ======= ======= ======= ==========
 
+The row drift_mismatch reads abs(mean) + 3 sigma of the worst error of
+0.382, 0.435 and 0.438 dB at tt, slow and fast (mean 0.303, 0.338 and
+0.312 dB, sigma 0.026, 0.033 and 0.042 dB, worst sample 0.441 dB at fast),
+from `make signoff` at tt and `signoff sim signoff/sutchoprfdet.toml
+drift_mismatch --corner slow,fast --samples 30` at slow and fast, on the
+extracted core with the new shunt drawn.
+
 Over mismatch the spread that remains comes mostly from the detector itself.
 Over 30 samples at fast the error at -40 C has a sigma of 0.06 dB and a
 correlation of -0.82 with RV, which varies by 4 % at 27 C and 5 % at -40 C

@@ -116,7 +116,7 @@ unless named. The locked rows above keep 0 to 70 C.
 | Figure | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
 | Drift against 27 C over -40, 0, 70 and 85 C, at -40 and -25 dBm (dB) | <= 0.5 (aim 0.25) | 0.33 | slow, 85 C, -40 dBm (tt 0.29, fast 0.31) | drift | model law, extracted core |
-| Drift over mismatch, abs(mean) + 3 sigma of 30 samples (dB) | <= 0.5 (aim 0.3) | {DM_WORST} | {DM_WHERE} | drift_mismatch | model law, extracted core |
+| Drift over mismatch, abs(mean) + 3 sigma of 30 samples (dB) | <= 0.5 (aim 0.3) | 0.44 | fast (tt 0.38, slow 0.44) | drift_mismatch | model law, extracted core |
 | Drift of the RF transient at -40 and 85 C, tt (dB) | <= 0.5 | 0.33 | 85 C | drift_transient | extracted core |
 | Sensitivity of that transient at -40 and 85 C (V/W) | >= 800 | 1,431 | 85 C | drift_transient | extracted core |
 | Transient drift less the model's (dB) | <= 0.1 | 0.054 | 85 C | drift_transient | both |
