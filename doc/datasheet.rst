@@ -402,8 +402,9 @@ notes, section 2.7).
 ==============
 
 The channel operates from -40 to 85 C. The video shunt between VDET and
-VREF divides the detected voltage more when cold (an attenuation of 0.58 at
--40 C and 0.93 at 85 C at tt), which offsets the rise of the square law's
+VREF divides the detected voltage more when cold (an attenuation of 0.46 at
+-40 C, 0.63 at 27 C and 0.75 at 85 C at tt, drift bench in `make signoff`),
+which offsets the rise of the square law's
 sensitivity as VT falls. The rows at -40 and 85 C are project rows (see
 signoff/sutchoprfdet.toml, the rows under "Channel from -40 to 85 C"), and
 the locked rows keep 0 to 70 C.
@@ -454,11 +455,33 @@ doc/drift_transient.csv.
 
 The drift is 10 log10(gamma(T) / gamma(27 C)) at -40 and -25 dBm, where
 gamma is the model's detected voltage over input power at that power, from
-the drift bench's detector block runs on the extracted core. The worst drift
-is 0.25 dB at tt, 0.32 dB at slow (at -40 dBm and 85 C) and 0.30 dB at fast
-(at -25 dBm and -40 C), within the 0.5 dB of the project's drift row. The
-figure below shows it at each corner (make temperature, model law on the
-extracted core). The numbers are in doc/temperature_drift.csv.
+the drift bench's detector block runs on the extracted core. A power-control
+loop calibrated once at 27 C sees each part's own drift, so the table gives
+it at nominal devices and over mismatch, abs(mean) + 3 sigma of the worst
+error of 30 samples, with the specification's fixed-Q coil. The last column
+gives the nominal drift with a copper coil, whose loss rises by 0.2 %/K from
+27 C (bench drift_copper_coil, which no row reads).
+
+====== ================ ==================== ==================
+Corner Nominal (dB)     Over mismatch (dB)   Copper coil (dB)
+====== ================ ==================== ==================
+tt     0.29             0.38                 0.42
+slow   0.33             0.44                 0.46
+fast   0.31             0.44                 0.38
+====== ================ ==================== ==================
+
+The nominal figures and the mismatch figure at tt come from `make signoff`,
+the mismatch figures at slow and fast from `signoff sim
+signoff/sutchoprfdet.toml drift_mismatch --corner slow,fast --samples 30`,
+and the copper coil's from `signoff sim signoff/sutchoprfdet.toml
+drift_copper_coil --corner tt,slow,fast`, all on the extracted core. The
+project's rows limit the drift to 0.5 dB at nominal devices and over
+mismatch. The aims of 0.25 dB (nominal) and 0.3 dB (over mismatch) are not
+reached. A product with a copper coil should recentre the compensation,
+because its mismatch figure would reach the limit (front-end notes,
+section 4.13). The figure below shows the nominal drift at each corner
+(make temperature, model law on the extracted core). The numbers are in
+doc/temperature_drift.csv.
 
 .. image:: temperature_drift.png
 
