@@ -434,6 +434,11 @@ beside the model's law) read 1,961, 1,874 and 1,753 V/W at -40, 27 and
 85 C, errors of +0.20 and -0.29 dB against the model's +0.14 and -0.25 dB,
 a largest difference of 0.054 dB, in 508 s of CPU.
 
+On the present compensation (section 4.13) the bench read 1,576, 1,545 and
+1,431 V/W at -40, 27 and 85 C, errors of +0.09 and -0.33 dB against the
+model's +0.03 and -0.29 dB, a largest difference of 0.054 dB (`make
+signoff`, extracted core).
+
 4.12 Short RF transients
 ------------------------
 
