@@ -390,11 +390,11 @@ fast   -50.3 dBm  -20.0 dBm   -16.8 dBm    diode        30.3 dB
 
 The figure below shows the detected voltage VREF - VDET of the model at each
 corner with the tt square law and its 1 dB band, and the extracted
-transistors at tt from transients at five powers (make span). The model's
-detected voltage lies 0.07 dB under the transistors' at -45 and -35 dBm,
-and 0.19, 0.38 and 0.47 dB under them at -25, -20 and -15 dBm, so the model
-compresses earlier and its span top is on the safe side (channel model
-notes, section 2.7).
+transistors at tt from transients at five powers (make span, 10 us at
+10 ps). The model's detected voltage lies 0.06 dB above the transistors' at
+-45 and -35 dBm, and 0.24, 0.49 and 0.61 dB under them at -25, -20 and
+-15 dBm, so the model compresses earlier and its span top is on the safe
+side (channel model notes, section 2.7).
 
 .. image:: span.png
 

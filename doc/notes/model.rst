@@ -207,6 +207,15 @@ then the model's span top is on the safe side, and the drift rows at
 -25 dBm carry the change of this error with temperature, which the
 drift_transient bench checks only at -40 dBm (0.054 dB).
 
+The sign above is wrong. The model's detected voltage lay 0.066 dB above the
+transistors' at -35 dBm in that run (598.3 against 593.7 uV in doc/span.csv
+of that time) and below them near the top. With the present compensation
+(front-end notes, section 4.13), whose shunt divides more, `make span` reads
+the model 0.06 dB above the transistors at -45 and -35 dBm and 0.24, 0.49
+and 0.61 dB under them at -25, -20 and -15 dBm (extracted core at tt, 10 us
+at 10 ps), so the early compression grew with the shunt's share of the
+network.
+
 2.8 Short transient
 -------------------
 
