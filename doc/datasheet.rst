@@ -419,37 +419,40 @@ attenuation is the drift bench's.
 ================================= ============ ============ ======
 Figure                            Least        Greatest     Source
 ================================= ============ ============ ======
-span within 1 dB                  25.2 dB      30.2 dB      M
-small-signal sensitivity          1474 V/W     2316 V/W     M
+span within 1 dB                  26.7 dB      30.8 dB      M
+small-signal sensitivity          1196 V/W     1930 V/W     M
 video resistance RV               76.5 kOhm    172.0 kOhm   M
-shunt attenuation                 0.565        0.930        M
-residual offset, 30 seeds         17.3 uV      25.5 uV      M
-closed-loop gain, model           30.06 dB     30.14 dB     M
-closed-loop gain, loop bench      30.14 dB     30.25 dB     S
-differential phase margin         88.4 deg     88.7 deg     S
-common-mode phase margin          51.6 deg     55.9 deg     S
+shunt attenuation                 0.458        0.763        M
+residual offset, 30 seeds         12.0 uV      15.9 uV      M
+closed-loop gain, model           30.16 dB     30.23 dB     M
+closed-loop gain, loop bench      30.21 dB     30.30 dB     S
+differential phase margin         85.4 deg     86.3 deg     S
+common-mode phase margin          53.5 deg     58.2 deg     S
 ================================= ============ ============ ======
 
-The span is lowest at slow and 85 C, where the amplifier's clip sets the
-top at -22.9 dBm. At -40 C the diode's compression sets the top instead, at
--23.0 dBm at tt and -22.2 dBm at slow, for spans of 26.7 and 26.1 dB. Every
-span measured is above the specification's 22 dB. The figure below shows the model's
-and the loop bench's figures against temperature (make temperature, model
-on the extracted core, loop on the schematic).
+The span is lowest at slow and -40 C, 26.7 dB with the top set by the
+diode's compression at -22.1 dBm, and at slow and 85 C, 26.8 dB with the
+amplifier's clip setting the top at -21.9 dBm. Every span measured is above
+the specification's 22 dB. The figure below shows the model's and the loop
+bench's figures against temperature (make temperature, model on the
+extracted core, loop on the schematic).
 
 .. image:: temperature.png
 
 The input-power error is the reading against the small-signal sensitivity
 gamma0 of the same corner at 27 C, 10 log10((VREF - VDET) / (gamma0 P)),
 from the detected voltage of each model run. Below -40 dBm it stays between
--0.37 and +0.27 dB at every corner and temperature, and it falls past
--1 dB between -22 and -18.5 dBm. The figure below shows it at -40, 27 and 85 C
-with the 1 dB of the span (make temperature, model on the extracted core).
-The circles on the tt panel are the RF transients of the extracted core at
--40 dBm (drift_transient bench in make temperature), each against the same
-run's 27 C pass: +0.20 dB at -40 C and -0.29 dB at 85 C, against the model's
-+0.14 and -0.25 dB. The numbers are in doc/temperature_error.csv and
-doc/drift_transient.csv.
+-0.37 and +0.09 dB at every corner and temperature, and it falls past
+-1 dB between -23.8 and -19.7 dBm. The figure below shows it at -40, 27 and
+85 C with the 1 dB of the span (make temperature, model on the extracted
+core). The circles on the tt panel are RF transients of the extracted core
+at -40 and -25 dBm (drift_transient benches in make temperature), each
+against the -40 dBm run's 27 C sensitivity. Their drift at -40 dBm is
++0.09 dB at -40 C and -0.33 dB at 85 C against the model's +0.03 and
+-0.29 dB. At -25 dBm it is -0.07 and -0.24 dB against the model's -0.21 and
+-0.17 dB, so the model's law reads the cold end at -25 dBm 0.13 dB low
+(channel model notes, section 2.11). The numbers are in
+doc/temperature_error.csv and doc/drift_transient.csv.
 
 .. image:: temperature_error.png
 

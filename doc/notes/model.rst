@@ -300,3 +300,30 @@ signoff/sutchoprfdet.toml model_wide --corner tt,fast --at temp=-40` then
 read clip inputs of 20.5 and 19.5 mV for a 3 sigma part and spans of 27.3 dB
 at both, the top set by the diode. Those two runs took about 270 s of CPU
 each, against about 250 s for a model_wide run in the last CI.
+
+2.11 Drift at -25 dBm on transistors
+------------------------------------
+
+make temperature runs the drift transient at -25 dBm as well (bench
+drift_transient_25dbm, 6 us at 20 ps at -40, 27 and 85 C in one deck,
+extracted core at tt). Its drift against its own 27 C pass and the model's
+drift at the same power, from the same bench's detector block runs, are
+below.
+
+============== ============= ============ ============
+Power          Figure        -40 C (dB)   85 C (dB)
+============== ============= ============ ============
+-40 dBm        transistors   +0.09        -0.33
+-40 dBm        model         +0.03        -0.29
+-25 dBm        transistors   -0.07        -0.24
+-25 dBm        model         -0.21        -0.17
+============== ============= ============ ============
+
+At -25 dBm the model's law reads the cold end 0.135 dB lower and the hot end
+0.073 dB higher than the transistors. The drift row's worst point at fast
+(-25 dBm, -40 C, -0.31 dB from the model) is therefore likely smaller on
+transistors, while the hot end at -25 dBm is likely larger by about
+0.07 dB. The early compression of the loaded law (section 2.7) grows when
+cold, which fits the cold end's difference. The first run of this bench read
+at -40 dBm, because the deck's own prf_dbm overrode the one that the bench
+passed. The deck no longer sets it.
