@@ -212,6 +212,28 @@ of its budget and rise with the resistor corner. The offset of ten seeds at
 ss with low passives (sigma 7.0 uV) is an estimate with a standard error of
 about a quarter of its value.
 
+The crossings were run again whole on the present design, with the 15 uA
+tails of entry 17 and the video shunt bias of the front-end notes
+(section 4.13), by the two `signoff sim` commands of `make crossings`.
+Every row was met. The offset rows there read 27.6 uV at ss with low
+passives (25.2 uV at 85 C and 30.3 uV at -40 C) and the stretch row of
+20 uV is missed at those crossings.
+
+====================================== ================== ==================
+Figure                                 ss, passives low   ff, passives high
+====================================== ================== ==================
+video resistance at 0 C (kOhm)         105.8              141.2
+worst S11 in band (dB)                 -17.0              -19.1
+start-up, smallest reference (uA)      1.08               0.98
+non-overlap (ns)                       8.34               13.46
+closed-loop gain (dB)                  30.30              30.23
+phase margin (deg)                     85.4               86.4
+common-mode phase margin (deg)         54.5               58.6
+noise at 50 kHz (nV/rtHz)              39.2               47.8
+sensitivity at -40 dBm (V/W)           1,569              1,460
+channel responsivity at 5 us (V/W)     48,080             42,393
+====================================== ================== ==================
+
 13. Cascode threshold difference
 --------------------------------
 

@@ -182,12 +182,13 @@ signoff/sutchoprfdet.toml drift_copper_coil --corner tt,slow,fast`), so a
 product with such a coil should recentre the compensation
 (doc/notes/front_end.rst, section 4.13).
 
-Crossings of the passive corners against the transistor corners
-(`make crossings`) met every row when last run whole, before the video
-shunt's bias and the amplifier's tails were changed. The loop and noise
-benches were rerun at the crossed corners with the 15 uA tails and met
-their rows (doc/notes/amplifier.rst, entry 17). The other crossed benches
-were not rerun.
+Crossings of the passive corners against the transistor corners, run by
+the two `signoff sim` commands of `make crossings` on the design as handed
+in (10 offset samples a corner), met every row. The worst figures were
+sensitivity 1,460 V/W, S11 -17.0 dB, CM phase margin 54.5 deg, noise
+47.8 nV/rtHz, channel 42,393 V/W and residual offset 30.3 uV (ss with the
+passives low, -40 C). The stretch offset of 20 uV is missed at those
+crossings, which gates nothing.
 
 ## 4. Using it
 
