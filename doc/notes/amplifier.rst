@@ -658,7 +658,15 @@ offset_duty_high, tt             1 to 30      19.4         14.6
 At ff, 1.62 V and 85 C the mean and sigma were +2.3 and 12.9 uV before and
 +1.2 and 7.2 uV after on seeds 1 to 30, and -0.8 and 9.5 uV before and
 -0.2 and 5.3 uV after on seeds 20001 to 20030. The stretch goal of 20 uV
-at tt, slow and fast is met on these draws. The cascode step bench
+at tt, slow and fast is met on these draws.
+
+The video shunt's new bias (front-end notes, section 4.13) added devices to
+the bias block and redrew the samples. On that final netlist the rows'
+seeds read 12.0, 13.9 and 14.0 uV at tt, slow and fast, 18.7 uV at ff and
+1.62 V, 22.7 uV at ff, 1.62 V and 85 C, 15.2 uV at ss and -40 C, and 14.2
+and 14.4 uV at 49.9 and 50.1 % duty (`make signoff`). Seeds 20001 to 20030
+at ff, 1.62 V and 85 C read 16.1 uV (`signoff sim signoff/sutchoprfdet.toml
+offset --corner fast --at vdd=1.62 --at temp=85 --samples 30 --seed 2`). The cascode step bench
 (`signoff sim signoff/sutchoprfdet.toml cascode_step` at the conditions
 named) gives the next table.
 
