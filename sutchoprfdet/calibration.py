@@ -1,0 +1,102 @@
+# ============================================================================
+# calibration.py   Start-up offset search, reference of cal_logic
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+CODE_END = 127                     # sign and seven bits
+
+# coarse binary steps, code units, each over eight chopper periods
+COARSE_STEPS = (64, 32, 16, 8)
+COARSE_PERIODS = 8
+
+# up-down walk, averaged, each decision over six chopper periods
+WALK_DECISIONS = 64
+WALK_STEP = 4
+WALK_PERIODS = 6
+
+# one warm-up period, one reset-and-compare period ahead of each decision's
+# integration, one after the last, and the two-stage CAL synchroniser
+WARMUP_PERIODS = 1
+SYNC_PERIODS = 2
+
+F_CHOP_HZ = 50e3
+
+
+def decision_periods():
+    return [COARSE_PERIODS] * len(COARSE_STEPS) + [WALK_PERIODS] * WALK_DECISIONS
+
+
+def calibration_periods():
+    # CAL rising to CAL_DONE rising
+    decisions = decision_periods()
+    return SYNC_PERIODS + WARMUP_PERIODS + sum(n + 1 for n in decisions) + 1
+
+
+def calibration_time_s():
+    return calibration_periods() / F_CHOP_HZ
+
+
+def decision_sigma_v(density_v_rthz, periods, f_chop_hz=F_CHOP_HZ):
+    # input-referred noise of the mean over whole periods, e_n / sqrt(2 T)
+    return density_v_rthz / math.sqrt(2 * periods / f_chop_hz)
+
+
+def clamp(code):
+    return max(-CODE_END, min(CODE_END, code))
+
+
+@dataclass(frozen=True)
+class Result:
+    code: int
+    fail: bool
+    trial_codes: tuple     # code applied during each decision
+
+
+def search(decide):
+    """Run the search. decide(code, index, periods) returns True where the
+    channel's mean output at that code is positive. A positive code lowers
+    the output."""
+    code = 0
+    trials = []
+    index = 0
+    for step in COARSE_STEPS:
+        trials.append(code)
+        code += step if decide(code, index, COARSE_PERIODS) else -step
+        index += 1
+
+    total = 0
+    for _ in range(WALK_DECISIONS):
+        trials.append(code)
+        code = clamp(code + (WALK_STEP if decide(code, index, WALK_PERIODS) else -WALK_STEP))
+        total += code
+        index += 1
+
+    # round half up, as the logic's add and arithmetic shift do
+    final = (total + WALK_DECISIONS // 2) // WALK_DECISIONS
+    if abs(final) >= CODE_END:
+        return Result(0, True, tuple(trials))
+    return Result(final, False, tuple(trials))
+
+
+def trim_value_v(code, positive_weights_v, negative_weights_v):
+    # input-referred trim of a sign-magnitude code from each bit's own weight
+    weights = positive_weights_v if code >= 0 else negative_weights_v
+    magnitude = abs(code)
+    return sum(w for bit, w in enumerate(weights) if magnitude >> bit & 1)
+
+
+def seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed):
+    """Search on a linear channel, offset plus trim, each decision with a
+    seeded Gaussian error of its own noise sigma."""
+    rng = np.random.default_rng(seed)
+
+    def decide(code, index, periods):
+        sigma = decision_sigma_v(density_v_rthz, periods)
+        level = offset_v + trim_value_v(code, positive_weights_v, negative_weights_v)
+        return level + rng.normal(0.0, sigma) > 0
+
+    return search(decide)
