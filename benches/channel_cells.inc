@@ -10,3 +10,4 @@
 .include spice/video_filter.spice
 .include spice/nonoverlap.spice
 .include spice/bias.spice
+.include spice/trim_dac.spice

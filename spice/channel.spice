@@ -2,16 +2,21 @@
 * channel.spice   sutchoprfdet top level
 * ============================================================================
 
-.subckt channel vdd vss rf clk vop von
+.subckt channel vdd vss rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7
 
 * ----------------------------------------------------------------------------
 * signal path
 * ----------------------------------------------------------------------------
 xmatch rf    rfin  vss                                             match
 xcore  rfin  vgb   vsh  fbp  fbn  tails tailf da db sa sb p1 p1b p2 p2b vdd vss core
-xamp   tails tailf da   db   sa    sb    cm outp outn p1b p2b vbp vcm vdd vss fdda
+xamp   tails tailf da   db   sa    sb    cm outp outn p1b p2b vbp vcm vbnc gna gnb vdd vss fdda
 xdiv   outp  outn  fbp  fbn  cm    vss                             divider
 xvf    outp  outn  vop  von  vss                                   video_filter
+
+* ----------------------------------------------------------------------------
+* offset trim
+* ----------------------------------------------------------------------------
+xtrim  vbnc  gna   gnb  tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vbp vdd vss   trim_dac
 
 * ----------------------------------------------------------------------------
 * clock and bias

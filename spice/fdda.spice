@@ -2,7 +2,7 @@
 * fdda.spice   folded-cascode FDDA core, CMFB and output followers
 * ============================================================================
 
-.subckt fdda tails tailf da db sa sb cm outp outn p1b p2b vbp vcm vdd vss
+.subckt fdda tails tailf da db sa sb cm outp outn p1b p2b vbp vcm vbnc gna gnb vdd vss
 
 * ----------------------------------------------------------------------------
 * tail sources
@@ -28,8 +28,8 @@ xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1  
 
 * W/L = 16 sets the folding nodes 20 mV lower than W/L = 32 would, and the
 * signal pair needs that drain-source voltage at ff, 1.62 V and 85 C.
-xmna   oa    vbnc  sa    vss   sky130_fd_pr__nfet_01v8     w=128   l=8    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22   $ 1024 um^2, its mismatch is not chopped
-xmnb   ob    vbnc  sb    vss   sky130_fd_pr__nfet_01v8     w=128   l=8    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 
+xmna   oa    gna   sa    vss   sky130_fd_pr__nfet_01v8     w=128   l=8    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22   $ 1024 um^2, its mismatch is not chopped
+xmnb   ob    gnb   sb    vss   sky130_fd_pr__nfet_01v8     w=128   l=8    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 
 
 * ----------------------------------------------------------------------------
 * top sources, their chopper and PMOS cascodes

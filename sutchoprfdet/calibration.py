@@ -7,15 +7,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CODE_END = 127                     # sign and seven bits
+CODE_END = 255                     # sign and eight bits
 
 # coarse binary steps, code units, each over eight chopper periods
-COARSE_STEPS = (64, 32, 16, 8)
+COARSE_STEPS = (128, 64, 32, 16)
 COARSE_PERIODS = 8
 
 # up-down walk, averaged, each decision over six chopper periods
 WALK_DECISIONS = 64
-WALK_STEP = 4
+WALK_STEP = 8
 WALK_PERIODS = 6
 
 # one warm-up period, one reset-and-compare period ahead of each decision's

@@ -1,0 +1,205 @@
+# ============================================================================
+# offset_bench.py   Residual offset, trim search and calibrated residual
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from sutchoprfdet import calibration, measure, model
+from sutchoprfdet.model_bench import BlockFailed, environment_runner
+from sutchoprfdet.post import print_figure
+from sutchoprfdet.spice_output import read_figures, read_lines, read_wrdata, require
+
+PERIOD_S = 20e-6
+SETTLE_S = 30e-6
+GAIN = 31.667
+TEST_CURRENT_A = 1e-9
+
+# The decision errors of sample N are drawn with seed N plus this, apart
+# from every mismatch seed that the rows use.
+DECISION_NOISE_SEED_BASE = 50000
+
+WEIGHT_CODES = (1, 2, 4, 8, 16, 32, 64, 128, -1, -2, -4, -8, -16, -32, -64, -128)
+
+# calibration at 27 C and 1.8 V, then the code held at these
+HELD = (("m40c", {"temp": -40.0}), ("85c", {"temp": 85.0}),
+        ("1v62", {"vdd": 1.62}), ("1v98", {"vdd": 1.98}))
+
+DECKS = Path("benches")
+
+
+# ----------------------------------------------------------------------------
+# Run files
+# ----------------------------------------------------------------------------
+
+def window_offset_v(folder):
+    data = read_wrdata(folder / "offset.dat", columns=2)
+    return measure.offset_uv(data[:, 0], data[:, 1], PERIOD_S, SETTLE_S, GAIN) * 1e-6
+
+
+def read_keyed(path, columns):
+    """Lines of a key and its numbers, each key once; columns maps each
+    expected key to its count of numbers."""
+    path, lines = read_lines(path)
+    table = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        key = fields[0]
+        values = [measure_number(field) for field in fields[1:]]
+        if key in table:
+            raise ValueError(f"{path}:{number}: expected '{key}' once, found it again")
+        if key not in columns or len(values) != columns[key] or None in values:
+            raise ValueError(f"{path}:{number}: expected one of {sorted(columns)} with its "
+                             f"numbers, found '{line.strip()}'")
+        table[key] = values
+    missing = [key for key in columns if key not in table]
+    if missing:
+        raise ValueError(f"{path}: expected lines {', '.join(missing)}")
+    return table
+
+
+def measure_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def trim_weights_v(path, tolerance_v=1e-9):
+    """Input-referred trim of each bit, each sign, from held-phase outputs."""
+    keys = ["first", *(str(code) for code in WEIGHT_CODES), "0"]
+    table = read_keyed(path, {key: 1 for key in keys})
+    zero_v = table["0"][0]
+    if abs(zero_v - table["first"][0]) > tolerance_v:
+        raise BlockFailed(f"{path}: code zero read {table['first'][0]:.9g} V before the resets and "
+                          f"{zero_v:.9g} V after them, so a reset drew new mismatch")
+    positive = [(table[str(1 << bit)][0] - zero_v) / GAIN for bit in range(8)]
+    negative = [(table[str(-(1 << bit))][0] - zero_v) / GAIN for bit in range(8)]
+    return positive, negative
+
+
+def source_resistance_ohm(path):
+    # each node's DC resistance to its surroundings, from a 1 nA test current
+    table = read_keyed(path, {"zero": 2, "vdet": 1, "vref": 1})
+    r_det = (table["vdet"][0] - table["zero"][0]) / TEST_CURRENT_A
+    r_ref = (table["vref"][0] - table["zero"][1]) / TEST_CURRENT_A
+    if not (r_det > 0 and r_ref > 0):
+        raise ValueError(f"{path}: expected positive node resistances, found {r_det:.6g} and "
+                         f"{r_ref:.6g} ohm")
+    return r_det + r_ref
+
+
+# ----------------------------------------------------------------------------
+# Quantities
+# ----------------------------------------------------------------------------
+
+def trim_lsb_v(positive_v, negative_v):
+    # mean step over both full scales
+    return (sum(negative_v) - sum(positive_v)) / (2 * calibration.CODE_END)
+
+
+def trim_range_v(positive_v, negative_v):
+    # the smaller full scale, either sign
+    return min(-sum(positive_v), sum(negative_v))
+
+
+def decision_density(amplifier_v_rthz, r_source_ohm, temp_c):
+    return math.hypot(amplifier_v_rthz, model.detector_density(temp_c, r_source_ohm))
+
+
+def sample_seed(header):
+    # the mismatch seed of the run, which a nominal run carries as well
+    seeds = re.findall(r"(?m)^\.option seed=(\d+)", header)
+    if len(seeds) != 1:
+        raise BlockFailed(f"expected one seed option in the header, found {len(seeds)}")
+    return int(seeds[0])
+
+
+def header_at(header, temp_c=None, vdd=None):
+    if temp_c is not None:
+        header, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", header)
+        if count != 1:
+            raise BlockFailed(f"expected one .temp line in the header, found {count}")
+    if vdd is not None:
+        header, count = re.subn(r"(?m)^\.param vdd=\S+\s*$", f".param vdd={vdd:g}", header)
+        if count != 1:
+            raise BlockFailed(f"expected one .param vdd line in the header, found {count}")
+    return header
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def calibrated_window(runner, name, code, header):
+    runner.header = header
+    runner.overrides = [f".param trim_code={code}"]
+    try:
+        folder = runner.run(name, DECKS / "offset.sp")
+    finally:
+        runner.overrides = []
+    return window_offset_v(folder)
+
+
+def run_offset(runner, temp_c, held):
+    header = runner.header
+    folder = runner.run("search", DECKS / "offset_search.sp")
+    offset_v = window_offset_v(folder)
+    positive_v, negative_v = trim_weights_v(folder / "weights.txt")
+    r_source = source_resistance_ohm(folder / "source.txt")
+
+    noise = runner.run("noise", DECKS / "decision_noise.sp")
+    (amplifier,) = require(read_figures(noise / "noise.txt", known=["amplifier_v_rthz"]),
+                           ["amplifier_v_rthz"])
+    density = decision_density(amplifier, r_source, temp_c)
+
+    seed = DECISION_NOISE_SEED_BASE + sample_seed(header)
+    result = calibration.seeded_search(offset_v, positive_v, negative_v, density, seed)
+    calibrated_v = calibrated_window(runner, "calibrated", result.code, header)
+
+    print_figure("offset_uv", 1e6 * offset_v)
+    print_figure("offset_calibrated_uv", 1e6 * calibrated_v)
+    print_figure("trim_code", result.code)
+    print_figure("calibration_fail", int(result.fail))
+    print_figure("trim_lsb_uv", 1e6 * trim_lsb_v(positive_v, negative_v))
+    print_figure("trim_range_uv", 1e6 * trim_range_v(positive_v, negative_v))
+    print_figure("trim_expected_uv", 1e6 * (offset_v + calibration.trim_value_v(
+        result.code, positive_v, negative_v)))
+    print_figure("source_kohm", r_source / 1e3)
+    print_figure("decision_noise_nv_rthz", 1e9 * density)
+    print_figure("final_decision_sigma_uv",
+                 1e6 * calibration.decision_sigma_v(density, calibration.WALK_PERIODS))
+    print_figure("calibration_ms", 1e3 * calibration.calibration_time_s())
+
+    if held:
+        for tag, change in HELD:
+            changed = header_at(header, change.get("temp"), change.get("vdd"))
+            held_v = calibrated_window(runner, f"held_{tag}", result.code, changed)
+            print_figure(f"offset_held_{tag}_uv", 1e6 * held_v)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sutchoprfdet.offset_bench")
+    parser.add_argument("--held", action="store_true",
+                        help="rerun the calibrated window with the code held at -40 and 85 C "
+                             "and at 1.62 and 1.98 V")
+    arguments = parser.parse_args(argv)
+
+    try:
+        runner = environment_runner(["SIGNOFF_TEMP"])
+        run_offset(runner, float(os.environ["SIGNOFF_TEMP"]), arguments.held)
+    except (BlockFailed, ValueError, OSError) as error:
+        print(f"offset bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
