@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout extracted signoff pending channel rf_long span temperature crossings
+.PHONY: check test layout extracted signoff pending channel rf_long span temperature crossings logic logic_verilator
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -83,3 +83,14 @@ temperature: extracted
 	  --error doc/temperature_error.csv doc/temperature_error.png \
 	  --drift doc/temperature_drift.csv doc/temperature_drift.png \
 	  --transistors doc/drift_transient.csv
+
+# offset search logic: the command bench, then the same testbench under
+# Verilator (two-state, so its unknown-output checks are void there)
+logic:
+	$(SIGNOFF) sim signoff/sutchoprfdet.toml logic --out build/logic
+
+logic_verilator:
+	$(PYTHON) -m sutchoprfdet.cal_cases build/cal_logic_cases.txt
+	verilator --binary --timing -j 3 -Wno-fatal -Wno-lint -Wno-style --top-module cal_logic_tb \
+	  -Mdir build/verilator tests/logic/cal_logic_tb.sv rtl/cal_logic.sv
+	build/verilator/Vcal_logic_tb +cases=build/cal_logic_cases.txt

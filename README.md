@@ -222,15 +222,19 @@ drift_copper_coil --corner tt`.
 
 ## 5. Tools
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A kit
+The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog,
+Verilator and Yosys, the sky130A kit
 under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the
 sign-off command of this machine. The plot generators in doc/ (run by
 `make span`, `make temperature` and `python3 doc/curves.py --run`) also need
 matplotlib, which CI does not install because it runs none of them.
 
-The channel has no synthesized logic. The non-overlap generator is a
-transistor-level block with its own row and planted fault, so no OpenROAD
-flow, Icarus reset test or slack check is run. Only a run whose last line is SIGNOFF PASS
+The start-up calibration's logic (rtl/cal_logic.sv) is the only synthesized
+logic. The command bench `logic` (`make logic`) lints it with Verilator, runs
+its testbench under Icarus and synthesizes it with Yosys, and no OpenROAD
+flow or slack check is run on it yet (doc/notes/cal_logic.rst). The
+non-overlap generator is a transistor-level block with its own row and
+planted fault. Only a run whose last line is SIGNOFF PASS
 is signed off. While items stand in signoff/pending the run ends SIGNOFF
 OPEN. Every package that the specification names is served here.
 
@@ -239,9 +243,10 @@ OPEN. Every package that the specification names is served here.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, with core and channel as the levels above |
+| rtl/ | the SystemVerilog of the calibration logic |
 | layout/ | the Magic script of the core, its KLayout DRC run, the finger merge, the clock-coupling table and the layout picture's generator |
 | benches/ | one ngspice deck a bench; benches/model holds the block decks of the model bench |
 | signoff/ | the sign-off configurations of the channel and the core, the locked limits, the crossings configuration and the pending list |
 | sutchoprfdet/ | measurement code called by the benches, the channel model and its bench |
-| tests/ | pytest cases; tests/cases holds inputs written here; tests/faults the planted faults |
+| tests/ | pytest cases; tests/cases holds inputs written here; tests/faults the planted faults; tests/logic the testbench of the calibration logic |
 | doc/ | datasheet, design review table, design notes, and the plots with their generators (curves.py, sweeps.py, layout/render.py) and the area estimate (area.py) |
