@@ -8,7 +8,7 @@ module cal_logic (
     input  logic       cal,
     input  logic       dec,
     output logic       trim_sign,
-    output logic [6:0] trim_mag,
+    output logic [7:0] trim_mag,
     output logic       sns_en,
     output logic       sns_rst,
     output logic       sns_int,
@@ -21,8 +21,8 @@ module cal_logic (
     localparam logic        [6:0]  DECISIONS        = 7'd68;
     localparam logic        [2:0]  COARSE_LAST      = 3'd7;    // of 8 periods
     localparam logic        [2:0]  WALK_LAST        = 3'd5;    // of 6 periods
-    localparam logic signed [8:0]  WALK_STEP        = 9'sd4;
-    localparam logic signed [8:0]  CODE_END         = 9'sd127;
+    localparam logic signed [9:0]  WALK_STEP        = 10'sd8;
+    localparam logic signed [9:0]  CODE_END         = 10'sd255;
 
     // ------------------------------------------------------------------------
     // Reset and CAL synchronisers
@@ -56,23 +56,23 @@ module cal_logic (
     // reset/compare period after an integration samples its decision.
     logic        [6:0]  decision;
     logic        [2:0]  period;
-    logic signed [13:0] total;
+    logic signed [15:0] total;
 
     logic               walk;
     logic               last_period;
-    logic signed [8:0]  code;
-    logic signed [8:0]  step;
-    logic signed [8:0]  moved;
-    logic signed [8:0]  trial;
-    logic signed [13:0] total_next;
-    logic signed [13:0] rounded;
+    logic signed [9:0]  code;
+    logic signed [9:0]  step;
+    logic signed [9:0]  moved;
+    logic signed [9:0]  trial;
+    logic signed [15:0] total_next;
+    logic signed [15:0] rounded;
     logic               end_code;
 
     assign walk        = decision > COARSE_DECISIONS;
     assign last_period = period == (decision < COARSE_DECISIONS ? COARSE_LAST : WALK_LAST);
 
     assign code  = trim_sign ? -$signed({2'b00, trim_mag}) : $signed({2'b00, trim_mag});
-    assign step  = walk ? WALK_STEP : $signed(9'd128 >> decision[2:0]);
+    assign step  = walk ? WALK_STEP : $signed(10'd256 >> decision[2:0]);
     assign moved = dec ? code + step : code - step;
 
     always_comb begin
@@ -82,9 +82,9 @@ module cal_logic (
     end
 
     // round half up: add half the count, then shift arithmetically
-    assign total_next = total + 14'(trial);
-    assign rounded    = (total_next + 14'sd32) >>> 6;
-    assign end_code   = rounded == 14'(CODE_END) || rounded == -14'(CODE_END);
+    assign total_next = total + 16'(trial);
+    assign rounded    = (total_next + 16'sd32) >>> 6;
+    assign end_code   = rounded == 16'(CODE_END) || rounded == -16'(CODE_END);
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -123,12 +123,12 @@ module cal_logic (
                 cal_done <= 1'b1;
                 cal_fail <= end_code;
                 if (end_code) {trim_sign, trim_mag} <= '0;
-                else          {trim_sign, trim_mag} <= sign_magnitude(rounded[7:0]);
+                else          {trim_sign, trim_mag} <= sign_magnitude(rounded[9:0]);
             end else begin
                 // The new trial code starts with the integration, since DEC is
                 // known no earlier than this edge.
                 sns_int <= 1'b1;
-                if (decision != 0) {trim_sign, trim_mag} <= sign_magnitude(trial[7:0]);
+                if (decision != 0) {trim_sign, trim_mag} <= sign_magnitude(trial);
                 if (walk)          total                 <= total_next;
             end
         end else if (sns_en) begin
@@ -138,9 +138,9 @@ module cal_logic (
 
     assign sns_swap = period[0];
 
-    // codes stay within +/-127, so seven bits hold the magnitude
-    function automatic logic [7:0] sign_magnitude(logic [7:0] value);
-        return {value[7], value[7] ? -value[6:0] : value[6:0]};
+    // codes stay within +/-255, so eight bits hold the magnitude
+    function automatic logic [8:0] sign_magnitude(logic [9:0] value);
+        return {value[9], value[9] ? 8'(-value) : value[7:0]};
     endfunction
 
 endmodule

@@ -43,6 +43,10 @@ def run(command, folder, log_name):
     return done.stdout
 
 
+# chopper clock, which clocks the logic
+CLOCK_KHZ = 50
+
+
 def report_value(text, name):
     values = re.findall(rf"(?m)^{name} = (\d+)\s*$", text)
     if len(values) != 1:
@@ -73,9 +77,10 @@ def simulate(root, folder):
 
     failures = report_value(text, "failures")
     cases = report_value(text, "cases")
+    periods = report_value(text, "calibration_periods")
     if cases != expected:
         raise BenchFailed(f"the testbench ran {cases} cases, expected {expected}")
-    return failures, cases
+    return failures, cases, periods
 
 
 # ----------------------------------------------------------------------------
@@ -135,7 +140,7 @@ def main(argv=None):
             raise BenchFailed(f"missing tools: {', '.join(missing)}")
         folder.mkdir(parents=True, exist_ok=True)
         lint(root, folder)
-        failures, cases = simulate(root, folder)
+        failures, cases, periods = simulate(root, folder)
         latches, cells, flops = synthesize(root, folder)
     except (BenchFailed, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
@@ -143,6 +148,7 @@ def main(argv=None):
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")
+    print(f"calibration_ms = {periods / CLOCK_KHZ:g}")
     print(f"latches = {latches}")
     print(f"cells = {cells}")
     print(f"flops = {flops}")

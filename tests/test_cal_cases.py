@@ -33,17 +33,17 @@ def test_line_layout():
 
 # name: code, fail
 KNOWN = {
-    "offset_plus": (38, 0),
-    "offset_minus": (-38, 0),
-    "inside_high_end": (122, 0),
-    "inside_low_end": (-122, 0),
+    "offset_plus": (36, 0),
+    "offset_minus": (-36, 0),
+    "inside_high_end": (244, 0),
+    "inside_low_end": (-244, 0),
     "end_high": (0, 1),
     "end_low": (0, 1),
     "stuck_high": (0, 1),
     "stuck_low": (0, 1),
     "rf_present": (0, 1),
-    "order_ups_first": (94, 0),
-    "order_downs_first": (13, 0),
+    "order_ups_first": (189, 0),
+    "order_downs_first": (25, 0),
 }
 
 
@@ -64,8 +64,8 @@ def test_orders_hold_the_same_decisions():
 def test_stuck_trials_run_to_the_ends():
     words = fields()["stuck_low"]
     trials = [int(word) for word in words[5 + cal_cases.DECISIONS:]]
-    assert trials[:5] == [0, -64, -96, -112, -120]
-    assert trials[-1] == -127
+    assert trials[:5] == [0, -128, -192, -224, -240]
+    assert trials[-1] == -255
 
 
 def test_unknown_flow_is_refused():

@@ -23,7 +23,7 @@ def bench(*arguments, env=None):
 
 def figures(result):
     assert result.returncode == 0, result.stderr
-    return {name: int(value) for name, value in
+    return {name: float(value) for name, value in
             (line.split(" = ") for line in result.stdout.strip().splitlines())}
 
 
@@ -42,7 +42,8 @@ def test_clean_design_passes(tmp_path):
     assert values["failures"] == 0
     assert values["cases"] == len(cal_cases.cases()) + logic_bench.BUILT_IN_CASES
     assert values["latches"] == 0
-    assert values["flops"] == 42
+    assert values["flops"] == 45
+    assert values["calibration_ms"] == pytest.approx(488 / 50)
 
 
 def test_run_folder_from_signoff(tmp_path):

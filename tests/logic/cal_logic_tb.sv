@@ -21,7 +21,7 @@ module cal_logic_tb;
     logic       cal     = 1'b0;
     logic       dec     = 1'bx;
     logic       trim_sign;
-    logic [6:0] trim_mag;
+    logic [7:0] trim_mag;
     logic       sns_en;
     logic       sns_rst;
     logic       sns_int;
@@ -61,6 +61,7 @@ module cal_logic_tb;
     int    trials [DECISIONS];
 
     int failures = 0;
+    int longest  = 0;     // CAL to CAL_DONE, longest of the cases
     int cases    = 0;
     bit case_failed;
 
@@ -208,7 +209,7 @@ module cal_logic_tb;
 
     // stop the clock with it high or low, hold it, and check that nothing moved
     task automatic stop_clock(bit level, bit reset_while_stopped);
-        logic [13:0] frozen;
+        logic [14:0] frozen;
         if (!level) @(negedge clk);
         #(PERIOD_NS / 4);
         clock_run = 1'b0;
@@ -322,6 +323,7 @@ module cal_logic_tb;
         if (case_failed) failures++;
         $display("%s %s: code %0d, fail %b", case_failed ? "FAIL" : "pass", case_name,
                  shown_code, shown_fail);
+        if (periods > longest) longest = periods;
     endtask
 
     // ------------------------------------------------------------------------
@@ -378,6 +380,7 @@ module cal_logic_tb;
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
+        $display("calibration_periods = %0d", longest);
         $finish;
     end
 
