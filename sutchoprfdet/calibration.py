@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from sutchoprfdet.spice_output import read_lines
+
 CODE_END = 255                     # sign and eight bits
 
 # coarse binary steps, code units, each over eight chopper periods
@@ -24,6 +26,13 @@ WARMUP_PERIODS = 1
 SYNC_PERIODS = 2
 
 F_CHOP_HZ = 50e3
+
+# The decision errors of mismatch sample N are drawn with seed N plus this,
+# apart from every mismatch seed that the rows and the model use.
+DECISION_NOISE_SEED_BASE = 50000
+
+# single-bit codes of the held-phase weight runs, then code zero again
+WEIGHT_CODES = (1, 2, 4, 8, 16, 32, 64, 128, -1, -2, -4, -8, -16, -32, -64, -128)
 
 
 def decision_periods():
@@ -100,3 +109,52 @@ def seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rt
         return level + rng.normal(0.0, sigma) > 0
 
     return search(decide)
+
+
+# ----------------------------------------------------------------------------
+# Trim weights from a run
+# ----------------------------------------------------------------------------
+
+def read_keyed(path, columns):
+    """Lines of a key and its numbers, each key once; columns maps each
+    expected key to its count of numbers."""
+    path, lines = read_lines(path)
+    table = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        key = fields[0]
+        values = [measure_number(field) for field in fields[1:]]
+        if key in table:
+            raise ValueError(f"{path}:{number}: expected '{key}' once, found it again")
+        if key not in columns or len(values) != columns[key] or None in values:
+            raise ValueError(f"{path}:{number}: expected one of {sorted(columns)} with its "
+                             f"numbers, found '{line.strip()}'")
+        table[key] = values
+    missing = [key for key in columns if key not in table]
+    if missing:
+        raise ValueError(f"{path}: expected lines {', '.join(missing)}")
+    return table
+
+
+def measure_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def trim_weights_v(path, gain, tolerance_v=1e-9):
+    """Input-referred trim of each bit, each sign, from held-phase outputs
+    at single-bit codes of either sign."""
+    keys = ["first", *(str(code) for code in WEIGHT_CODES), "0"]
+    table = read_keyed(path, {key: 1 for key in keys})
+    zero_v = table["0"][0]
+    if abs(zero_v - table["first"][0]) > tolerance_v:
+        raise ValueError(f"{path}: code zero read {table['first'][0]:.9g} V before the resets and "
+                          f"{zero_v:.9g} V after them, so a reset drew new mismatch")
+    positive = [(table[str(1 << bit)][0] - zero_v) / gain for bit in range(8)]
+    negative = [(table[str(-(1 << bit))][0] - zero_v) / gain for bit in range(8)]
+    return positive, negative

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sutchoprfdet import measure, model
+from sutchoprfdet import calibration, measure, model
 from sutchoprfdet.post import print_figure
 from sutchoprfdet.spice_output import read_figures, read_wrdata, require
 
@@ -200,6 +201,22 @@ def clip_block(runner, seed, ripple_scale):
     return gain, ripple_v, clip_input_v
 
 
+def trim_block(runner, gain):
+    # nominal devices: the trim's weights move little between samples
+    folder = runner.run("trim", DECKS / "trim.sp")
+    return calibration.trim_weights_v(folder / "weights.txt", gain)
+
+
+def calibrated_offsets(offsets_v, seeds, positive_v, negative_v, density_v_rthz):
+    # each sample's search with its own seeded decision errors
+    residuals = []
+    for offset_v, seed in zip(offsets_v, seeds):
+        result = calibration.seeded_search(offset_v, positive_v, negative_v, density_v_rthz,
+                                           calibration.DECISION_NOISE_SEED_BASE + seed)
+        residuals.append(offset_v + calibration.trim_value_v(result.code, positive_v, negative_v))
+    return residuals
+
+
 def noise_block(runner):
     folder = runner.run("noise", DECKS / "noise.sp")
     names = ["amplifier_v_rthz", "resistor_v_rthz", "resistor_4ktr_v_rthz", "vop_source_ohm"]
@@ -310,6 +327,18 @@ def run_model(runner, temp_c, with_transient):
     print(f"span top set by {span.top_set_by}")
     print_figure("span_db", span.span_db)
     write_curve(runner.out_dir / "model_curve.csv", channel, span)
+
+    # the same channel after the start-up calibration
+    positive_v, negative_v = trim_block(runner, gain)
+    residuals_v = calibrated_offsets(offsets_v, [seed for seed, _, _ in samples], positive_v,
+                                     negative_v, density)
+    calibrated = dataclasses.replace(channel, offset_v=model.residual_offset(residuals_v))
+    span_calibrated = model.span(calibrated)
+    print_figure("trim_lsb_model_uv", 1e6 * (sum(negative_v) - sum(positive_v)) /
+                 (2 * calibration.CODE_END))
+    print_figure("offset_calibrated_model_uv", 1e6 * calibrated.offset_v)
+    print_figure("floor_calibrated_dbm", span_calibrated.floor_dbm)
+    print_figure("span_calibrated_db", span_calibrated.span_db)
 
     if with_transient:
         model_v = float(model.detected(model.dbm_to_w(AGREEMENT_DBM), excited, twin, net))

@@ -12,18 +12,12 @@ from pathlib import Path
 from sutchoprfdet import calibration, measure, model
 from sutchoprfdet.model_bench import BlockFailed, environment_runner
 from sutchoprfdet.post import print_figure
-from sutchoprfdet.spice_output import read_figures, read_lines, read_wrdata, require
+from sutchoprfdet.spice_output import read_figures, read_wrdata, require
 
 PERIOD_S = 20e-6
 SETTLE_S = 30e-6
 GAIN = 31.667
 TEST_CURRENT_A = 1e-9
-
-# The decision errors of sample N are drawn with seed N plus this, apart
-# from every mismatch seed that the rows use.
-DECISION_NOISE_SEED_BASE = 50000
-
-WEIGHT_CODES = (1, 2, 4, 8, 16, 32, 64, 128, -1, -2, -4, -8, -16, -32, -64, -128)
 
 # calibration at 27 C and 1.8 V, then the code held at these
 HELD = (("m40c", {"temp": -40.0}), ("85c", {"temp": 85.0}),
@@ -41,53 +35,9 @@ def window_offset_v(folder):
     return measure.offset_uv(data[:, 0], data[:, 1], PERIOD_S, SETTLE_S, GAIN) * 1e-6
 
 
-def read_keyed(path, columns):
-    """Lines of a key and its numbers, each key once; columns maps each
-    expected key to its count of numbers."""
-    path, lines = read_lines(path)
-    table = {}
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        key = fields[0]
-        values = [measure_number(field) for field in fields[1:]]
-        if key in table:
-            raise ValueError(f"{path}:{number}: expected '{key}' once, found it again")
-        if key not in columns or len(values) != columns[key] or None in values:
-            raise ValueError(f"{path}:{number}: expected one of {sorted(columns)} with its "
-                             f"numbers, found '{line.strip()}'")
-        table[key] = values
-    missing = [key for key in columns if key not in table]
-    if missing:
-        raise ValueError(f"{path}: expected lines {', '.join(missing)}")
-    return table
-
-
-def measure_number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
-def trim_weights_v(path, tolerance_v=1e-9):
-    """Input-referred trim of each bit, each sign, from held-phase outputs."""
-    keys = ["first", *(str(code) for code in WEIGHT_CODES), "0"]
-    table = read_keyed(path, {key: 1 for key in keys})
-    zero_v = table["0"][0]
-    if abs(zero_v - table["first"][0]) > tolerance_v:
-        raise BlockFailed(f"{path}: code zero read {table['first'][0]:.9g} V before the resets and "
-                          f"{zero_v:.9g} V after them, so a reset drew new mismatch")
-    positive = [(table[str(1 << bit)][0] - zero_v) / GAIN for bit in range(8)]
-    negative = [(table[str(-(1 << bit))][0] - zero_v) / GAIN for bit in range(8)]
-    return positive, negative
-
-
 def source_resistance_ohm(path):
     # each node's DC resistance to its surroundings, from a 1 nA test current
-    table = read_keyed(path, {"zero": 2, "vdet": 1, "vref": 1})
+    table = calibration.read_keyed(path, {"zero": 2, "vdet": 1, "vref": 1})
     r_det = (table["vdet"][0] - table["zero"][0]) / TEST_CURRENT_A
     r_ref = (table["vref"][0] - table["zero"][1]) / TEST_CURRENT_A
     if not (r_det > 0 and r_ref > 0):
@@ -152,7 +102,7 @@ def run_offset(runner, temp_c, held):
     header = runner.header
     folder = runner.run("search", DECKS / "offset_search.sp")
     offset_v = window_offset_v(folder)
-    positive_v, negative_v = trim_weights_v(folder / "weights.txt")
+    positive_v, negative_v = calibration.trim_weights_v(folder / "weights.txt", GAIN)
     r_source = source_resistance_ohm(folder / "source.txt")
 
     noise = runner.run("noise", DECKS / "decision_noise.sp")
@@ -160,7 +110,7 @@ def run_offset(runner, temp_c, held):
                            ["amplifier_v_rthz"])
     density = decision_density(amplifier, r_source, temp_c)
 
-    seed = DECISION_NOISE_SEED_BASE + sample_seed(header)
+    seed = calibration.DECISION_NOISE_SEED_BASE + sample_seed(header)
     result = calibration.seeded_search(offset_v, positive_v, negative_v, density, seed)
     calibrated_v = calibrated_window(runner, "calibrated", result.code, header)
 
@@ -176,7 +126,6 @@ def run_offset(runner, temp_c, held):
     print_figure("decision_noise_nv_rthz", 1e9 * density)
     print_figure("final_decision_sigma_uv",
                  1e6 * calibration.decision_sigma_v(density, calibration.WALK_PERIODS))
-    print_figure("calibration_ms", 1e3 * calibration.calibration_time_s())
 
     if held:
         for tag, change in HELD:

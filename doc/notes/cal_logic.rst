@@ -13,11 +13,11 @@ search is that of sutchoprfdet/calibration.py (function ``search``), and the
 testbench holds the logic to it decision by decision.
 
 The search starts at code 0. Four coarse decisions of 8 periods each move the
-code by 64, 32, 16 and 8. Then 64 walk decisions of 6 periods each move it by
-4, clamped to +/-127, and the code after each walk step is added to a 14-bit
+code by 128, 64, 32 and 16. Then 64 walk decisions of 6 periods each move it
+by 8, clamped to +/-255, and the code after each walk step is added to a 16-bit
 sum. The result is (sum + 32) >>> 6, the mean rounded half up. DEC = 1 means
 that the channel's mean output is positive, and the code then moves up,
-because a positive code lowers the output. A result of +/-127 (an end code)
+because a positive code lowers the output. A result of +/-255 (an end code)
 is not applied. The code returns to 0 instead, and CAL_FAIL rises with
 CAL_DONE.
 
@@ -26,14 +26,14 @@ directly, so every output of the block is a flip-flop. The next code is
 formed in two's complement and converted back, and -0 never appears. The
 sensor outputs double as the sequence state (idle, warm-up, reset/compare and
 integration), with a 3-bit period counter whose low bit is SNS_SWAP and a
-7-bit decision counter. The design has 42 flip-flops and no latch.
+7-bit decision counter. The design has 45 flip-flops and no latch.
 
 The search averages the walk, so on a noiseless channel it settles into a
-cycle between two codes 4 apart and the result is their midpoint. The result
-then lies up to 2 codes from the null (an offset of 37.3 codes gives 38, one
-of -0.5 gives -2). Decision noise dithers the walk. With a Gaussian error
-of 1 code sigma on each decision (one seed, offsets from -110 to 110 codes
-in steps of 0.7), the largest error of the reference search was 1.3 codes.
+cycle between two codes 8 apart and the result is their midpoint. The result
+then lies up to 4 codes from the null (an offset of 37.3 codes gives 36, one
+of -0.5 gives -4). Decision noise dithers the walk. The channel's own noise
+gives a walk decision a sigma near 15 codes at tt, and the search's error
+then has a sigma near 2.5 codes (calibration notes, section 3).
 
 2. Timing
 =========
@@ -87,7 +87,7 @@ reset_n       in     asynchronous assert, released after two CLK edges
 cal           in     a rising edge starts (or restarts) the calibration
 dec           in     comparator decision, 1 for a positive mean output
 trim_sign     out    code sign, 1 for negative
-trim_mag      out    code magnitude, 7 bits
+trim_mag      out    code magnitude, 8 bits
 sns_en        out    sensor powered, warm-up to the last reset/compare period
 sns_rst       out    reset/compare period
 sns_int       out    integration, exactly n periods
@@ -147,10 +147,10 @@ reset_unknown            no unknown output in or after reset, code 0 before
 offset_plus, _minus      offsets of +37.3 and -37.3 codes
 small_plus/minus_noisy   +/-5.4 codes with the same seeded error sequence
 half_code                -0.5 codes, midway between two codes
-inside_high/low_end      +/-121.7 codes, results of +/-122 without a fail
+inside_high/low_end      +/-245.7 codes, results of +/-244 without a fail
 end_high, end_low        +/-1000 codes, driven to both ends
 order_ups/downs_first    the same 40 ups and 24 downs of the walk in two
-                         orders (results 94 and 13)
+                         orders (results 189 and 25)
 coarse_order_a, _b       the same coarse decisions in two orders
 stuck_high, stuck_low    DEC held at 1 and at 0, then a reset clears
                          CAL_FAIL
@@ -171,21 +171,28 @@ tool's error, a missing report line, a case count other than the file's
 plus one, an undriven net or a constant output. Its results on the present
 RTL are listed below, as printed by
 ``signoff sim signoff/sutchoprfdet.toml logic --out build/logic`` at tt, slow
-and fast, where the rows logic_failures and logic_latches were met.
+and fast, where the rows logic_failures, logic_latches and calibration_time
+were met.
 
-==========  ======
-Figure      Value
-==========  ======
-failures    0
-cases       22
-latches     0
-cells       374
-flops       42
-==========  ======
+==============  ======
+Figure          Value
+==============  ======
+failures        0
+cases           22
+calibration_ms  9.76
+latches         0
+cells           426
+flops           45
+==============  ======
+
+calibration_ms is the longest CAL to CAL_DONE time of the cases at 50 kHz,
+which the row calibration_time holds to 10 ms.
 
 The cell count is that of Yosys's generic gates. A trial mapping onto
-sky130_fd_sc_hd at tt, 25 C (dfflibmap and abc only, no flow) gave 349
-cells and 2904 um2, of which the 42 flip-flops take 1055 um2.
+sky130_fd_sc_hd at tt, 25 C (dfflibmap and abc only, no flow) of the first
+cut, whose code had seven magnitude bits, gave 349 cells and 2904 um2, of
+which its 42 flip-flops took 1055 um2. It was not repeated on the present
+RTL.
 
 The planted fault (tests/faults/cal_logic_no_fail_return.patch) raises
 CAL_FAIL but leaves the end code on the trim. Applied to a copy, it gave
@@ -194,10 +201,11 @@ The same testbench also runs under Verilator 5.046 (``make
 logic_verilator``) with failures = 0 and cases = 22, but Verilator is
 two-state, so its unknown-output checks are void.
 
-Mutations of the RTL, each applied to a copy, were all caught (the walk
-without its clamp, the mean without its rounding, a walk step of 8, a
-coarse integration of 7 periods, an inverted SNS_SWAP, an inverted DEC and
-a fail check for the high end alone).
+Mutations of the first cut's RTL (seven magnitude bits, walk step 4),
+each applied to a copy, were all caught (the walk without its clamp, the
+mean without its rounding, a walk step of 8, a coarse integration of 7
+periods, an inverted SNS_SWAP, an inverted DEC and a fail check for the high
+end alone). They were not repeated on the present RTL.
 
 6. Failures met
 ===============
