@@ -1,0 +1,167 @@
+offset sensor error referred to the channel input
+* ============================================================================
+* sensor_error.sp   calibration sensor's own error under the chopper wave
+* ============================================================================
+
+.include spice/bias.spice
+.include spice/cal_sensor.spice
+
+.param period = 20u
+.param start  = 1u
+.param lag    = 3n
+.param amp    = 0.1
+.param step   = 316.67u
+.param gain   = 31.667
+
+* channel output common mode at slow, typical and fast
+.param cm = {vdd < 1.7 ? 0.342 : (vdd > 1.9 ? 0.472 : 0.432)}
+
+* supplies
+vsup  vdd    0  {vdd}
+vbias vddb   0  {vdd}
+vctl  vddc   0  {vdd}
+
+xbias vbn vbp vcm vgb vsh vddb 0 bias
+
+* ----------------------------------------------------------------------------
+* channel outputs
+* ----------------------------------------------------------------------------
+
+* The chopper wave is high while CLK is high and settles in 100 ns. The DC
+* step arrives in the reset period between the two decisions.
+vcmp  cmp    0    {cm}
+vcmn  cmn    0    {cm}
+vsqp  sqp    cmp  pulse({-amp/2} {amp/2} {start+20n} 100n 100n {period/2-100n} {period})
+vsqn  sqn    cmn  pulse({amp/2} {-amp/2} {start+20n} 100n 100n {period/2-100n} {period})
+vdcp  dcp    sqp  pwl(0 0 {start+7*period+5u} 0 {start+7*period+6u} {step/2})
+vdcn  dcn    sqn  pwl(0 0 {start+7*period+5u} 0 {start+7*period+6u} {-step/2})
+
+* follower source resistance, 7.5 kOhm
+xrop  dcp    outp  0 sky130_fd_pr__res_high_po w=1 l=23
+xron  dcn    outn  0 sky130_fd_pr__res_high_po w=1 l=23
+
+* ----------------------------------------------------------------------------
+* clock and controls
+* ----------------------------------------------------------------------------
+
+vclk  clkin  0  pulse(0 {vdd} {start} 1n 1n {period/2-1n} {period})
+xrclk clkin  clk   sky130_fd_pr__res_generic_po w=1 l=20
+
+* RST in periods 0, 7 and 14, INTEG in 1 to 6 and 8 to 13, SWAP high in the
+* second, fourth and sixth period of each window, EN low after period 14.
+vrst  rstin  0  pulse(0 {vdd} {start+lag} 1n 1n {period-1n} {7*period})
+vint  intin  0  pulse(0 {vdd} {start+period+lag} 1n 1n {6*period-1n} {7*period})
+vswp  swpin  0  pwl(0 0
++ {start+2*period+lag} 0 {start+2*period+lag+1n} {vdd} {start+3*period+lag} {vdd} {start+3*period+lag+1n} 0
++ {start+4*period+lag} 0 {start+4*period+lag+1n} {vdd} {start+5*period+lag} {vdd} {start+5*period+lag+1n} 0
++ {start+6*period+lag} 0 {start+6*period+lag+1n} {vdd} {start+7*period+lag} {vdd} {start+7*period+lag+1n} 0
++ {start+9*period+lag} 0 {start+9*period+lag+1n} {vdd} {start+10*period+lag} {vdd} {start+10*period+lag+1n} 0
++ {start+11*period+lag} 0 {start+11*period+lag+1n} {vdd} {start+12*period+lag} {vdd} {start+12*period+lag+1n} 0
++ {start+13*period+lag} 0 {start+13*period+lag+1n} {vdd} {start+14*period+lag} {vdd} {start+14*period+lag+1n} 0)
+ven   enin   0  pwl(0 {vdd} {start+15*period+lag} {vdd} {start+15*period+lag+1n} 0)
+
+xrrst rstin  rst   sky130_fd_pr__res_generic_po w=1 l=20
+xrint intin  integ   sky130_fd_pr__res_generic_po w=1 l=20
+xrswp swpin  swap    sky130_fd_pr__res_generic_po w=1 l=20
+xren  enin   en      sky130_fd_pr__res_generic_po w=1 l=20
+
+xdut  outp outn clk en rst integ swap dec vbp vdd 0 cal_sensor
+cdec  dec    0    5f
+
+.tran 2n {start+17*period} 0 50n
+.save v(vdd) v(outp) v(outn) v(dec) v(xdut.ca) v(xdut.cb) v(xdut.p1) v(xdut.n1) i(vsup)
+
+.control
+run
+
+* deck parameters again, the control language cannot see them
+let period = 20u
+let start  = 1u
+let step   = 316.67u
+let gain   = 31.667
+let vsupply = v(vdd)[0]
+
+let tw1  = start + period
+let tw2  = start + 8*period
+let tc1  = start + 7*period
+let tc2  = start + 14*period
+let tidl = start + 16*period
+
+let y = v(xdut.ca) - v(xdut.cb)
+let d = v(xdut.p1) - v(xdut.n1)
+
+* auto-zero end, the hold before integration
+let ta = tw1 - 50n
+meas tran y_az find y at=$&ta
+meas tran d_az find d at=$&ta
+
+* first-stage coupling, from the first rising ramp
+let tk1 = tw1 + 3u
+let tk2 = tw1 + 9u
+meas tran yk1 find y at=$&tk1
+meas tran yk2 find y at=$&tk2
+meas tran dk1 find d at=$&tk1
+meas tran dk2 find d at=$&tk2
+
+* held integrator at each compare
+let th1 = tc1 + 5u
+let th2 = tc2 + 5u
+meas tran y0 find y at=$&th1
+meas tran d0 find d at=$&th1
+meas tran y1 find y at=$&th2
+
+* decisions at the end of each reset period
+let te1 = tc1 + period - 2n
+let te2 = tc2 + period - 2n
+meas tran vdec0 find v(dec) at=$&te1
+meas tran vdec1 find v(dec) at=$&te2
+
+* swing of the first window
+meas tran ymax max y from=$&tw1 to=$&tc1
+meas tran ymin min y from=$&tw1 to=$&tc1
+meas tran camin min v(xdut.ca) from=$&tw1 to=$&tc1
+meas tran camax max v(xdut.ca) from=$&tw1 to=$&tc1
+
+* supply
+meas tran iact avg i(vsup) from=$&tw1 to=$&tc1
+let ti1 = tidl + 10u
+let ti2 = tidl + period
+meas tran iidl avg i(vsup) from=$&ti1 to=$&ti2
+
+let k = (dk2 - dk1)/(yk2 - yk1)
+let g = (y1 - y0)/step
+if abs(k) < 0.5 | abs(k) > 1.1 | abs(g) < 1
+  echo "error: coupling $&k or gain $&g out of range"
+  quit 1
+end
+
+* The first stage trips where its input returns to the auto-zero value.
+let y_th = y0 - (d0 - d_az)/k
+let error_uv = 1e6*(y_th - y0)/g/gain
+
+let threshold_uv = 1e6*(y_th - y_az)
+let held_zero_mv = 1e3*(y0 - y_az)
+let gain_mv_per_uv = 1e3*g*gain*1e-6
+let swing_mv = 1e3*max(abs(ymax), abs(ymin))
+let cm_low_mv = 1e3*camin
+let cm_high_mv = 1e3*camax
+let active_ua = -1e6*iact
+let idle_current_na = -1e9*iidl
+let dec_zero = vdec0/vsupply
+let dec_step = vdec1/vsupply
+
+echo "error_uv = $&error_uv"
+echo "threshold_uv = $&threshold_uv"
+echo "held_zero_mv = $&held_zero_mv"
+echo "gain_mv_per_uv = $&gain_mv_per_uv"
+echo "coupling = $&k"
+echo "swing_mv = $&swing_mv"
+echo "cm_low_mv = $&cm_low_mv"
+echo "cm_high_mv = $&cm_high_mv"
+echo "dec_zero = $&dec_zero"
+echo "dec_step = $&dec_step"
+echo "active_ua = $&active_ua"
+echo "idle_current_na = $&idle_current_na"
+.endc
+
+.end

@@ -1,0 +1,259 @@
+* ============================================================================
+* cal_sensor.spice   chopped offset integrator and auto-zeroed comparator
+* ============================================================================
+
+.subckt cal_sensor outp outn clk en rst integ swap dec vbp vdd vss
+
+* ----------------------------------------------------------------------------
+* local bias
+* ----------------------------------------------------------------------------
+
+* enable
+xenn   enb   en    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xenp   enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* The power switch sits in the source of the vbp copy, so that copy and
+* every mirror below carry nothing while EN is low.
+xmen   ven   enb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmr    vbnl  vbp   ven   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ one bias unit, 1.2 uA
+xmrd   vbnl  vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ NMOS unit
+xmrk   vbnl  enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* PMOS unit
+xmpu   vbpl  vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmpd   vbpl  vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmpk   vbpl  en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* cascode gates
+xmbnf  vbnc  vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak device, also the output CM reference
+xmbps  vbpc  vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmbp   vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak device, top sources keep 0.3 V
+
+* ----------------------------------------------------------------------------
+* input swap
+* ----------------------------------------------------------------------------
+
+* The PMOS never conducts at inputs near 0.4 V. It balances the NMOS charge
+* and gives the gate drivers the load of the output swap.
+
+xsian  outp  sis   ia    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ straight
+xsiap  outp  sisb  ia    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsibn  outn  sis   ib    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsibp  outn  sisb  ib    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsicn  outp  sic   ib    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ crossed
+xsicp  outp  sicb  ib    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsidn  outn  sic   ia    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsidp  outn  sicb  ia    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+
+* ----------------------------------------------------------------------------
+* transconductor
+* ----------------------------------------------------------------------------
+
+* degenerated pair
+xmta   sa    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 1.2 uA a side
+xmtb   sb    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrdeg  sa    sb    vss   sky130_fd_pr__res_high_po   w=0.35  l=862                                                 $ 800 kOhm sets gm near 1.1 uS
+xm1a   fa    ia    sa    sa    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt and own well, inputs at 0.34 V
+xm1b   fb    ib    sb    sb    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* folding sinks and NMOS cascodes
+xmfa   fa    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ two units
+xmfb   fb    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmna   oa    vbnc  fa    vss   sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmnb   ob    vbnc  fb    vss   sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* top sources, half fixed and half from the CMFB, with PMOS cascodes
+xmpa   ta    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half unit
+xmpb   tb    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmqa   ta    vcmfb vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half the reference side
+xmqb   tb    vcmfb vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmca   oa    vbpc  ta    vdd   sky130_fd_pr__pfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmcb   ob    vbpc  tb    vdd   sky130_fd_pr__pfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* The CMFB loop closes through these alone while the integrator holds.
+xcoa   oa    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                         $ 0.2 pF
+xcob   ob    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ----------------------------------------------------------------------------
+* common-mode feedback
+* ----------------------------------------------------------------------------
+
+* Gate sensing keeps the differential output resistance in the gigaohms.
+xmks   ks    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ two units
+xmk1   kx    oa    ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmk2   kx    ob    ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmk3   vcmfb vbnc  ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmk4   vcmfb vbnc  ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmkx   kx    kx    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ equal drain voltages
+xmkd   vcmfb vcmfb vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+
+* ----------------------------------------------------------------------------
+* output swap, hold and reset
+* ----------------------------------------------------------------------------
+
+xsoan  oa    sos   ca    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ straight
+xsoap  oa    sosb  ca    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsobn  ob    sos   cb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsobp  ob    sosb  cb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsocn  oa    soc   cb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ crossed
+xsocp  oa    socb  cb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsodn  ob    soc   ca    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xsodp  ob    socb  ca    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+
+* outputs shorted outside integration
+xshn   oa    integb ob   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xshp   oa    integ  ob   vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+
+* reset, the capacitors to each other and to the CMFB-held outputs
+xrzn   ca    az    cb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xrzp   ca    azb   cb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xran   oa    az    ca    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xrap   oa    azb   ca    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xrbn   ob    az    cb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xrbp   ob    azb   cb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+
+* integrating capacitors
+xcia   ca    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                         $ 9.8 pF, 0.23 V peak at 100 mV
+xcib   cb    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* ----------------------------------------------------------------------------
+* comparator, first stage
+* ----------------------------------------------------------------------------
+
+* input offset storage
+xc1p   ca    p1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                         $ 0.5 pF
+xc1n   cb    n1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xz1pn  p1    az    vbnc  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xz1pp  p1    azb   vbnc  vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xz1nn  n1    az    o1    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xz1np  n1    azb   o1    vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+
+xmt1   t1    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xm11   d1    p1    t1    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xm12   o1    n1    t1    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xm13   d1    d1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xm14   o1    d1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+
+* ----------------------------------------------------------------------------
+* comparator, second stage
+* ----------------------------------------------------------------------------
+
+xc2    o1    n2    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xz2nn  n2    az    o2    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xz2np  n2    azb   o2    vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+
+xmt2   t2    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xm21   d2    vbnc  t2    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xm22   o2    n2    t2    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=1    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xm23   d2    d2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xm24   o2    d2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+
+* The output floats with the bias off and would draw crowbar current in the
+* inverter below, so it is pulled low while EN is low.
+xm2k   o2    enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+
+* ----------------------------------------------------------------------------
+* decision latch
+* ----------------------------------------------------------------------------
+
+* buffer
+xb1n   g1    o2    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb1p   g1    o2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xb2n   g2    g1    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb2p   g2    g1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* transparent on LE
+xl1n   qb    g2    l1n   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xl2n   l1n   le    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xl1p   qb    g2    l1p   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xl2p   l1p   leb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+xqn    q     qb    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xqp    q     qb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* hold on LEB
+xh1n   qb    q     h1n   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xh2n   h1n   leb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xh1p   qb    q     h1p   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xh2p   h1p   le    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* DEC = Q and EN
+xd1n   dec   qb    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xd2n   dec   enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xd1p   dec   qb    d1p   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xd2p   d1p   enb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* ----------------------------------------------------------------------------
+* phase logic
+* ----------------------------------------------------------------------------
+
+* delayed clock, about 15 ns
+xk1n   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xk1p   clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xrk    clkb  clkr  vss   sky130_fd_pr__res_high_po   w=0.35  l=108                                                 $ 100 kOhm
+xck    clkr  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                         $ 0.2 pF
+xk2n   clkd  clkr  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xk2p   clkd  clkr  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xk3n   clkdb clkd  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xk3p   clkdb clkd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* The latch opens only once the delayed clock is high, which keeps it shut
+* in the few nanoseconds that RST outlasts the clock edge ending its period.
+xe1n   leb   rst   e1    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe2n   e1    clk   e2    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe3n   e2    clkd  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe1p   leb   rst   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe2p   leb   clk   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe3p   leb   clkd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe4n   le    leb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xe4p   le    leb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* Reset and auto-zero start one delay after the falling clock, once the latch
+* has closed, and end at the rising clock, before integration starts.
+xa1n   azb   rst   a1    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa2n   a1    clkb  a2    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa3n   a2    clkdb vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa1p   azb   rst   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa2p   azb   clkb  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa3p   azb   clkdb vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa4n   az    azb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xa4p   az    azb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* integ and swap complements
+xi1n   integb integ vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xi1p   integb integ vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xw1n   swapb swap  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xw1p   swapb swap  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* Input and output swaps have gates of one form and equal loads, so they
+* turn together. A skew would integrate the square wave with the wrong sign.
+xo1n   sos   integb vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xo2n   sos   swap  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xo1p   o3    integb vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xo2p   sos   swap  o3    vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xo3n   sosb  sos   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xo3p   sosb  sos   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+xo4n   soc   integb vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xo5n   soc   swapb vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xo4p   o6    integb vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xo5p   soc   swapb o6    vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xo6n   socb  soc   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xo6p   socb  soc   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+xs1n   sis   enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xs2n   sis   swap  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xs1p   s3    enb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xs2p   sis   swap  s3    vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xs3n   sisb  sis   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xs3p   sisb  sis   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+xs4n   sic   enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xs5n   sic   swapb vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xs4p   s6    enb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xs5p   sic   swapb s6    vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xs6n   sicb  sic   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xs6p   sicb  sic   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+.ends cal_sensor
