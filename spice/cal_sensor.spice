@@ -24,11 +24,19 @@ xmpu   vbpl  vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 a
 xmpd   vbpl  vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmpk   vbpl  en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* quarter units for the integrator, whose output resistance goes as 1/I^2
+xmqn   vbnq  vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xmqd   vbnq  vbnq  vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=4    nf=4 ad=1.16   as=1.74   pd=9.16  ps=13.74   $ four unit fingers
+xmqk   vbnq  enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xmqp   vbpq  vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xmqe   vbpq  vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=8     l=4    nf=4 ad=1.16   as=1.74   pd=9.16  ps=13.74   $ four unit fingers
+xmqq   vbpq  en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+
 * cascode gates
 xmbnf  vbnc  vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmbn   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=5    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak device, also the output CM reference
 xmbps  vbpc  vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmbp   vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak device, top sources keep 0.3 V
+xmbp   vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak device, top sources keep 0.3 V
 
 * ----------------------------------------------------------------------------
 * input swap
@@ -58,29 +66,35 @@ xm1a   fa    ia    sa    sa    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 a
 xm1b   fb    ib    sb    sb    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * folding sinks and NMOS cascodes
-xmfa   fa    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ two units
-xmfb   fb    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xmna   oa    vbnc  fa    vss   sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmnb   ob    vbnc  fb    vss   sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmfa   fa    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ the tail's unit
+xmfc   fa    vbnq  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ and a quarter for the cascode
+xmfb   fb    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xmfd   fb    vbnq  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xmna   oa    ga    fa    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+xmnb   ob    gb    fb    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
+
+* The integrator leaks through the output resistance, and the leak weighs the
+* two halves of each chopper period unequally. Gain boosting of the NMOS
+* cascodes lifts that side from about 2 GOhm to well above the PMOS side.
+xmga   ga    fa    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmgb   gb    fb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmla   ga    vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ quarter unit
+xmlb   gb    vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
 
 * top sources, half fixed and half from the CMFB, with PMOS cascodes
-xmpa   ta    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half unit
-xmpb   tb    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmpa   ta    vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ eighth unit
+xmpb   tb    vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmqa   ta    vcmfb vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half the reference side
 xmqb   tb    vcmfb vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmca   oa    vbpc  ta    vdd   sky130_fd_pr__pfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmcb   ob    vbpc  tb    vdd   sky130_fd_pr__pfet_01v8     w=2     l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-
-* The CMFB loop closes through these alone while the integrator holds.
-xcoa   oa    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                         $ 0.2 pF
-xcob   ob    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------------
 * common-mode feedback
 * ----------------------------------------------------------------------------
 
 * Gate sensing keeps the differential output resistance in the gigaohms.
-xmks   ks    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ two units
+xmks   ks    vbnq  vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=4    nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16    $ two quarter units
 xmk1   kx    oa    ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
 xmk2   kx    ob    ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
 xmk3   vcmfb vbnc  ks    vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
@@ -101,9 +115,15 @@ xsocp  oa    socb  cb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 a
 xsodn  ob    soc   ca    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
 xsodp  ob    socb  ca    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
 
-* outputs shorted outside integration
-xshn   oa    integb ob   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
-xshp   oa    integ  ob   vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+* Outside integration both outputs go to one node whose capacitor keeps the
+* CMFB loop stable. It is not placed on the outputs themselves, because the
+* swap would flip its charge (the switch drop times the capacitance) into
+* the integrator at every period.
+xhan   oa    integb os   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xhap   oa    integ  os   vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xhbn   ob    integb os   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xhbp   ob    integ  os   vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xcos   os    vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                         $ 0.4 pF
 
 * reset, the capacitors to each other and to the CMFB-held outputs
 xrzn   ca    az    cb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
