@@ -208,9 +208,14 @@ xd2p   d1p   enb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 a
 * phase logic
 * ----------------------------------------------------------------------------
 
-* delayed clock, about 15 ns
-xk1n   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+* The clock is gated by EN, so the delay line and the gates below stay
+* still and draw no current while the sensor is idle.
+xk1n   clkb  clk   k1    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xk0n   k1    en    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 xk1p   clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xk0p   clkb  en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* delayed clock, about 15 ns
 xrk    clkb  clkr  vss   sky130_fd_pr__res_high_po   w=0.35  l=108                                                 $ 100 kOhm
 xck    clkr  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                         $ 0.2 pF
 xk2n   clkd  clkr  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
