@@ -76,8 +76,8 @@ xmnb   ob    gb    fb    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=4    nf=1 a
 * The integrator leaks through the output resistance, and the leak weighs the
 * two halves of each chopper period unequally. Gain boosting of the NMOS
 * cascodes lifts that side from about 2 GOhm to well above the PMOS side.
-xmga   ga    fa    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
-xmgb   gb    fb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xmga   ga    fa    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  
+xmgb   gb    fb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  
 xmla   ga    vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ quarter unit
 xmlb   gb    vbpq  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  
 
