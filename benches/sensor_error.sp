@@ -150,6 +150,15 @@ let idle_current_na = -1e9*iidl
 let dec_zero = vdec0/vsupply
 let dec_step = vdec1/vsupply
 
+* The latched decision at zero DC must agree with the sign of the error.
+let dec_agrees = 0
+if error_uv < 0 & dec_zero > 0.5
+  let dec_agrees = 1
+end
+if error_uv >= 0 & dec_zero < 0.5
+  let dec_agrees = 1
+end
+
 echo "error_uv = $&error_uv"
 echo "threshold_uv = $&threshold_uv"
 echo "held_zero_mv = $&held_zero_mv"
@@ -160,6 +169,7 @@ echo "cm_low_mv = $&cm_low_mv"
 echo "cm_high_mv = $&cm_high_mv"
 echo "dec_zero = $&dec_zero"
 echo "dec_step = $&dec_step"
+echo "dec_agrees = $&dec_agrees"
 echo "active_ua = $&active_ua"
 echo "idle_current_na = $&idle_current_na"
 .endc
