@@ -78,11 +78,12 @@ idle_current_na     8.4     7.0     202     9.9      52
 dec_zero            1       1       0       1        0
 ==================  ======  ======  ======  =======  =======
 
-With 30 mismatch samples at tt the error reads a mean of -0.78 uV and a
-sigma of 2.07 uV, so |mean| + 3 sigma is 7.0 uV and the row fails its
-limit of 1 uV. The latched decision at zero DC disagrees with the sign of
-the error at fast and at 85 C (dec_agrees reads 0 there), so the trip point
-taken from the first stage is not yet the whole comparator.
+With 30 mismatch samples at tt the error reads a mean of -1.15 uV and a
+sigma of 2.07 uV, so |mean| + 3 sigma is 7.37 uV and the row fails its
+limit of 1 uV. At fast and at 85 C the latched decision at zero DC is 0
+although the error is negative, so the trip point taken from the first
+stage is not yet the whole comparator there. The testbench prints
+dec_agrees for this check.
 
 3. Design failures
 ------------------
