@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout extracted signoff pending channel rf_long span temperature crossings logic logic_verilator
+.PHONY: check test layout extracted signoff pending channel rf_long span temperature crossings logic logic_verilator search_study
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -94,3 +94,7 @@ logic_verilator:
 	verilator --binary --timing -j 3 -Wno-fatal -Wno-lint -Wno-style --top-module cal_logic_tb \
 	  -Mdir build/verilator tests/logic/cal_logic_tb.sv rtl/cal_logic.sv
 	build/verilator/Vcal_logic_tb +cases=build/cal_logic_cases.txt
+
+# Monte Carlo of the offset search's calibrated error, linear and filtered
+search_study:
+	$(PYTHON) doc/search_study.py
