@@ -6,9 +6,7 @@ could show. A second review of the plan and the specification added cases 12
 and 13. A review of the first cut and of the plan for the drawn core added
 cases 14 to 20, and a review of the drawn core, the model and the
 datasheet added cases 21 to 25. A review of the plan for the compensated
-detector and the calibration added cases 26 to 29. Case 27 and that
-review's notes on the drift benches are built, and cases 26, 28 and 29
-belong to the calibration, which is not built yet. A review of the
+detector and the calibration added cases 26 to 29. A review of the
 compensated detector and of the channel from -40 to 85 C added cases 30 to
 33. Each row gives the failing case, its
 severity, the fix (or the reason for none) and the row, bench or test that
@@ -272,6 +270,21 @@ covers it.
      - The load rule is at least 350 MOhm (0.98 % with 1.71 MOhm a side),
        and row 4 describes the present RF benches.
      - datasheet, sections 4 and 6; row 4 of this table
+   * - 26
+     - The calibration would decide on noise. Eight periods of integration
+       carry e_n / sqrt(2 T) = 4.6 uV a decision, so a binary search would
+       end about as far from the null as the untrimmed offset, while a
+       noiseless search would read about 1 uV.
+     - serious
+     - The decisions are sized from .noise. Four short coarse decisions
+       are followed by 64 walk decisions of six periods whose codes are
+       averaged, 9.76 ms in all. The offset bench's trim search adds to
+       each decision a seeded error of its own sigma from .noise at the
+       corner and the detector's source resistance (calibration notes,
+       sections 3 and 4). The noise, not the trim, sets the calibrated
+       figure of 2.3 to 3.1 uV, so the aim of 2 uV is not met.
+     - offset_calibrated rows; calibration_time row; make search_study.
+       The noise inside the whole mixed-signal loop is not run yet.
    * - 27
      - Shaping the detector's inversion level to compensate its drift would
        pull RV down to about 100 ohm, into the match, and S11 to about
@@ -288,6 +301,31 @@ covers it.
        sensitivity bench.
      - drift and drift_transient rows; s11_wide and video_resistance_cold
        rows
+   * - 28
+     - The calibration could hang or leave a half-searched code, with a
+       stuck comparator, RF at the input, a new CAL or RESET_N during the
+       search, or a stopped clock.
+     - serious
+     - CAL_DONE rises a fixed 488 periods after CAL, whatever DEC does. A
+       result at an end code returns the code to zero with CAL_FAIL. A new
+       CAL restarts, RESET_N clears at once, with or without a clock. A
+       stopped clock freezes the search with CAL_DONE low, so its trial
+       code is never reported as a result, and the search completes when
+       the clock returns (logic notes, section 4). The datasheet limits RF
+       at the detector during CAL to -66 dBm, one step of the trim.
+     - logic_failures row (cases stuck_high, stuck_low, rf_present,
+       rf_rises_mid_search, cal_during_search, reset_during_search,
+       clock_stops, reset_while_stopped); calibration_fail row
+   * - 29
+     - The code is set once and then held over -40 to 85 C and 1.62 to
+       1.98 V, and a trim that does not follow the offset's dominant term
+       would drift away from it.
+     - serious
+     - The trim acts on the NMOS cascode gates, through the same conversion
+       as the cascodes' threshold difference. Its step is PTAT with the bias
+       current. With the code found at 27 C and 1.8 V held, the tt samples
+       read at most 4.7 uV (calibration notes, section 5).
+     - offset_calibrated_held rows at -40 and 85 C and at 1.62 and 1.98 V
    * - 30
      - The drift held only at nominal devices. Over 30 mismatch samples the
        drift bench read abs(mean) + 3 sigma of 0.47, 0.60 and 0.55 dB at
