@@ -21,16 +21,19 @@ and a 1 kHz RC video filter follow. The untrimmed residual input-referred
 offset is at most 50 uV at every corner, which sets the smallest power that
 the loop can hold.
 
-The IP contains no synthesized logic. The non-overlap clock generator is a
-transistor-level block with its own row and planted fault, so no digital
-flow is run.
+A start-up calibration trims the residual offset to about 3 uV. On CAL, a
+sensor integrates VOP - VON over whole chopper periods, and a small
+synthesizable logic block, cal_logic, searches a signed trim on the
+amplifier's NMOS cascode gates in 9.76 ms and holds the code (section 9).
+The logic is RTL with its own testbench. Its run through the digital flow
+is not done yet.
 
 2. Block diagram
 ================
 
-The signal path, clock and bias are shown below. The core (detector, both
-input choppers, both input pairs and the demodulating chopper) is the drawn
-and extracted block.
+The signal path, clock, bias and calibration are shown below. The core
+(detector, both input choppers, both input pairs and the demodulating
+chopper) is the drawn and extracted block.
 
 ::
 
@@ -44,21 +47,37 @@ and extracted block.
                                                       video filter, 1 kHz --> VOP, VON
   CLK (50 kHz) --> non-overlap generator --> P1 P1B P2 P2B      bias: beta multiplier, start-up, VCM, VGB replica
 
+  VOP, VON --[cal_sensor]-- DEC --> [cal_logic] <-- CAL, RESET_N, CLK
+                                        |--> CAL_DONE, CAL_FAIL
+                                        +--> code --> [trim_dac] --> gates of the NMOS cascodes
+
 3. Ports
 ========
 
-The channel subcircuit (spice/channel.spice) has the ports below.
+The IP has the ports below.
 
-====== ========= ===============================================================
-Port   Direction Description
-====== ========= ===============================================================
-VDD    supply    1.62 to 1.98 V
-VSS    supply    ground, the only substrate tap
-RF     input     2.400 to 2.4835 GHz from a 50 ohm source, DC-blocked inside
-CLK    input     50 kHz chopper clock, CMOS levels, duty cycle 50.0 +/- 0.1 %
-VOP    output    filtered output, positive side, common mode near 0.40 V
-VON    output    filtered output, negative side
-====== ========= ===============================================================
+======== ========= ===============================================================
+Port     Direction Description
+======== ========= ===============================================================
+VDD      supply    1.62 to 1.98 V
+VSS      supply    ground, the only substrate tap
+RF       input     2.400 to 2.4835 GHz from a 50 ohm source, DC-blocked inside
+CLK      input     50 kHz chopper clock, CMOS levels, duty cycle 50.0 +/- 0.1 %
+RESET_N  input     low clears the trim code, CAL_DONE and CAL_FAIL at once
+CAL      input     a rising edge starts the start-up calibration
+CAL_DONE output    high from the end of a calibration to the next CAL or reset
+CAL_FAIL output    high with CAL_DONE when the search ended at an end code
+VOP      output    filtered output, positive side, common mode near 0.40 V
+VON      output    filtered output, negative side
+======== ========= ===============================================================
+
+The channel subcircuit (spice/channel.spice) holds every analog block, the
+trim and the sensor. The logic's side is open there: the trim code (TSIGN
+and TM0 to TM7, sign and magnitude), the sensor's controls (SEN, SRST, SINT,
+SSWAP) and its decision DEC are ports, which cal_logic (rtl/cal_logic.sv)
+drives and reads. The benches of sections 5 to 8 hold the code at zero and
+the sensor idle, as after RESET_N. A top level that joins the logic's gate
+netlist to the channel is not built yet.
 
 The residual offset follows the clock's duty cycle D as the unchopped offset
 times (2D - 1), so the duty tolerance above is part of the offset figure. A
@@ -488,8 +507,67 @@ doc/temperature_drift.csv.
 
 .. image:: temperature_drift.png
 
-9. Area and power
-=================
+9. Start-up offset calibration
+==============================
+
+A rising edge on CAL, with RESET_N high and the RF off, starts the
+calibration. The sensor integrates VOP - VON over whole chopper periods and
+decides its sign, cal_logic searches a signed trim code over 68 decisions,
+and the code found is held on the trim until the next CAL, when CAL_DONE
+rises. Before the first CAL, and after RESET_N, the code is zero and the
+channel is the untrimmed channel of section 5. The radio must keep its PA
+off from CAL to CAL_DONE.
+
+The table gives the calibration's figures. The offsets are abs(mean) +
+3 sigma of 30 mismatch samples, each calibrated by the offset bench's trim
+search with a seeded error of each decision's noise (section 5 of the
+calibration notes), on the extracted core.
+
+=========================================  ==========  ==========  =======  ======
+Parameter                                  tt          slow        fast     Unit
+=========================================  ==========  ==========  =======  ======
+Calibration time, CAL to CAL_DONE          9.76        9.76        9.76     ms
+Calibrated residual offset (limit 5)       2.67        2.35        2.82     uV
+Calibrated offset at ff, 1.62 V, 70 C      \-          \-          3.08     uV
+Untrimmed offset of the same samples       11.1        13.3        13.9     uV
+Trim step, largest sample (limit 1)        0.344       0.331       0.483    uV
+Trim full scale, smallest sample (min 48)  78.0        75.5        106.8    uV
+=========================================  ==========  ==========  =======  ======
+
+With the code found at 27 C and 1.8 V held, the tt samples read as listed
+below (limit 10 uV).
+
+=======================  ==========================
+Held at                  Residual offset (uV)
+=======================  ==========================
+-40 C, 1.8 V             2.73
+85 C, 1.8 V              3.53
+27 C, 1.62 V             4.67
+27 C, 1.98 V             3.06
+=======================  ==========================
+
+The detector's output during CAL is read as offset. RF at the detector must
+therefore stay below about -66 dBm during CAL, where the detected voltage is
+one trim step (0.32 uV at 1,548 V/W, tt). A larger input drives the search
+to an end code, and then the code returns to zero and CAL_FAIL rises with
+CAL_DONE. CAL_DONE rises after 488 periods whatever the sensor decides, a
+new CAL restarts the search, and a stopped clock holds the search with
+CAL_DONE low until the clock returns. The sensor and the logic draw no bias
+current after CAL_DONE.
+
+The calibration's figure is set by the channel's noise. Each sensor decision
+carries e_n / sqrt(2 T) of the input noise, and the search averages 64 walk
+decisions. The calibrated offset's aim of 2 uV is not met, and with the
+present noise a 10 ms calibration cannot meet it (calibration notes,
+section 3).
+
+The sensor's own error is not yet within its limit of 1 uV (sensor
+notes), and the whole calibration with the logic's gate netlist has not
+been run. The figures above are those of the
+trim search, which emulates an ideal sensor with the channel's noise.
+
+10. Area and power
+==================
 
 The drawn core measures 203.1 by 191.1 um (38,798 um^2, the LVS figure).
 The other blocks are not drawn. doc/area.py estimates them from their device
@@ -505,7 +583,7 @@ The channel draws 111.0 uW from 1.8 V at tt with the chopper running and no
 RF, from the power bench's transient over whole chopper periods on the
 extracted core (sign-off).
 
-10. Curves
+11. Curves
 ==========
 
 The curves below were made by `python3 doc/curves.py --run`, except the

@@ -320,8 +320,9 @@ off.
 
 The term is held by the layout instead. The cascodes, the sinks and the top
 sources must be drawn in common centroid with dummies when the amplifier is
-drawn, which is later work. The start-up calibration (architecture,
-section 9) removes a static term of this kind.
+drawn, which is later work. The start-up calibration trims a static term
+of this kind, because its trim acts on the cascode gates (calibration
+notes, section 2).
 
 14. Video filter capacitor orientation
 --------------------------------------

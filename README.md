@@ -30,6 +30,16 @@ to the second PMOS pair through a second chopper. A demodulating NMOS chopper
 at the folding nodes and a PMOS chopper at the top current sources bring the
 signal back to DC and move every offset ahead of them to 50 kHz.
 
+A start-up calibration removes what chopping leaves. On a rising edge of
+CAL, with the RF off, an offset-cancelling sensor integrates VOP - VON over
+whole chopper periods and decides its sign, and cal_logic searches a code
+of sign and eight bits over 68 decisions in 9.76 ms. The code steers a
+binary-weighted current into a resistor on one of the two NMOS cascode
+gates, so the trim acts through the same conversion as the cascodes' own
+threshold difference, the dominant untrimmed term. The search averages its
+last 64 decisions, because each decision carries e_n / sqrt(2 T) of the
+channel's noise (doc/notes/calibration.rst).
+
 ```
  RF --[match]-- RFIN --[detector + twin]-- VDET, VREF --[CH_in]--+
                                                                  |   signal pair
@@ -40,11 +50,15 @@ signal back to DC and move every offset ahead of them to 50 kHz.
                                                                   |
                                                      video filter, 1 kHz --> VOP, VON
  CLK (50 kHz) --> non-overlap generator --> P1 P1B P2 P2B      bias: beta multiplier, start-up, VCM, VGB replica, VSH loop
+
+ VOP, VON --[cal_sensor]-- DEC --> [cal_logic] <-- CAL, RESET_N, CLK
+                                       |--> CAL_DONE, CAL_FAIL
+                                       +--> code --> [trim_dac] --> gates of the NMOS cascodes
 ```
 
 ## 2. Ports
 
-The channel subcircuit (spice/channel.spice) has the ports below.
+The IP has the ports below.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -52,7 +66,16 @@ The channel subcircuit (spice/channel.spice) has the ports below.
 | VSS | supply | ground |
 | RF | input | 2.4 GHz input from a 50 ohm source |
 | CLK | input | 50 kHz chopper clock, CMOS levels, duty cycle 50.0 +/- 0.1 % |
+| RESET_N | input | low clears the trim code, CAL_DONE and CAL_FAIL |
+| CAL | input | a rising edge starts the start-up calibration |
+| CAL_DONE | output | the calibration has ended and the code is held |
+| CAL_FAIL | output | the search ended at an end code, so the code is zero |
 | VOP, VON | output | filtered differential output, about 0.4 V common mode |
+
+The channel subcircuit (spice/channel.spice) holds the analog blocks, the
+trim and the sensor, with the trim code, the sensor's controls and its
+decision as ports that cal_logic drives and reads. A top level that joins
+the logic's gate netlist to the channel is not built yet.
 
 The residual offset follows the clock's duty cycle D as the unchopped offset
 times (2D - 1). The duty tolerance above is what the offset rows are run at.
