@@ -61,7 +61,7 @@ xsidp  outn  sicb  ia    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 a
 * degenerated pair
 xmta   sa    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 1.2 uA a side
 xmtb   sb    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xrdeg  sa    sb    vss   sky130_fd_pr__res_high_po   w=0.35  l=862                                                 $ 800 kOhm sets gm near 1.1 uS
+xrdeg  sa    sb    vss   sky130_fd_pr__res_high_po   w=0.35  l=108                                                 $ 800 kOhm sets gm near 1.1 uS
 xm1a   fa    ia    sa    sa    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt and own well, inputs at 0.34 V
 xm1b   fb    ib    sb    sb    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
