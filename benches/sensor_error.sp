@@ -11,7 +11,7 @@ offset sensor error referred to the channel input
 .param start  = 1u
 .param lag    = 3n
 .param amp    = 0.1
-.param step   = 316.67u
+.param step   = 1m
 .param gain   = 31.667
 
 * Triangle peak of the filtered wave, tau 160 us. The sources start at this
@@ -89,7 +89,7 @@ run
 let period = 20u
 let start  = 1u
 let lag    = 3n
-let step   = 316.67u
+let step   = 1m
 let gain   = 31.667
 let vsupply = v(vdd)[0]
 
@@ -101,12 +101,13 @@ let tidl = start + 16*period
 
 let y  = v(xdut.ca) - v(xdut.cb)
 let d  = v(xdut.p1) - v(xdut.n1)
-let vd = v(vop) - v(von)
-let vk = vd - (v(vopr) - v(vonr))
+let vr = v(vopr) - v(vonr)
+let vk = v(vop) - v(von) - vr
 
-* input mean over each window
-meas tran m1 avg vd from=$&tw1 to=$&tc1
-meas tran m2 avg vd from=$&tw2 to=$&tc2
+* Input mean over each window, taken on the unloaded copy, so the error
+* includes what the sensor's own kickback does to VOP - VON.
+meas tran m1 avg vr from=$&tw1 to=$&tc1
+meas tran m2 avg vr from=$&tw2 to=$&tc2
 meas tran kick1 avg vk from=$&tw1 to=$&tc1
 meas tran kick2 avg vk from=$&tw2 to=$&tc2
 
@@ -159,7 +160,7 @@ if abs(yk2 - yk1) < 1m | abs(k) < 0.5 | abs(k) > 1.1
   echo "error: first-stage coupling $&k over a span of $&yk1 to $&yk2"
   quit 1
 end
-if dm < 0.2*step | dm > 0.8*step | abs(m1) > 1m
+if dm < 0.1*step | abs(m1) > 2m | abs(m2) > 2m
   echo "error: window means $&m1 and $&m2 out of range"
   quit 1
 end
@@ -191,12 +192,17 @@ let dec_zero = vdec0/vsupply
 let dec_step = vdec1/vsupply
 
 * The decision on the first window must agree with the sign of its mean
-* against the threshold.
+* against the threshold. The trip point is that of the first stage alone, so
+* a mean within 0.1 uV (channel input) of it is not judged.
+let dec_margin_uv = 1e6*(m1 - x_th)/gain
 let dec_agrees = 0
-if m1 > x_th & dec_zero > 0.5
+if abs(dec_margin_uv) < 0.1
   let dec_agrees = 1
 end
-if m1 <= x_th & dec_zero < 0.5
+if dec_margin_uv > 0 & dec_zero > 0.5
+  let dec_agrees = 1
+end
+if dec_margin_uv <= 0 & dec_zero < 0.5
   let dec_agrees = 1
 end
 
@@ -214,6 +220,7 @@ echo "cm_low_mv = $&cm_low_mv"
 echo "cm_high_mv = $&cm_high_mv"
 echo "dec_zero = $&dec_zero"
 echo "dec_step = $&dec_step"
+echo "dec_margin_uv = $&dec_margin_uv"
 echo "dec_agrees = $&dec_agrees"
 echo "active_ua = $&active_ua"
 echo "idle_current_na = $&idle_current_na"

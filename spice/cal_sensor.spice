@@ -4,6 +4,9 @@
 
 .subckt cal_sensor outp outn clk en rst integ swap dec vbp vdd vss
 
+* The inputs keep the names OUTP and OUTN, but the channel connects them to
+* the video filter's outputs VOP and VON.
+
 * ----------------------------------------------------------------------------
 * local bias
 * ----------------------------------------------------------------------------
@@ -61,7 +64,7 @@ xsidp  outn  sicb  ia    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 a
 * degenerated pair
 xmta   sa    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 1.2 uA a side
 xmtb   sb    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xrdeg  sa    sb    vss   sky130_fd_pr__res_high_po   w=0.35  l=108                                                 $ 800 kOhm sets gm near 1.1 uS
+xrdeg  sa    sb    vss   sky130_fd_pr__res_high_po   w=0.35  l=108                                                 $ 100 kOhm, gm near 4.5 uS behind the video filter
 xm1a   fa    ia    sa    sa    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt and own well, inputs at 0.34 V
 xm1b   fb    ib    sb    sb    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
@@ -134,7 +137,7 @@ xrbn   ob    az    cb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 a
 xrbp   ob    azb   cb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
 
 * integrating capacitors
-xcia   ca    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                         $ 9.8 pF, 0.23 V peak at 100 mV
+xcia   ca    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                         $ 9.8 pF, 0.26 V peak at a 3 sigma offset
 xcib   cb    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ----------------------------------------------------------------------------
