@@ -140,12 +140,12 @@ active_ua           11.15     0.39      10.11     11.86
 idle_current_na     8.56      0.66      7.40      9.85
 ==================  ========  ========  ========  ========
 
-|mean| + 3 sigma is 0.913 uV, so the row meets its limit of 1 uV with
+The absolute mean plus 3 sigma is 0.913 uV, so the row meets its limit of 1 uV with
 little margin. dec_agrees read 1 in every sample.
 
 The planted fault (tests/faults/sensor_swap_stuck.patch) was applied to a
 copy of the project and run with 30 samples at tt. It read -2070 to
-+1886 uV, |mean| + 3 sigma 2324 uV, and the row failed. With the fault and
++1886 uV (absolute mean plus 3 sigma 2324 uV), and the row failed. With the fault and
 no mismatch the error is -0.02 uV, because the stuck swap only shows with an
 offset to cancel.
 
