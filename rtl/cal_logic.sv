@@ -136,7 +136,10 @@ module cal_logic (
         end
     end
 
-    assign sns_swap = period[0];
+    // Straight and crossed in the order 0 1 1 0 0 1 1 0, so that the charge
+    // which the sensor's swap carries across its capacitors at the peaks of
+    // its own offset ramp cancels in pairs.
+    assign sns_swap = period[0] ^ period[1];
 
     // codes stay within +/-255, so eight bits hold the magnitude
     function automatic logic [8:0] sign_magnitude(logic [9:0] value);

@@ -25,7 +25,7 @@ The code is held in sign-magnitude registers that drive the trim DAC
 directly, so every output of the block is a flip-flop. The next code is
 formed in two's complement and converted back, and -0 never appears. The
 sensor outputs double as the sequence state (idle, warm-up, reset/compare and
-integration), with a 3-bit period counter whose low bit is SNS_SWAP and a
+integration), with a 3-bit period counter whose two low bits give SNS_SWAP and a
 7-bit decision counter. The design has 45 flip-flops and no latch.
 
 The search averages the walk, so on a noiseless channel it settles into a
@@ -62,8 +62,12 @@ Each reset/compare period latches the comparator from the integration before
 it while CLK is high, and resets and auto-zeroes the integrator while CLK is
 low. DEC is sampled at the edge that ends the period, so the first
 reset/compare period (which has no integration before it) is not sampled.
-SNS_SWAP is 0 in the first integration period of a decision and toggles at
-every edge of the integration.
+SNS_SWAP is the exclusive OR of the two low bits of the period within the
+integration, so a decision runs straight and crossed in the order 0 1 1 0
+0 1 (six periods) or 0 1 1 0 0 1 1 0 (eight). The sensor swaps its input and
+output together, and this order cancels the charge that the swap carries
+across its integrating capacitors at the peaks of its own offset ramp,
+fully over eight periods and to one peak over six (sensor notes).
 
 The trial code changes at the edge that samples the decision, because no
 earlier edge knows it. That edge also starts the next integration, so the

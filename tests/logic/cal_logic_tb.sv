@@ -151,7 +151,7 @@ module cal_logic_tb;
             end else if (code_now() != held_code) begin
                 miss("code moved during an integration");
             end
-            if (sns_swap != integrated[0])
+            if (sns_swap != (integrated[0] ^ integrated[1]))
                 miss($sformatf("sns_swap %b in integration period %0d", sns_swap, integrated));
             integrated++;
         end else if (sns_rst) begin
