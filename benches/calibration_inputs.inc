@@ -1,5 +1,5 @@
 * ============================================================================
-* calibration_inputs.inc   trim code from trim_code, sensor idle
+* calibration_inputs.inc   trim code sources from trim_code
 * ============================================================================
 
 .param trim_code=0
@@ -15,8 +15,3 @@ vtm5   tm5   0 {vdd*(floor(trim_mag/32) - 2*floor(trim_mag/64))}
 vtm6   tm6   0 {vdd*(floor(trim_mag/64) - 2*floor(trim_mag/128))}
 vtm7   tm7   0 {vdd*(floor(trim_mag/128) - 2*floor(trim_mag/256))}
 
-* sensor idle, as after CAL_DONE
-vsen   sen   0 0
-vsrst  srst  0 0
-vsint  sint  0 0
-vsswap sswap 0 0

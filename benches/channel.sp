@@ -28,7 +28,7 @@ vclk   clk0 0    pulse({vdd} 0 4u 2n 2n {10u-2n} 20u)
 rclk   clk0 clk  1k
 vrf    src  0    dc 0 sin(0 {rfon*vpk} {f_rf})
 rsrc   src  rf   50
-xchan  vdd  0    rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 sen srst sint sswap dec channel
+xchan  vdd  0    rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vbp channel
 .include benches/calibration_inputs.inc
 
 .save v(xchan.outp) v(xchan.outn)

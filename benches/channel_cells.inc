@@ -11,4 +11,3 @@
 .include spice/nonoverlap.spice
 .include spice/bias.spice
 .include spice/trim_dac.spice
-.include spice/cal_sensor.spice

@@ -11,6 +11,8 @@ input-referred noise of the unchopped amplifier
 .include spice/fdda.spice
 .include spice/divider.spice
 .include spice/video_filter.spice
+.include spice/trim_dac.spice
+.include spice/cal_sensor.spice
 
 * The direct solver must stay SPARSE, because KLU reads .noise wrong.
 .options sparse
@@ -31,9 +33,13 @@ xchin  vref vdet gsp  gsn  p1 p1b p2 p2b vdd 0 chopper_tg
 xchfb  fbp  fbn  gfp  gfn  p1 p1b p2 p2b vdd 0 chopper_tg
 xpairs gsp  gsn  gfp  gfn  tails tailf da db vdd pairs
 xfold  da   db   sa   sb   p1 p2 0 chopper_fold
-xamp   tails tailf da db sa sb cm outp outn p1b p2b vbp vcm vdd 0 fdda
+xamp   tails tailf da db sa sb cm outp outn p1b p2b vbp vcm vbnc gna gnb vdd 0 fdda
 xdiv   outp outn fbp  fbn  cm 0 divider
 xvf    outp outn vop  von  0 video_filter
+
+* trim at code zero, sensor idle
+xtrim  vbnc gna gnb 0 0 0 0 0 0 0 0 0 vbp vdd 0 trim_dac
+xsense vop  von clk 0 0 0 0 dec vbp vdd 0 cal_sensor
 
 * known resistor, one divider unit, alone on its own node
 iref   0    rref dc 0 ac 1

@@ -2,7 +2,7 @@
 * channel.spice   sutchoprfdet top level
 * ============================================================================
 
-.subckt channel vdd vss rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 sen srst sint sswap dec
+.subckt channel vdd vss rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vbp
 
 * ----------------------------------------------------------------------------
 * signal path
@@ -17,11 +17,6 @@ xvf    outp  outn  vop  von  vss                                   video_filter
 * offset trim
 * ----------------------------------------------------------------------------
 xtrim  vbnc  gna   gnb  tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vbp vdd vss   trim_dac
-
-* The sensor reads the filtered outputs, whose chopper ripple is about 30
-* times smaller than at OUTP and OUTN while their mean over whole periods is
-* the same.
-xsense vop   von   clk  sen  srst sint sswap dec vbp vdd vss           cal_sensor
 
 * ----------------------------------------------------------------------------
 * clock and bias

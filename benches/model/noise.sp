@@ -15,7 +15,7 @@ vdd    vdd  0    {vdd}
 vclk   clk0 0    {vdd}
 rclk   clk0 clk  1k
 rsrc   rf   0    50
-xchan  vdd  0    rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 sen srst sint sswap dec channel
+xchan  vdd  0    rf clk vop von tsign tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vbp channel
 .include benches/calibration_inputs.inc
 vsp    xchan.xcore.vref 0 dc 0 ac {0.5*ain}
 vsn    xchan.xcore.vdet 0 dc 0 ac {-0.5*ain}
