@@ -12,7 +12,6 @@ amplifier loop gain, phase margins, closed-loop gain and clip level
 .include spice/divider.spice
 .include spice/video_filter.spice
 .include spice/trim_dac.spice
-.include spice/cal_sensor.spice
 
 .param asp=0 asn=0 aip=0 ain=0 aicm=0 ldm=1e-12 cdm=1e-18 lcm=1e-12 ccm=1e-18
 
@@ -38,9 +37,8 @@ xamp   tails tailf da db sa sb cmi outp outn p1b p2b vbp vcm vbnc gna gnb vdd 0 
 xdiv   outp outn fbp  fbn  cm 0 divider
 xvf    outp outn vop  von  0 video_filter
 
-* trim at code zero, sensor idle
+* trim at code zero
 xtrim  vbnc gna gnb 0 0 0 0 0 0 0 0 0 vbp vdd 0 trim_dac
-xsense vop  von clk 0 0 0 0 dec vbp vdd 0 cal_sensor
 
 * The loops are broken with a DC-closed, AC-open inductor at high-impedance
 * inputs (the feedback chopper and the CMFB gate), so the breaks load nothing.

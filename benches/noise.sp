@@ -12,7 +12,6 @@ input-referred noise of the unchopped amplifier
 .include spice/divider.spice
 .include spice/video_filter.spice
 .include spice/trim_dac.spice
-.include spice/cal_sensor.spice
 
 * The direct solver must stay SPARSE, because KLU reads .noise wrong.
 .options sparse
@@ -37,9 +36,8 @@ xamp   tails tailf da db sa sb cm outp outn p1b p2b vbp vcm vbnc gna gnb vdd 0 f
 xdiv   outp outn fbp  fbn  cm 0 divider
 xvf    outp outn vop  von  0 video_filter
 
-* trim at code zero, sensor idle
+* trim at code zero
 xtrim  vbnc gna gnb 0 0 0 0 0 0 0 0 0 vbp vdd 0 trim_dac
-xsense vop  von clk 0 0 0 0 dec vbp vdd 0 cal_sensor
 
 * known resistor, one divider unit, alone on its own node
 iref   0    rref dc 0 ac 1

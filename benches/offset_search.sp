@@ -12,7 +12,7 @@ residual offset of the chopped channel, then its trim weights and noise
 .include benches/channel_cells.inc
 .include benches/clocked_channel.inc
 
-.save v(xchan.outp) v(xchan.outn) v(vop) v(von) v(xchan.xcore.vdet) v(xchan.xcore.vref)
+.save v(xchan.outp) v(xchan.outn) v(vop) v(von) v(xchan.xcore.vdet) v(xchan.xcore.vref) v(vdd)
 
 * Test currents for the detector's source resistance. A current source adds
 * nothing to the matrix, so at zero the untrimmed window is unchanged.
@@ -25,33 +25,45 @@ tran 20n 70u 0 50n
 let vout = v(xchan.outp) - v(xchan.outn)
 wrdata offset.dat vout
 
-* held phase at code zero, before any reset
+* held phase at code zero
 op
 let vout = v(xchan.outp) - v(xchan.outn)
 echo "first $&vout" > weights.txt
+let supply = v(vdd)
+set high = "$&supply"
 
-* One bit at a time, both signs, then code zero again, whose output shows
-* whether a reset drew new mismatch.
-foreach code 1 2 4 8 16 32 64 128 -1 -2 -4 -8 -16 -32 -64 -128 0
-  alterparam trim_code = $code
-  reset
+* One bit at a time, each sign, with the code sources altered in place, then
+* code zero again, which must read as the first.
+foreach bit 0 1 2 3 4 5 6 7
+  alter vtm$bit dc = $high
   op
   let vout = v(xchan.outp) - v(xchan.outn)
-  echo "$code $&vout" >> weights.txt
+  echo "+$bit $&vout" >> weights.txt
+  alter vtm$bit dc = 0
 end
+alter vtsign dc = $high
+foreach bit 0 1 2 3 4 5 6 7
+  alter vtm$bit dc = $high
+  op
+  let vout = v(xchan.outp) - v(xchan.outn)
+  echo "-$bit $&vout" >> weights.txt
+  alter vtm$bit dc = 0
+end
+alter vtsign dc = 0
+op
+let vout = v(xchan.outp) - v(xchan.outn)
+echo "zero $&vout" >> weights.txt
 
 * source resistance of each detector node, held phase, code zero
 let vd = v(xchan.xcore.vdet)
 let vr = v(xchan.xcore.vref)
 echo "zero $&vd $&vr" > source.txt
-alterparam itest_det = 1n
-reset
+alter itdet dc = 1n
 op
 let vd = v(xchan.xcore.vdet)
 echo "vdet $&vd" >> source.txt
-alterparam itest_det = 0
-alterparam itest_ref = 1n
-reset
+alter itdet dc = 0
+alter itref dc = 1n
 op
 let vr = v(xchan.xcore.vref)
 echo "vref $&vr" >> source.txt

@@ -71,13 +71,16 @@ VOP      output    filtered output, positive side, common mode near 0.40 V
 VON      output    filtered output, negative side
 ======== ========= ===============================================================
 
-The channel subcircuit (spice/channel.spice) holds every analog block, the
-trim and the sensor. The logic's side is open there: the trim code (TSIGN
-and TM0 to TM7, sign and magnitude), the sensor's controls (SEN, SRST, SINT,
-SSWAP) and its decision DEC are ports, which cal_logic (rtl/cal_logic.sv)
-drives and reads. The benches of sections 5 to 8 hold the code at zero and
-the sensor idle, as after RESET_N. A top level that joins the logic's gate
-netlist to the channel is not built yet.
+The channel subcircuit (spice/channel.spice) holds the signal path, the
+bias and the trim, and the level above it (spice/sutchoprfdet.spice) adds
+the sensor on VOP and VON. The logic's side is open there: the trim code
+(TSIGN and TM0 to TM7, sign and magnitude), the sensor's controls (SEN,
+SRST, SINT, SSWAP) and its decision DEC are ports, which cal_logic
+(rtl/cal_logic.sv) drives and reads. The benches of sections 5 to 8 hold the
+code at zero, as after RESET_N, and run the channel without the idle
+sensor, which moves VOP - VON by under 0.35 uV. The power figure includes
+the idle sensor. A top level that joins the logic's gate netlist to these
+is not built yet.
 
 The residual offset follows the clock's duty cycle D as the unchopped offset
 times (2D - 1), so the duty tolerance above is part of the offset figure. A

@@ -31,8 +31,9 @@ F_CHOP_HZ = 50e3
 # apart from every mismatch seed that the rows and the model use.
 DECISION_NOISE_SEED_BASE = 50000
 
-# single-bit codes of the held-phase weight runs, then code zero again
-WEIGHT_CODES = (1, 2, 4, 8, 16, 32, 64, 128, -1, -2, -4, -8, -16, -32, -64, -128)
+# held-phase weight runs: code zero, each bit of either sign, code zero again
+WEIGHT_KEYS = ("first", *(f"+{bit}" for bit in range(8)), *(f"-{bit}" for bit in range(8)),
+               "zero")
 
 
 def decision_periods():
@@ -149,12 +150,11 @@ def measure_number(text):
 def trim_weights_v(path, gain, tolerance_v=1e-9):
     """Input-referred trim of each bit, each sign, from held-phase outputs
     at single-bit codes of either sign."""
-    keys = ["first", *(str(code) for code in WEIGHT_CODES), "0"]
-    table = read_keyed(path, {key: 1 for key in keys})
-    zero_v = table["0"][0]
+    table = read_keyed(path, {key: 1 for key in WEIGHT_KEYS})
+    zero_v = table["zero"][0]
     if abs(zero_v - table["first"][0]) > tolerance_v:
-        raise ValueError(f"{path}: code zero read {table['first'][0]:.9g} V before the resets and "
-                          f"{zero_v:.9g} V after them, so a reset drew new mismatch")
-    positive = [(table[str(1 << bit)][0] - zero_v) / gain for bit in range(8)]
-    negative = [(table[str(-(1 << bit))][0] - zero_v) / gain for bit in range(8)]
+        raise ValueError(f"{path}: code zero read {table['first'][0]:.9g} V first and "
+                         f"{zero_v:.9g} V after the bit steps, so the circuit changed")
+    positive = [(table[f"+{bit}"][0] - zero_v) / gain for bit in range(8)]
+    negative = [(table[f"-{bit}"][0] - zero_v) / gain for bit in range(8)]
     return positive, negative

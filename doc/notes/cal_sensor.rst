@@ -1,8 +1,9 @@
+===========================
 Calibration offset sensor
-=========================
+===========================
 
 1. Design
----------
+=========
 
 The sensor decides the sign of the mean of VOP - VON, the video filter's
 outputs, over n whole chopper periods. The filter passes the DC mean and
@@ -14,6 +15,8 @@ with both signs and cancels over the window. A two-stage comparator with
 input offset storage reads the held integrator, and a latch holds the
 decision. The inputs keep the port names OUTP and OUTN and load the filter
 with gates and small symmetric switches only (well under its 10 pF limit).
+The sensor sits beside the channel in the top level (spice/sutchoprfdet.spice),
+not inside the channel subcircuit, for the reason given in failure 10.
 
 The transconductor is a PMOS pair (nfet_01v8_lvt would not fit the 0.34 to
 0.47 V input common mode) of pfet_01v8_lvt W = 4 um, L = 1 um with a
@@ -56,7 +59,7 @@ in its source, and every mirror rail has a pull to its off state, so EN low
 leaves no bias current. All logic is static CMOS.
 
 2. Swap pattern
----------------
+===============
 
 The sensor needs SWAP to follow the pattern below within each integration
 window, where k is the period's index in the window (0 for the first
@@ -77,7 +80,7 @@ because the sum is always odd. The testbench runs the n = 6 pattern. The
 n = 8 pattern was not simulated.
 
 3. Sensor error testbench
--------------------------
+=========================
 
 The sensor_error testbench drives OUTP and OUTN through 7.5 kOhm from the
 channel's output common mode (0.342 V at the low supply, 0.472 V at the high
@@ -103,7 +106,7 @@ lies more than 0.1 uV (channel input) from it. One sample takes about 12 s
 of CPU.
 
 4. Results
-----------
+==========
 
 The single runs below were made with
 ``signoff sim signoff/sutchoprfdet.toml sensor_error --samples 0`` on the
@@ -150,7 +153,7 @@ no mismatch the error is -0.02 uV, because the stuck swap only shows with an
 offset to cancel.
 
 5. Design failures
-------------------
+==================
 
 1. The first integrator leaked through about 190 MOhm a side (the folding
    sinks sat at the edge of saturation), and the leak weighs the two halves
@@ -202,3 +205,11 @@ offset to cancel.
 9. dec_agrees read 0 in 3 of 30 samples whose mean lay under 0.05 uV from
    the computed threshold, because that threshold is taken from the first
    stage alone. Such samples are no longer judged.
+10. Inside the channel subcircuit the idle sensor's 159 MOSFETs doubled the
+    cost of every channel transient (the offset window took 5.9 s of
+    analysis against 2.3 s, at the same 2,163 time points), and a sign-off
+    run of the whole configuration rose to about 21,000 s of summed run
+    time. The sensor moved to the top level, beside the channel. Idle, it
+    moves VOP - VON by under 0.35 uV (0.011 uV at the channel input), so the
+    channel's own benches run without it, and the power bench runs the top
+    level with the sensor idle.

@@ -24,6 +24,10 @@ cal_logic      the search, its fail-safe and the sensor's sequence (logic
                notes)
 =============  ==============================================================
 
+The trim is part of the channel subcircuit. The sensor sits beside it in the
+top level (spice/sutchoprfdet.spice), because the idle sensor would double
+the cost of every channel transient (sensor notes, failure 10).
+
 The residual offset is uncorrelated with the pairs' unchopped offset (design
 review, finding 23), so the calibration senses the residual itself, after
 chopping, and trims it where its dominant part arises. The NMOS cascodes sit
@@ -133,10 +137,9 @@ mismatch sample.
 1. benches/offset_search.sp: the untrimmed window of the offset bench,
    instance for instance, which the locked offset rows read. Then, with the
    clock held, the operating point at code zero, at each single-bit code of
-   either sign and at code zero again (the last must equal the first, or
-   the run fails, because a reset would then have drawn new mismatch), and
-   1 nA test currents into VDET and VREF for the detector's source
-   resistance.
+   either sign and at code zero again, with the code's sources altered in
+   place (the last must equal the first, or the run fails), and 1 nA test
+   currents into VDET and VREF for the detector's source resistance.
 2. benches/decision_noise.sp: .noise of the amplifier at 50 kHz from
    zero-impedance detector outputs, as the model's noise block.
 3. After the search, benches/offset.sp again with the code found.
@@ -152,6 +155,10 @@ linear channel beside it, and the two agree within 0.3 uV on every sample.
 
 The held bench (offset_held) then reruns the window with the code held at
 -40 and 85 C and at 1.62 and 1.98 V, each a new header with the same seed.
+The rows at ff, 1.62 V and 85 C and at ss and -40 C read the untrimmed
+window alone (bench offset_untrimmed), which saves about 300 s of CI. Their
+calibrated figures in section 5 come from the offset bench run at those
+conditions by ``signoff sim`` with ``--corner slow,fast``.
 
 5. Results
 ==========
@@ -219,5 +226,8 @@ blocks, and gives the span with the calibrated residual. At tt it reads
    comes from its own deck.
 4. The sensor's first cut, on OUTP and OUTN, read 7.37 uV against its limit
    of 1 uV. Its spread did not fall with the chopper wave, so the wave was
-   not its only cause (sensor notes). The sensor now reads VOP and VON, where
-   the wave is about 30 times smaller.
+   not its only cause. The cause was the charge that the output swap carries
+   between the integrating capacitors at the peaks of the sensor's own
+   offset ramp. The sensor now reads VOP and VON, where the wave is about 30
+   times smaller, and swaps in the order 0 1 1 0 (sensor notes, failures 5
+   to 8).

@@ -72,10 +72,11 @@ The IP has the ports below.
 | CAL_FAIL | output | the search ended at an end code, so the code is zero |
 | VOP, VON | output | filtered differential output, about 0.4 V common mode |
 
-The channel subcircuit (spice/channel.spice) holds the analog blocks, the
-trim and the sensor, with the trim code, the sensor's controls and its
-decision as ports that cal_logic drives and reads. A top level that joins
-the logic's gate netlist to the channel is not built yet.
+The channel subcircuit (spice/channel.spice) holds the signal path, the
+bias and the trim, and spice/sutchoprfdet.spice adds the sensor beside it.
+The trim code, the sensor's controls and its decision are ports there,
+which cal_logic drives and reads. A top level that joins the logic's gate
+netlist to them is not built yet.
 
 The residual offset follows the clock's duty cycle D as the unchopped offset
 times (2D - 1). The duty tolerance above is what the offset rows are run at.
@@ -265,11 +266,11 @@ OPEN. Every package that the specification names is served here.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, with core and channel as the levels above |
+| spice/ | one subcircuit a block, with core, channel and sutchoprfdet (the channel with its calibration sensor) as the levels above |
 | rtl/ | the SystemVerilog of the calibration logic |
 | layout/ | the Magic script of the core, its KLayout DRC run, the finger merge, the clock-coupling table and the layout picture's generator |
 | benches/ | one ngspice deck a bench; benches/model holds the block decks of the model bench |
 | signoff/ | the sign-off configurations of the channel and the core, the locked limits, the crossings configuration and the pending list |
 | sutchoprfdet/ | measurement code called by the benches, the channel model and its bench |
 | tests/ | pytest cases; tests/cases holds inputs written here; tests/faults the planted faults; tests/logic the testbench of the calibration logic |
-| doc/ | datasheet, design review table, design notes, and the plots with their generators (curves.py, sweeps.py, layout/render.py) and the area estimate (area.py) |
+| doc/ | datasheet, design review table, design notes, and the plots with their generators (curves.py, sweeps.py, layout/render.py) and the area estimate (area.py), and the offset search's Monte Carlo (search_study.py) |
