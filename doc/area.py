@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 CORE_BLOCKS = ("detector", "chopper_tg", "pairs", "chopper_fold")
-OTHER_BLOCKS = ("match", "bias", "nonoverlap", "fdda", "divider", "video_filter")
+OTHER_BLOCKS = ("match", "bias", "nonoverlap", "fdda", "divider", "video_filter", "trim_dac",
+                "cal_sensor")
 PARAMETER = re.compile(r"(\w+)=([\d.]+)")
 
 
