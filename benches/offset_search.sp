@@ -24,6 +24,8 @@ itref  0 xchan.xcore.vref dc {itest_ref}
 tran 20n 70u 0 50n
 let vout = v(xchan.outp) - v(xchan.outn)
 wrdata offset.dat vout
+let vfilt = v(vop) - v(von)
+wrdata filtered.dat vfilt
 
 * held phase at code zero
 op

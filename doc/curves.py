@@ -24,6 +24,7 @@ BAND_HZ           = (2.400e9, 2.4835e9)
 S11_LIMIT_DB      = -10
 OFFSET_LIMIT_UV   = 50
 OFFSET_STRETCH_UV = 20
+CALIBRATED_LIMIT_UV = 5
 CLOCK_PERIOD_S    = 20e-6
 EDGES_START_S     = 30e-6
 EDGES_PERIODS     = 2
@@ -84,20 +85,31 @@ def sample_folders(folder, corner):
     return [samples[number] for number in sorted(samples)]
 
 
-def offsets_uv(folder, corner):
+def sample_log(path):
+    # the offset bench is a command bench, whose figures are in command.log
+    for name in ("command.log", "post.log"):
+        if (path / name).is_file():
+            return path / name
+    raise ValueError(f"{path}: expected command.log or post.log, found neither")
+
+
+def offsets_uv(folder, corner, figure="offset_uv"):
     values = []
     for path in sample_folders(folder, corner):
-        figures = read_figures(path / "post.log", known=("offset_uv",))
-        if "offset_uv" not in figures:
-            raise ValueError(f"{path / 'post.log'}: expected a line 'offset_uv = number', "
-                             f"found none")
-        values.append(figures["offset_uv"])
+        log = sample_log(path)
+        figures = read_figures(log, known=(figure,))
+        if figure not in figures:
+            raise ValueError(f"{log}: expected a line '{figure} = number', found none")
+        values.append(figures[figure])
     return np.array(values)
 
 
 def chopper_edges(sample_folder):
-    output = read_wrdata(Path(sample_folder) / "offset.dat", columns=2)
-    filtered = read_wrdata(Path(sample_folder) / "filtered.dat", columns=2)
+    # the untrimmed window of the offset bench's search run
+    folder = Path(sample_folder)
+    folder = folder / "search" if (folder / "search").is_dir() else folder
+    output = read_wrdata(folder / "offset.dat", columns=2)
+    filtered = read_wrdata(folder / "filtered.dat", columns=2)
     if not np.array_equal(output[:, 0], filtered[:, 0]):
         raise ValueError(f"{sample_folder}: expected offset.dat and filtered.dat on one time scale")
     stop_s = EDGES_START_S + EDGES_PERIODS * CLOCK_PERIOD_S
@@ -208,6 +220,32 @@ def plot_offset(folder, path):
     save(figure, path)
 
 
+def plot_calibrated(folder, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6.4, 4), layout="constrained")
+    samples = {corner: offsets_uv(folder, corner, "offset_calibrated_uv") for corner in CORNERS}
+    bins = np.arange(-6, 6.25, 0.5)
+    labels = []
+    for corner in CORNERS:
+        worst_uv = measure.worst_offset(samples[corner])[0]
+        labels.append(f"{corner} ({samples[corner].size}), |mean| + 3 sigma {worst_uv:.2f} uV")
+        print(f"calibrated {corner}: {samples[corner].size} samples, "
+              f"|mean| + 3 sigma {worst_uv:.2f} uV")
+    axes.hist([samples[corner] for corner in CORNERS], bins=bins, label=labels,
+              color=[COLORS[corner] for corner in CORNERS])
+    for sign in (-1, 1):
+        axes.axvline(sign * CALIBRATED_LIMIT_UV, color="tab:red", linestyle="--",
+                     label=f"limit +/-{CALIBRATED_LIMIT_UV} uV" if sign > 0 else None)
+    axes.set_xlim(-7, 7)
+    axes.set_xlabel("Residual input offset after calibration (uV)")
+    axes.set_ylabel("Samples")
+    axes.set_title(f"Calibrated offset, extracted core, signoff run in {run_name(folder)}",
+                   fontsize=9)
+    axes.grid(alpha=0.3, axis="y")
+    axes.legend(fontsize=8, loc="upper left")
+    save(figure, path)
+
+
 def plot_chopper_edges(folder, path):
     plt = pyplot()
     records = {}
@@ -272,9 +310,9 @@ def parser():
     top.add_argument("--loop", type=Path, default=AC_RUN / "spec/loop",
                      help="folder holding CORNER/loop_dm.dat")
     top.add_argument("--offset", type=Path, default=SIGNOFF_OFFSET,
-                     help="folder holding CORNER_sample_N/post.log")
+                     help="folder holding CORNER_sample_N/command.log")
     top.add_argument("--edges", type=Path, default=EDGES_RUN / "spec/offset",
-                     help="folder holding tt_sample_N/offset.dat and filtered.dat")
+                     help="folder holding tt_sample_N/search/offset.dat and filtered.dat")
     top.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder for the PNG files")
     return top
 
@@ -287,6 +325,7 @@ def main(argv=None):
         plot_s11(arguments.s11, arguments.doc / "s11.png")
         plot_loop(arguments.loop, arguments.doc / "loop.png")
         plot_offset(arguments.offset, arguments.doc / "offset_histogram.png")
+        plot_calibrated(arguments.offset, arguments.doc / "calibrated_offset.png")
         plot_chopper_edges(arguments.edges, arguments.doc / "chopper_edges.png")
     except (ValueError, OSError) as error:
         print(f"curves: {error}", file=sys.stderr)

@@ -29,3 +29,9 @@ def test_offset_reader_refuses_a_garbled_post_log_or_no_samples():
         curves.offsets_uv(CASES / "curves_offset", "tt")
     with pytest.raises(ValueError, match="slow_sample_N"):
         curves.offsets_uv(CASES / "curves_offset", "slow")
+
+
+def test_calibrated_reader_takes_the_command_log_and_refuses_a_missing_figure():
+    assert curves.offsets_uv(CASES / "curves_calibrated", "tt").tolist() == [7.5, -2.5]
+    with pytest.raises(ValueError, match="tt_sample_2.*offset_calibrated_uv"):
+        curves.offsets_uv(CASES / "curves_calibrated", "tt", "offset_calibrated_uv")
