@@ -74,11 +74,11 @@ def sample_seed(header):
 
 def header_at(header, temp_c=None, vdd=None):
     if temp_c is not None:
-        header, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", header)
+        header, count = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp_c:g}", header)
         if count != 1:
             raise BlockFailed(f"expected one .temp line in the header, found {count}")
     if vdd is not None:
-        header, count = re.subn(r"(?m)^\.param vdd=\S+\s*$", f".param vdd={vdd:g}", header)
+        header, count = re.subn(r"(?m)^\.param vdd=\S+[ \t]*$", f".param vdd={vdd:g}", header)
         if count != 1:
             raise BlockFailed(f"expected one .param vdd line in the header, found {count}")
     return header
@@ -92,7 +92,7 @@ def calibrated_window(runner, name, code, header):
     runner.header = header
     runner.overrides = [f".param trim_code={code}"]
     try:
-        folder = runner.run(name, DECKS / "offset.sp")
+        folder = runner.run(name, DECKS / "offset_calibrated.sp")
     finally:
         runner.overrides = []
     return window_offset_v(folder)
@@ -136,14 +136,19 @@ def run_offset(runner, temp_c, held):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sutchoprfdet.offset_bench")
-    parser.add_argument("--held", action="store_true",
-                        help="rerun the calibrated window with the code held at -40 and 85 C "
-                             "and at 1.62 and 1.98 V")
+    parser.add_argument("--held-corner", metavar="NAME",
+                        help="at this corner, rerun the calibrated window with the code held "
+                             "at -40 and 85 C and at 1.62 and 1.98 V")
     arguments = parser.parse_args(argv)
 
     try:
-        runner = environment_runner(["SIGNOFF_TEMP"])
-        run_offset(runner, float(os.environ["SIGNOFF_TEMP"]), arguments.held)
+        runner = environment_runner(["SIGNOFF_TEMP", "SIGNOFF_CORNER"])
+        # The held windows calibrate at 27 C and 1.8 V, so a run of the corner
+        # at another temperature or supply prints none.
+        held = (arguments.held_corner == os.environ["SIGNOFF_CORNER"]
+                and float(os.environ["SIGNOFF_TEMP"]) == 27.0
+                and re.search(r"(?m)^\.param vdd=1\.8\s*$", runner.header) is not None)
+        run_offset(runner, float(os.environ["SIGNOFF_TEMP"]), held)
     except (BlockFailed, ValueError, OSError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1
