@@ -116,7 +116,7 @@ capacitors high) and fast (ff, 1.98 V, 70 C, low). Typical is tt. The column
 capacitance only, inside the schematic of the other blocks; S is the
 schematic; M is the Python model, whose parameters come from block
 simulations of the extracted core at the same corner. Figures marked
-"sign-off" come from `signoff run signoff/sutchoprfdet.toml` on 2026-12-24
+"sign-off" come from `signoff run signoff/sutchoprfdet.toml` on 2026-12-25
 (`make signoff`) on the design as handed in. Those marked "area" come from
 `python3 doc/area.py --core-um2 38798`.
 
@@ -160,75 +160,90 @@ simulations of the extracted core at the same corner. Figures marked
      - E
      - sign-off
    * - Closed-loop gain at 100 Hz (limit 29.5 to 30.5)
-     - 30.24
+     - 30.22
      - 30.27
      - 30.27
      - dB
      - S
      - sign-off
    * - Differential phase margin (limit at least 60)
-     - 85.5
-     - 86.0
-     - 86.3
+     - 85.4
+     - 85.9
+     - 86.2
      - deg
      - S
      - sign-off
    * - Common-mode phase margin (limit at least 45)
-     - 56.1
-     - 56.1
-     - 57.1
+     - 57.5
+     - 57.5
+     - 58.5
      - deg
      - S
      - sign-off
    * - Input noise of the unchopped amplifier at 50 kHz, .noise estimate
        (limit at most 60)
-     - 42.1
-     - 42.7
-     - 44.3
+     - 42.3
+     - 42.8
+     - 44.4
      - nV/rtHz
      - S
      - sign-off
    * - Residual offset, abs(mean) + 3 sigma of 30 samples (limit at most
        50, stretch 20)
-     - 12.0
-     - 12.0
-     - 14.0
+     - 11.1
+     - 11.1
+     - 13.9
      - uV
      - E
      - sign-off
    * - Residual offset at 49.9 % and 50.1 % clock duty, tt
-     - 14.2
+     - 13.6
      -
-     - 14.4
+     - 13.6
      - uV
      - E
      - sign-off
    * - Residual offset at ff, 70 C and 1.62 V
      -
      -
-     -
-     -
-     - 18.7
+     - 20.2
+     - uV
+     - E
+     - sign-off
+   * - Residual offset after the start-up calibration (limit at most 5,
+       aim 2)
+     - 2.35
+     - 2.67
+     - 2.82
+     - uV
+     - E
      - sign-off
    * - Channel responsivity at -30 dBm, OUTP - OUTN at 5 us (limit at
        least 23,880)
-     - 37,354
-     - 46,482
-     - 53,952
+     - 37,376
+     - 46,489
+     - 53,828
      - V/W
      - E
      - sign-off
    * - Square-law span within 1 dB, 3 sigma part (limit at least 22)
-     - 28.3
-     - 29.6
+     - 28.5
+     - 29.8
      - 30.3
      - dB
      - M
      - sign-off
+   * - Square-law span after the start-up calibration, 3 sigma part
+     - 33.5
+     - 34.3
+     - 35.1
+     - dB
+     - M
+     - sign-off
    * - Span floor, output equal to offset plus noise
-     - -50.3
-     - -50.3
-     - -49.1
+     - -50.6
+     - -50.6
+     - -49.3
      - dBm
      - M
      - sign-off
@@ -249,28 +264,28 @@ simulations of the extracted core at the same corner. Figures marked
    * - Input noise in the video bandwidth, rms
      - 2.48
      - 2.69
-     - 2.98
+     - 2.99
      - uV
      - M
      - sign-off
    * - Chopper ripple at OUTP - OUTN, amplitude, 3 sigma part
      - 99.0
-     - 100.5
-     - 101.8
+     - 100.7
+     - 102.1
      - mV
      - M
      - sign-off
    * - Chopper ripple at VOP - VON, amplitude, 3 sigma part
-     - 2.65
-     - 3.18
-     - 3.90
+     - 2.66
+     - 3.19
+     - 3.91
      - mV
      - M
      - sign-off
    * - Clip level at OUTP - OUTN, 3 sigma part, ripple included
-     - 558
-     - 793
-     - 899
+     - 594
+     - 819
+     - 864
      - mV
      - M
      - sign-off
@@ -305,8 +320,8 @@ simulations of the extracted core at the same corner. Figures marked
    * - Supply power, chopper running, no RF (limit at most 180)
      -
      -
-     - 111.0
-     -
+     - 111.6
+     - uW
      - E
      - sign-off
    * - Core area, drawn
@@ -319,8 +334,8 @@ simulations of the extracted core at the same corner. Figures marked
    * - Channel area without the coil and pads, estimate
      -
      -
-     - 190,900
-     -
+     - 224,000
+     - um^2
      - S
      - area
 
@@ -339,7 +354,9 @@ density, and the detector's as the thermal noise of the differential
 source resistance at VREF - VDET (166, 183 and 145 kOhm at tt, slow and
 fast), which the video shunt lowers. The residual offset in the model is
 that of its own 30 seeds (7001 to 7030), which the offset rows do not use,
-at 12.0, 13.6 and 14.1 uV at tt, slow and fast.
+at 11.1, 12.9 and 14.0 uV at tt, slow and fast. After the model's own trim
+search (calibration notes, section 6) they read 2.25, 2.38 and 2.63 uV, and
+the span floor falls by about 5 dB.
 
 The sensitivity is lower than the detector's own by the video shunt's
 division, 0.63, 0.56 and 0.73 at tt, slow and fast (model), which the
@@ -405,15 +422,20 @@ at each corner from the runs named in section 5.
 ====== ========== =========== ============ ============ ============
 Corner Floor      Top (diode) Top (clip)   Top set by   Span
 ====== ========== =========== ============ ============ ============
-tt     -50.3 dBm  -20.7 dBm   -16.4 dBm    diode        29.6 dB
-slow   -49.1 dBm  -20.8 dBm   -17.9 dBm    diode        28.3 dB
-fast   -50.3 dBm  -20.0 dBm   -16.8 dBm    diode        30.3 dB
+tt     -50.6 dBm  -20.7 dBm   -16.1 dBm    diode        29.8 dB
+slow   -49.3 dBm  -20.8 dBm   -17.4 dBm    diode        28.5 dB
+fast   -50.3 dBm  -20.0 dBm   -17.1 dBm    diode        30.3 dB
 ====== ========== =========== ============ ============ ============
+
+After the start-up calibration the model's residual offset falls to 2.25,
+2.38 and 2.63 uV, the floor to -55.0, -54.3 and -55.1 dBm and the span
+grows to 34.3, 33.5 and 35.1 dB (tt, slow, fast). The noise then sets most
+of the floor.
 
 The figure below shows the detected voltage VREF - VDET of the model at each
 corner with the tt square law and its 1 dB band, and the extracted
 transistors at tt from transients at five powers (make span, 10 us at
-10 ps). The model's detected voltage lies 0.06 dB above the transistors' at
+10 ps, run before the trim was added and not repeated). The model's detected voltage lies 0.06 dB above the transistors' at
 -45 and -35 dBm, and 0.24, 0.49 and 0.61 dB under them at -25, -20 and
 -15 dBm, so the model compresses earlier and its span top is on the safe
 side (channel model notes, section 2.7).
@@ -436,7 +458,11 @@ on the schematic at -40, 0, 27, 70 and 85 C at each corner's process and
 supply, and the drift bench once a corner, which covers the five
 temperatures itself. The table gives the least and greatest value of each
 figure over those runs, with the source letters of section 5. The shunt
-attenuation is the drift bench's.
+attenuation is the drift bench's. These runs were made before the trim and
+the calibration sensor were added and were not repeated. The project's rows
+at -40 and 85 C were rerun with the trim in the sign-off run of section 5
+and are met there (noise at slow and 85 C 51.3 nV/rtHz, span 26.9 dB at
+slow and -40 C, CM phase margin at least 55.4 deg).
 
 ================================= ============ ============ ======
 Figure                            Least        Greatest     Source
@@ -521,10 +547,11 @@ rises. Before the first CAL, and after RESET_N, the code is zero and the
 channel is the untrimmed channel of section 5. The radio must keep its PA
 off from CAL to CAL_DONE.
 
-The table gives the calibration's figures. The offsets are abs(mean) +
-3 sigma of 30 mismatch samples, each calibrated by the offset bench's trim
-search with a seeded error of each decision's noise (section 5 of the
-calibration notes), on the extracted core.
+The table gives the calibration's figures from the sign-off run of
+section 5. The offsets are abs(mean) + 3 sigma of 30 mismatch samples, each
+calibrated by the offset bench's trim search with a seeded error of each
+decision's noise (calibration notes, section 4), on the extracted core. The
+calibration time is the logic testbench's count of periods (RTL).
 
 =========================================  ==========  ==========  =======  ======
 Parameter                                  tt          slow        fast     Unit
@@ -535,6 +562,7 @@ Calibrated offset at ff, 1.62 V, 70 C      \-          \-          3.08     uV
 Untrimmed offset of the same samples       11.1        13.3        13.9     uV
 Trim step, largest sample (limit 1)        0.344       0.331       0.483    uV
 Trim full scale, smallest sample (min 48)  78.0        75.5        106.8    uV
+Trim step at ff, 1.62 V, 70 C, largest     \-          \-          0.624    uV
 =========================================  ==========  ==========  =======  ======
 
 With the code found at 27 C and 1.8 V held, the tt samples read as listed
@@ -549,25 +577,29 @@ Held at                  Residual offset (uV)
 27 C, 1.98 V             3.06
 =======================  ==========================
 
-The detector's output during CAL is read as offset. RF at the detector must
-therefore stay below about -66 dBm during CAL, where the detected voltage is
-one trim step (0.32 uV at 1,548 V/W, tt). A larger input drives the search
-to an end code, and then the code returns to zero and CAL_FAIL rises with
-CAL_DONE. CAL_DONE rises after 488 periods whatever the sensor decides, a
+The detector's output during CAL is nulled as if it were offset, and the
+error stays in the held code. RF at the detector must therefore stay below
+about -66 dBm during CAL, where the detected voltage is one trim step
+(0.32 uV at 1,548 V/W, tt). An input beyond the trim's range (about 80 uV,
+near -43 dBm at tt) drives the search to an end code, and then the code
+returns to zero and CAL_FAIL rises with CAL_DONE. CAL_DONE rises after 488 periods whatever the sensor decides, a
 new CAL restarts the search, and a stopped clock holds the search with
 CAL_DONE low until the clock returns. The sensor and the logic draw no bias
 current after CAL_DONE.
 
 The calibration's figure is set by the channel's noise. Each sensor decision
 carries e_n / sqrt(2 T) of the input noise, and the search averages 64 walk
-decisions. The calibrated offset's aim of 2 uV is not met, and with the
-present noise a 10 ms calibration cannot meet it (calibration notes,
+decisions. The calibrated offset's aim of 2 uV is not met. One-bit
+decisions over 10 ms leave a sigma of at least about 0.65 uV at 73 nV/rtHz,
+so 2 uV is at the noise limit of this calibration time (calibration notes,
 section 3).
 
-The sensor's own error is not yet within its limit of 1 uV (sensor
-notes), and the whole calibration with the logic's gate netlist has not
-been run. The figures above are those of the
-trim search, which emulates an ideal sensor with the channel's noise.
+The figures above are those of the trim search, which emulates an ideal
+sensor with the channel's noise. The sensor's own error reads 0.91 uV at
+the channel input (abs(mean) + 3 sigma of 30 samples at tt, limit 1 uV,
+sensor_error row, schematic), which adds to them. The whole calibration,
+with the logic's gate netlist driving the transistor channel, the sensor
+and the trim, has not been run yet.
 
 10. Area and power
 ==================
@@ -576,21 +608,27 @@ The drawn core measures 203.1 by 191.1 um (38,798 um^2, the LVS figure).
 The other blocks are not drawn. doc/area.py estimates them from their device
 footprints, with the MIM arrays at 1.2 times their area and the other devices
 at the drawn core's ratio of routed area to device footprint (4.1). The
-channel then comes to about 0.19 mm^2 without the coil and pads, of which
+channel with its trim and calibration sensor then comes to about 0.22 mm^2
+without the coil and pads, of which the trim takes 0.015 mm^2 and the
+sensor 0.018 mm^2, and of the rest
 the video filter's 50 pF takes 0.055 mm^2 and the bias block, with the
 video shunt's loop, its replica and its 1200 um resistor, 0.038 mm^2. The coil (9.35 nH, Q 15) is
 simulated as an inductor with series resistance and is not part of the
 estimate.
 
-The channel draws 111.0 uW from 1.8 V at tt with the chopper running and no
-RF, from the power bench's transient over whole chopper periods on the
-extracted core (sign-off).
+The channel draws 111.6 uW from 1.8 V at tt with the chopper running, no
+RF and the calibration idle, from the power bench's transient over whole
+chopper periods of the channel with its sensor, on the extracted core
+(sign-off). The trim's currents and the idle sensor take 0.6 uW of it. While
+it calibrates, the sensor draws a further 11 uA (20 uW, sensor notes). The
+logic's area and power are not known before its run through the digital
+flow.
 
 11. Curves
 ==========
 
 The curves below were made by `python3 doc/curves.py --run`, except the
-offset histogram, which reads the sign-off run's samples, and the layout,
+two offset histograms, which read the sign-off run's samples, and the layout,
 which layout/render.py draws from the core's GDS.
 
 S11 of the extracted core with its match, at each corner:
@@ -605,6 +643,11 @@ video filter (schematic):
 Residual offset of the 30 mismatch samples at each corner (extracted core):
 
 .. image:: offset_histogram.png
+
+Residual offset of the same samples after the start-up calibration, from
+the offset bench's trim search (extracted core):
+
+.. image:: calibrated_offset.png
 
 Layout of the core:
 

@@ -124,9 +124,10 @@ The last line sees the channel through a first-order filter of the video
 filter's time constant, with the noise integrated over each window, as the
 sensor sees VOP - VON. The filter's lag does not hurt, because the walk's
 mean settles where the filtered error averages to zero. The aim of 2 uV is
-not reached. With sign decisions the best that 10 ms can give at 73
-nV/rtHz is a sigma near 0.74 uV, so abs(mean) + 3 sigma near 2.2 uV, and the
-noise sets that limit, not the trim.
+not reached. A one-bit decision keeps 2/pi of the information of the
+mean it decides on, so 10 ms at 73 nV/rtHz leave a sigma of at least
+e_n / sqrt(2 T 2/pi), about 0.65 uV, and abs(mean) + 3 sigma near 2 uV at
+best. The noise sets that limit, not the trim.
 
 4. Trim search in the offset bench
 ==================================
@@ -142,7 +143,9 @@ mismatch sample.
    currents into VDET and VREF for the detector's source resistance.
 2. benches/decision_noise.sp: .noise of the amplifier at 50 kHz from
    zero-impedance detector outputs, as the model's noise block.
-3. After the search, benches/offset.sp again with the code found.
+3. After the search, benches/offset_calibrated.sp at the code found: the
+   same channel from its operating point, read over the one period from 30
+   to 50 us, as the model's offset deck is (model notes, section 2.9).
 
 The decision noise is e_n = sqrt(amplifier^2 + 4 k T R_source). The search
 of calibration.py then runs on the linear channel offset + trim(code), with
@@ -153,20 +156,26 @@ at the code found, so the trim's nonlinearity and its interaction with the
 amplifier are in the figure. The bench prints the expected residual of the
 linear channel beside it, and the two agree within 0.3 uV on every sample.
 
-The held bench (offset_held) then reruns the window with the code held at
--40 and 85 C and at 1.62 and 1.98 V, each a new header with the same seed.
-The rows at ff, 1.62 V and 85 C and at ss and -40 C read the untrimmed
-window alone (bench offset_untrimmed), which saves about 300 s of CI. Their
+At tt, and only at 27 C and 1.8 V, the bench then reruns the calibrated
+window with the code held at -40 and 85 C and at 1.62 and 1.98 V, each from
+a new header with the same seed. The rows at ff, 1.62 V and 85 C and at ss
+and -40 C read the untrimmed window alone (bench offset_untrimmed). Their
 calibrated figures in section 5 come from the offset bench run at those
-conditions by ``signoff sim`` with ``--corner slow,fast``.
+conditions by ``signoff sim`` with ``--corner slow,fast``, in the bench's
+first form, whose calibrated window was two periods long.
+
+An offset sample costs about 11 s of CPU at tt with the held windows and
+about 8 s elsewhere, against about 4 s for the untrimmed window alone.
 
 5. Results
 ==========
 
 The figures below come from ``signoff sim signoff/sutchoprfdet.toml offset
---corner tt`` and ``--corner slow,fast`` and ``offset_held --corner tt``,
-each with ``--samples 30`` (seeds 1 to 30), on the extracted core with the
-trim, amplifier and sensor as schematics. Offsets are abs(mean) + 3 sigma
+--corner tt`` and ``--corner slow,fast``, each with ``--samples 30`` (seeds 1
+to 30), on the extracted core with the trim and the amplifier as schematics.
+The runs at tt were repeated on the final bench (one-period calibrated
+window, held windows inside the offset bench) and read the same to the
+digits given. Offsets are abs(mean) + 3 sigma
 in uV, and the step and full scale are the least and greatest sample.
 
 ===================  =========  ==========  ==========  ==========

@@ -93,7 +93,7 @@ S11 of the extracted core and its match at -20.5, -15.6 and -17.0 dB (tt,
 slow, fast) and its planted layout fault caught: SIGNOFF PASS in the
 `make signoff` run below.
 
-The figures below are from one `make signoff` run on 2026-12-24 on the
+The figures below are from one `make signoff` run on 2026-12-25 on the
 design as handed in (`signoff run` on both configurations), except where a
 row names a later `signoff sim` run. The datasheet (doc/datasheet.rst) gives
 every figure with its least, typical and greatest value, the output's ripple
@@ -112,18 +112,18 @@ the core is among them in the benches that instantiate the core.
 | Sensitivity at -40 dBm (V/W) | >= 800 | 1,548 | 1,288 | 1,772 | sensitivity | extracted core |
 | Video resistance at 0 C (kOhm) | <= 1000 | 124 | 140 | 107 | detector | schematic |
 | Worst S11, 2.400 to 2.4835 GHz (dB) | <= -10 | -20.5 | -15.6 | -17.0 | s11 | extracted core |
-| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.27 | 30.27 | 30.24 | loop | schematic |
-| Differential phase margin (deg) | >= 60 | 86.0 | 86.3 | 85.5 | loop | schematic |
-| Common-mode phase margin (deg) | >= 45 | 56.1 | 56.3 | 57.1 | loop | schematic |
-| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 42.7 | 44.3 | 42.1 | noise | schematic |
+| Closed-loop gain at 100 Hz (dB) | 29.5 to 30.5 | 30.27 | 30.27 | 30.22 | loop | schematic |
+| Differential phase margin (deg) | >= 60 | 85.9 | 86.2 | 85.4 | loop | schematic |
+| Common-mode phase margin (deg) | >= 45 | 57.5 | 57.7 | 58.5 | loop | schematic |
+| Noise at 50 kHz, unchopped, .noise estimate (nV/rtHz) | <= 60 | 42.8 | 44.4 | 42.3 | noise | schematic |
 | Smallest bias current after a supply ramp (uA) | >= 0.25 | 1.00 | 0.81 | 1.32 | startup | schematic |
-| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 12.0 | 13.9 | 14.0 | offset | extracted core |
-| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 14.2, 14.4 | | | offset_duty_low, offset_duty_high | extracted core |
-| Residual offset at 1.62 V (uV) | <= 50 | | | 18.7 | offset (row offset_low_supply) | extracted core |
-| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 46,482 | 37,354 | 53,952 | channel | extracted core |
+| Residual offset, 30 samples, abs(mean) + 3 sigma (uV) | <= 50 (stretch 20) | 11.1 | 13.3 | 13.9 | offset | extracted core |
+| Residual offset at 49.9 % and 50.1 % clock duty (uV) | <= 50 | 13.6, 13.6 | | | offset_duty_low, offset_duty_high | extracted core |
+| Residual offset at 1.62 V (uV) | <= 50 | | | 20.2 | offset (row offset_low_supply) | extracted core |
+| Channel responsivity at -30 dBm, at 5 us (V/W) | >= 23,880 | 46,489 | 37,376 | 53,828 | channel | extracted core |
 | Non-overlap of P1 and P2 (ns) | >= 2 | 10.2 | 13.8 | 7.8 | nonoverlap | schematic |
-| Power (uW) | <= 180 at tt | 111.0 | | | power | extracted core |
-| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 29.6 | 28.3 | 30.3 | model | model |
+| Power, calibration idle (uW) | <= 180 at tt | 111.6 | | | power | extracted core |
+| Square-law span within 1 dB, 3 sigma part (dB) | >= 22 | 29.8 | 28.5 | 30.3 | model | model |
 | Model over transistors at -35 dBm (dB) | -0.5 to 0.5 | 0.03 | -0.06 | 0.15 | model | model and extracted core |
 
 The stretch goal of 20 uV offset is met at every corner. The video shunt's
@@ -131,7 +131,8 @@ division (0.63 at 27 C, section 1) lowers the sensitivity and the channel
 figure by about 18 % against the first compensated core, whose shunt
 divided by 0.77. The amplifier's tails now carry 15 uA, which lowered the
 noise and the offset and raised the power from 93.5 to 111.0 uW
-(doc/notes/amplifier.rst, entry 17).
+(doc/notes/amplifier.rst, entry 17), and the trim and the idle sensor add
+0.6 uW.
 
 The rows of the project's own configuration below cover the compensation
 and the range from -40 to 85 C, each at every corner's process and supply
@@ -148,24 +149,42 @@ unless named. The locked rows above keep 0 to 70 C.
 | Worst S11 at -40 and 85 C (dB) | <= -10 | -14.3 | slow 85 C, fast -40 C | s11 | extracted core |
 | Closed-loop gain at -40 and 85 C (dB) | 29.5 to 30.5 | 30.21 to 30.30 | fast | loop | schematic |
 | Phase margin at -40 and 85 C (deg) | >= 60 | 85.4 | fast -40 C | loop | schematic |
-| Common-mode phase margin at -40 and 85 C (deg) | >= 45 | 53.5 | fast -40 C | loop | schematic |
-| Noise at -40 and 85 C (nV/rtHz) | <= 60 | 51.2 | slow 85 C | noise | schematic |
+| Common-mode phase margin at -40 and 85 C (deg) | >= 45 | 55.4 | fast -40 C | loop | schematic |
+| Noise at -40 and 85 C (nV/rtHz) | <= 60 | 51.3 | slow 85 C | noise | schematic |
 | Bias current after a supply ramp at -40 and 85 C (uA) | >= 0.25 | 0.71 | slow -40 C | startup | schematic |
 | Video shunt gate after a supply ramp, 0 to 70 C and at -40 and 85 C (mV) | >= 150 | 263 | fast 85 C | startup | schematic |
-| Span at -40 and 85 C, 3 sigma part (dB) | >= 22 | 26.7 | slow -40 C (slow 85 C 26.8) | model_wide | model |
-| Residual offset at ff, 1.62 V, 85 C and ss, 1.62 V, -40 C (uV) | <= 50 | 22.7, 15.2 | | offset | extracted core |
+| Span at -40 and 85 C, 3 sigma part (dB) | >= 22 | 26.9 | slow -40 C (slow 85 C 27.3) | model_wide | model |
+| Residual offset at ff, 1.62 V, 85 C and ss, 1.62 V, -40 C (uV) | <= 50 | 27.9, 14.6 | | offset_untrimmed | extracted core |
 
-The span at tt and fast at -40 C is from `signoff sim
-signoff/sutchoprfdet.toml model_wide --corner tt,fast --at temp=-40`
-(27.3 dB at both), because in the `make signoff` run the clip sweep ended
-short there and those two runs failed. The sweep now reaches 2 uA
-(doc/notes/model.rst, section 2.10). The drift over mismatch at slow and fast is from `signoff sim
-signoff/sutchoprfdet.toml drift_mismatch --corner slow,fast --samples 30`,
-because the `make signoff` run above sampled the row at tt alone. The row
-now names its three corners. The drift's aim of 0.25 dB and the mismatch
+The drift's aim of 0.25 dB and the mismatch
 aim of 0.3 dB are not met. The corners' and the two powers' spread at
 -40 C sets the nominal figure, and the detector's own RV mismatch sets most
 of what the samples add (doc/notes/front_end.rst, section 4.13).
+
+The rows of the start-up calibration below are the project's own. The
+calibrated offsets come from the offset bench's trim search on each sample
+(doc/notes/calibration.rst, section 4), which emulates an ideal sensor with
+a seeded decision error of the channel's own noise, and the held offsets
+from the same samples calibrated at 27 C and 1.8 V with the code held.
+
+| Figure | Limit | tt | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Calibrated residual offset, abs(mean) + 3 sigma (uV) | <= 5 (aim 2) | 2.67 | 2.35 | 2.82 | offset | extracted core |
+| Calibrated residual offset at 1.62 V (uV) | <= 5 | | | 3.08 | offset | extracted core |
+| Held at -40 C, 85 C, 1.62 V, 1.98 V (uV) | <= 10 | 2.73, 3.53, 4.67, 3.06 | | | offset | extracted core |
+| Largest trim step of 30 samples (uV) | <= 1 | 0.344 | 0.331 | 0.483 (0.624 at 1.62 V) | offset | extracted core |
+| Smallest trim full scale of 30 samples (uV) | >= 48 | 78.0 | 75.5 | 106.8 | offset | extracted core |
+| Searches ended at an end code | 0 | 0 | 0 | 0 | offset | extracted core |
+| Sensor's own error, abs(mean) + 3 sigma (uV) | <= 1 | 0.91 | | | sensor_error | schematic |
+| Calibration time, CAL to CAL_DONE (ms) | <= 10 | 9.76 | | | logic | RTL |
+| Failed cases of the logic's testbench, latches | 0, 0 | 0, 0 | | | logic | RTL |
+| Span after calibration, 3 sigma part (dB) | | 34.3 | 33.5 | 35.1 | model | model |
+
+The aim of 2 uV is not met, because the channel's noise sets the
+calibrated figure (doc/notes/calibration.rst, section 3). The whole
+calibration, with the logic's gate netlist driving the transistor channel,
+sensor and trim, and the logic's run through the OpenROAD flow are not
+built yet and stand in signoff/pending.
 
 The RF benches set reltol = 1e-6 and vntol = 1e-10 in their own decks. In
 CI the sensitivity bench and the model's transient run 6 us at a 20 ps step
@@ -239,7 +258,8 @@ the input-power error in doc/temperature_error.csv and .png, and the drift
 in doc/temperature_drift.csv and .png. Both targets record failed runs in
 their CSV and end in an error. `make rf_long` runs the sensitivity, channel
 and model benches in their long forms (10 us at 10 ps) at every corner into
-build/rf_long. The model's figures at one corner are printed by
+build/rf_long. `make search_study` prints the offset search's calibrated error from a Monte
+Carlo of the reference search (doc/search_study.py). The model's figures at one corner are printed by
 `signoff sim signoff/sutchoprfdet.toml model --corner tt`, and the drift
 with a copper coil by `signoff sim signoff/sutchoprfdet.toml
 drift_copper_coil --corner tt`.
