@@ -192,58 +192,44 @@ def plot_loop(folder, path):
     save(figure, path)
 
 
-def plot_offset(folder, path):
+def plot_histogram(folder, path, figure_name, bins, limits, span_uv, xlabel, title, tag):
+    # limits: (value, label, colour, style) of the vertical lines at +/- value
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 4), layout="constrained")
-    samples = {corner: offsets_uv(folder, corner) for corner in CORNERS}
-    bins = np.arange(-55, 56, 5)
-    labels = []
-    for corner in CORNERS:
-        worst_uv = measure.worst_offset(samples[corner])[0]
-        labels.append(f"{corner} ({samples[corner].size}), |mean| + 3 sigma {worst_uv:.1f} uV")
-        print(f"offset {corner}: {samples[corner].size} samples, "
-              f"|mean| + 3 sigma {worst_uv:.2f} uV")
-    axes.hist([samples[corner] for corner in CORNERS], bins=bins, label=labels,
-              color=[COLORS[corner] for corner in CORNERS])
-    for sign in (-1, 1):
-        axes.axvline(sign * OFFSET_LIMIT_UV, color="tab:red", linestyle="--",
-                     label=f"limit +/-{OFFSET_LIMIT_UV} uV" if sign > 0 else None)
-        axes.axvline(sign * OFFSET_STRETCH_UV, color="tab:purple", linestyle=":",
-                     label=f"stretch +/-{OFFSET_STRETCH_UV} uV" if sign > 0 else None)
-    axes.set_xlim(-60, 60)
-    axes.set_xlabel("Residual input offset (uV)")
-    axes.set_ylabel("Samples")
-    axes.set_title(f"Residual offset, extracted core, signoff run in {run_name(folder)}",
-                   fontsize=9)
-    axes.grid(alpha=0.3, axis="y")
-    axes.legend(fontsize=8, loc="upper left")
-    save(figure, path)
-
-
-def plot_calibrated(folder, path):
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 4), layout="constrained")
-    samples = {corner: offsets_uv(folder, corner, "offset_calibrated_uv") for corner in CORNERS}
-    bins = np.arange(-6, 6.25, 0.5)
+    samples = {corner: offsets_uv(folder, corner, figure_name) for corner in CORNERS}
     labels = []
     for corner in CORNERS:
         worst_uv = measure.worst_offset(samples[corner])[0]
         labels.append(f"{corner} ({samples[corner].size}), |mean| + 3 sigma {worst_uv:.2f} uV")
-        print(f"calibrated {corner}: {samples[corner].size} samples, "
+        print(f"{tag} {corner}: {samples[corner].size} samples, "
               f"|mean| + 3 sigma {worst_uv:.2f} uV")
     axes.hist([samples[corner] for corner in CORNERS], bins=bins, label=labels,
               color=[COLORS[corner] for corner in CORNERS])
-    for sign in (-1, 1):
-        axes.axvline(sign * CALIBRATED_LIMIT_UV, color="tab:red", linestyle="--",
-                     label=f"limit +/-{CALIBRATED_LIMIT_UV} uV" if sign > 0 else None)
-    axes.set_xlim(-7, 7)
-    axes.set_xlabel("Residual input offset after calibration (uV)")
+    for value, label, colour, style in limits:
+        for sign in (-1, 1):
+            axes.axvline(sign * value, color=colour, linestyle=style,
+                         label=f"{label} +/-{value} uV" if sign > 0 else None)
+    axes.set_xlim(-span_uv, span_uv)
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("Samples")
-    axes.set_title(f"Calibrated offset, extracted core, signoff run in {run_name(folder)}",
-                   fontsize=9)
+    axes.set_title(f"{title}, extracted core, signoff run in {run_name(folder)}", fontsize=9)
     axes.grid(alpha=0.3, axis="y")
     axes.legend(fontsize=8, loc="upper left")
     save(figure, path)
+
+
+def plot_offset(folder, path):
+    limits = [(OFFSET_LIMIT_UV, "limit", "tab:red", "--"),
+              (OFFSET_STRETCH_UV, "stretch", "tab:purple", ":")]
+    plot_histogram(folder, path, "offset_uv", np.arange(-55, 56, 5), limits, 60,
+                   "Residual input offset (uV)", "Residual offset", "offset")
+
+
+def plot_calibrated(folder, path):
+    limits = [(CALIBRATED_LIMIT_UV, "limit", "tab:red", "--")]
+    plot_histogram(folder, path, "offset_calibrated_uv", np.arange(-6, 6.25, 0.5), limits, 7,
+                   "Residual input offset after calibration (uV)", "Calibrated offset",
+                   "calibrated")
 
 
 def plot_chopper_edges(folder, path):
