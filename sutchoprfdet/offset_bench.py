@@ -92,7 +92,7 @@ def calibrated_window(runner, name, code, header):
     runner.header = header
     runner.overrides = [f".param trim_code={code}"]
     try:
-        folder = runner.run(name, DECKS / "offset_calibrated.sp")
+        folder = runner.run(name, DECKS / "offset_period.sp")
     finally:
         runner.overrides = []
     return window_offset_v(folder)

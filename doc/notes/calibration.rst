@@ -143,7 +143,7 @@ mismatch sample.
    currents into VDET and VREF for the detector's source resistance.
 2. benches/decision_noise.sp: .noise of the amplifier at 50 kHz from
    zero-impedance detector outputs, as the model's noise block.
-3. After the search, benches/offset_calibrated.sp at the code found: the
+3. After the search, benches/offset_period.sp at the code found: the
    same channel from its operating point, read over the one period from 30
    to 50 us, as the model's offset deck is (model notes, section 2.9).
 
@@ -165,7 +165,11 @@ conditions by ``signoff sim`` with ``--corner slow,fast``, in the bench's
 first form, whose calibrated window was two periods long.
 
 An offset sample costs about 11 s of CPU at tt with the held windows and
-about 8 s elsewhere, against about 4 s for the untrimmed window alone.
+about 8 s elsewhere, against about 4 s for the untrimmed window alone. To
+hold CI under its budget, the duty-cycle rows and offset_untrimmed read the
+one period from 30 us (benches/offset_period.inc), as the model's offset
+deck and the calibrated window do. On three duty-cycle samples at tt the
+mean moved by at most 0.0015 uV against the 30 to 70 us window.
 
 5. Results
 ==========

@@ -1,12 +1,12 @@
-residual offset of the chopped channel
+residual offset of the chopped channel at the run's trim code
 * ============================================================================
-* offset.sp   whole channel, no RF, mean of OUTP - OUTN over whole periods
+* offset_period.sp   whole channel, no RF, one period from 30 us
 * ============================================================================
 
 .param duty=50
 .include benches/channel_cells.inc
 .include benches/clocked_channel.inc
 
-.include benches/offset_readout.inc
+.include benches/offset_period.inc
 
 .end
