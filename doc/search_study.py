@@ -21,12 +21,9 @@ def linear_study(density_v_rthz, lsb_v, count, seed):
     offsets_v = rng.normal(0.0, 8e-6, count)
     positive = [-lsb_v * (1 << bit) for bit in range(8)]
     negative = [lsb_v * (1 << bit) for bit in range(8)]
-    residuals = []
-    for number, offset_v in enumerate(offsets_v):
-        result = calibration.seeded_search(offset_v, positive, negative, density_v_rthz,
-                                           seed * 100000 + number)
-        residuals.append(offset_v + calibration.trim_value_v(result.code, positive, negative))
-    return np.asarray(residuals)
+    return np.asarray([calibration.calibrated_residual(offset_v, positive, negative,
+                                                       density_v_rthz, seed * 100000 + number)[1]
+                       for number, offset_v in enumerate(offsets_v)])
 
 
 def filtered_study(density_v_rthz, lsb_v, count, seed, tau_s, step_s=0.5e-6):

@@ -99,6 +99,16 @@ def trim_value_v(code, positive_weights_v, negative_weights_v):
     return sum(w for bit, w in enumerate(weights) if magnitude >> bit & 1)
 
 
+def trim_lsb_v(positive_weights_v, negative_weights_v):
+    # mean step over both full scales
+    return (sum(negative_weights_v) - sum(positive_weights_v)) / (2 * CODE_END)
+
+
+def trim_range_v(positive_weights_v, negative_weights_v):
+    # the smaller full scale, either sign
+    return min(-sum(positive_weights_v), sum(negative_weights_v))
+
+
 def seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed):
     """Search on a linear channel, offset plus trim, each decision with a
     seeded Gaussian error of its own noise sigma."""
@@ -110,6 +120,14 @@ def seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rt
         return level + rng.normal(0.0, sigma) > 0
 
     return search(decide)
+
+
+def calibrated_residual(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed):
+    """The seeded search's result and the linear channel's residual at it."""
+    result = seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rthz,
+                           seed)
+    residual_v = offset_v + trim_value_v(result.code, positive_weights_v, negative_weights_v)
+    return result, residual_v
 
 
 # ----------------------------------------------------------------------------

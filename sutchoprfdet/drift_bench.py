@@ -24,7 +24,7 @@ MISMATCH_SWEEP = (0.15, 2e-3)
 
 
 def temperature_header(header, temp_c):
-    text, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", header)
+    text, count = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp_c:g}", header)
     if count != 1:
         raise BlockFailed(f"expected one .temp line in the header, found {count}")
     return text

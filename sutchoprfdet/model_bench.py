@@ -209,12 +209,9 @@ def trim_block(runner, gain):
 
 def calibrated_offsets(offsets_v, seeds, positive_v, negative_v, density_v_rthz):
     # each sample's search with its own seeded decision errors
-    residuals = []
-    for offset_v, seed in zip(offsets_v, seeds):
-        result = calibration.seeded_search(offset_v, positive_v, negative_v, density_v_rthz,
-                                           calibration.DECISION_NOISE_SEED_BASE + seed)
-        residuals.append(offset_v + calibration.trim_value_v(result.code, positive_v, negative_v))
-    return residuals
+    return [calibration.calibrated_residual(offset_v, positive_v, negative_v, density_v_rthz,
+                                            calibration.DECISION_NOISE_SEED_BASE + seed)[1]
+            for offset_v, seed in zip(offsets_v, seeds)]
 
 
 def noise_block(runner):
@@ -334,8 +331,7 @@ def run_model(runner, temp_c, with_transient):
                                      negative_v, density)
     calibrated = dataclasses.replace(channel, offset_v=model.residual_offset(residuals_v))
     span_calibrated = model.span(calibrated)
-    print_figure("trim_lsb_model_uv", 1e6 * (sum(negative_v) - sum(positive_v)) /
-                 (2 * calibration.CODE_END))
+    print_figure("trim_lsb_model_uv", 1e6 * calibration.trim_lsb_v(positive_v, negative_v))
     print_figure("offset_calibrated_model_uv", 1e6 * calibrated.offset_v)
     print_figure("floor_calibrated_dbm", span_calibrated.floor_dbm)
     print_figure("span_calibrated_db", span_calibrated.span_db)

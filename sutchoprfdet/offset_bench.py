@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from sutchoprfdet import calibration, measure, model
+from sutchoprfdet import calibration, drift_bench, measure, model
 from sutchoprfdet.model_bench import BlockFailed, environment_runner
 from sutchoprfdet.post import print_figure
 from sutchoprfdet.spice_output import read_figures, read_wrdata, require
@@ -50,16 +50,6 @@ def source_resistance_ohm(path):
 # Quantities
 # ----------------------------------------------------------------------------
 
-def trim_lsb_v(positive_v, negative_v):
-    # mean step over both full scales
-    return (sum(negative_v) - sum(positive_v)) / (2 * calibration.CODE_END)
-
-
-def trim_range_v(positive_v, negative_v):
-    # the smaller full scale, either sign
-    return min(-sum(positive_v), sum(negative_v))
-
-
 def decision_density(amplifier_v_rthz, r_source_ohm, temp_c):
     return math.hypot(amplifier_v_rthz, model.detector_density(temp_c, r_source_ohm))
 
@@ -74,9 +64,7 @@ def sample_seed(header):
 
 def header_at(header, temp_c=None, vdd=None):
     if temp_c is not None:
-        header, count = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp_c:g}", header)
-        if count != 1:
-            raise BlockFailed(f"expected one .temp line in the header, found {count}")
+        header = drift_bench.temperature_header(header, temp_c)
     if vdd is not None:
         header, count = re.subn(r"(?m)^\.param vdd=\S+[ \t]*$", f".param vdd={vdd:g}", header)
         if count != 1:
@@ -111,17 +99,17 @@ def run_offset(runner, temp_c, held):
     density = decision_density(amplifier, r_source, temp_c)
 
     seed = calibration.DECISION_NOISE_SEED_BASE + sample_seed(header)
-    result = calibration.seeded_search(offset_v, positive_v, negative_v, density, seed)
+    result, expected_v = calibration.calibrated_residual(offset_v, positive_v, negative_v, density,
+                                                         seed)
     calibrated_v = calibrated_window(runner, "calibrated", result.code, header)
 
     print_figure("offset_uv", 1e6 * offset_v)
     print_figure("offset_calibrated_uv", 1e6 * calibrated_v)
     print_figure("trim_code", result.code)
     print_figure("calibration_fail", int(result.fail))
-    print_figure("trim_lsb_uv", 1e6 * trim_lsb_v(positive_v, negative_v))
-    print_figure("trim_range_uv", 1e6 * trim_range_v(positive_v, negative_v))
-    print_figure("trim_expected_uv", 1e6 * (offset_v + calibration.trim_value_v(
-        result.code, positive_v, negative_v)))
+    print_figure("trim_lsb_uv", 1e6 * calibration.trim_lsb_v(positive_v, negative_v))
+    print_figure("trim_range_uv", 1e6 * calibration.trim_range_v(positive_v, negative_v))
+    print_figure("trim_expected_uv", 1e6 * expected_v)
     print_figure("source_kohm", r_source / 1e3)
     print_figure("decision_noise_nv_rthz", 1e9 * density)
     print_figure("final_decision_sigma_uv",

@@ -23,10 +23,10 @@ def test_weights_are_each_bit_and_sign_over_the_gain():
 def test_step_and_range_from_the_weights():
     positive, negative = calibration.trim_weights_v(CASES / "weights.txt", GAIN)
     # full scales of 255 codes: 2550 uV and 2805 uV at the output
-    assert offset_bench.trim_lsb_v(positive, negative) == pytest.approx(10.5e-6 / GAIN)
-    assert offset_bench.trim_range_v(positive, negative) == pytest.approx(2550e-6 / GAIN)
+    assert calibration.trim_lsb_v(positive, negative) == pytest.approx(10.5e-6 / GAIN)
+    assert calibration.trim_range_v(positive, negative) == pytest.approx(2550e-6 / GAIN)
     # the other sign the smaller: the range follows it
-    assert offset_bench.trim_range_v([-w for w in negative], [-w for w in positive]) \
+    assert calibration.trim_range_v([-w for w in negative], [-w for w in positive]) \
         == pytest.approx(2550e-6 / GAIN)
 
 
