@@ -109,23 +109,26 @@ def trim_range_v(positive_weights_v, negative_weights_v):
     return min(-sum(positive_weights_v), sum(negative_weights_v))
 
 
-def seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed):
+def seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed,
+                  threshold_v=0.0):
     """Search on a linear channel, offset plus trim, each decision with a
-    seeded Gaussian error of its own noise sigma."""
+    seeded Gaussian error of its own noise sigma, against the sensor's
+    threshold referred to the channel input."""
     rng = np.random.default_rng(seed)
 
     def decide(code, index, periods):
         sigma = decision_sigma_v(density_v_rthz, periods)
         level = offset_v + trim_value_v(code, positive_weights_v, negative_weights_v)
-        return level + rng.normal(0.0, sigma) > 0
+        return level + rng.normal(0.0, sigma) > threshold_v
 
     return search(decide)
 
 
-def calibrated_residual(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed):
+def calibrated_residual(offset_v, positive_weights_v, negative_weights_v, density_v_rthz, seed,
+                        threshold_v=0.0):
     """The seeded search's result and the linear channel's residual at it."""
     result = seeded_search(offset_v, positive_weights_v, negative_weights_v, density_v_rthz,
-                           seed)
+                           seed, threshold_v)
     residual_v = offset_v + trim_value_v(result.code, positive_weights_v, negative_weights_v)
     return result, residual_v
 

@@ -86,6 +86,13 @@ def calibrated_window(runner, name, code, header):
     return window_offset_v(folder)
 
 
+def amplifier_density(runner):
+    noise = runner.run("noise", DECKS / "decision_noise.sp")
+    (density,) = require(read_figures(noise / "noise.txt", known=["amplifier_v_rthz"]),
+                         ["amplifier_v_rthz"])
+    return density
+
+
 def run_offset(runner, temp_c, held):
     header = runner.header
     folder = runner.run("search", DECKS / "offset_search.sp")
@@ -93,10 +100,7 @@ def run_offset(runner, temp_c, held):
     positive_v, negative_v = calibration.trim_weights_v(folder / "weights.txt", GAIN)
     r_source = source_resistance_ohm(folder / "source.txt")
 
-    noise = runner.run("noise", DECKS / "decision_noise.sp")
-    (amplifier,) = require(read_figures(noise / "noise.txt", known=["amplifier_v_rthz"]),
-                           ["amplifier_v_rthz"])
-    density = decision_density(amplifier, r_source, temp_c)
+    density = decision_density(amplifier_density(runner), r_source, temp_c)
 
     seed = calibration.DECISION_NOISE_SEED_BASE + sample_seed(header)
     result, expected_v = calibration.calibrated_residual(offset_v, positive_v, negative_v, density,
