@@ -8,15 +8,10 @@ sensor decision at a DC input behind the video filter
 .include spice/cal_sensor.spice
 
 .param period = 20u
-.param start  = 1u
+.param start  = 5u
 .param lag    = 3n
 .param amp    = 0.1
 .param dc     = 0
-
-* Triangle peak of the filtered wave, tau 160 us. The sources start at this
-* value so that the filter begins close to its periodic steady state.
-.param tau    = 160u
-.param tri    = {amp*period/(4*tau)}
 
 * channel output common mode at slow, typical and fast
 .param cm = {vdd < 1.7 ? 0.342 : (vdd > 1.9 ? 0.472 : 0.432)}
@@ -32,13 +27,16 @@ xbias vbn vbp vcm vgb vsh vddb 0 bias
 * ----------------------------------------------------------------------------
 
 * The DC difference is there from the start, so the filter holds it in its
-* operating point and every window of the run sees it.
+* operating point. The wave starts half a half-period before its first edge,
+* with the filter's capacitor at the DC alone, where the periodic steady
+* state crosses its mean whatever the filter's time constant, so the window
+* sees no start transient.
 vcmp  cmp    0    {cm + dc/2}
 vcmn  cmn    0    {cm - dc/2}
-vprp  prp    cmp  pwl(0 {amp/2-tri/2} {start+20n} {amp/2-tri/2} {start+21n} 0)
-vprn  prn    cmn  pwl(0 {tri/2-amp/2} {start+20n} {tri/2-amp/2} {start+21n} 0)
-vsqp  sqp    prp  pulse({-amp/2} {amp/2} {start+20n} 100n 100n {period/2-100n} {period})
-vsqn  sqn    prn  pulse({amp/2} {-amp/2} {start+20n} 100n 100n {period/2-100n} {period})
+vinp  inp    cmp  pwl(0 {amp/2} 1n 0)
+vinn  inn    cmn  pwl(0 {-amp/2} 1n 0)
+vsqp  sqp    inp  pulse({-amp/2} {amp/2} {start+20n} 100n 100n {period/2-100n} {period})
+vsqn  sqn    inn  pulse({amp/2} {-amp/2} {start+20n} 100n 100n {period/2-100n} {period})
 
 * follower source resistance, 7.5 kOhm
 xrop  sqp    outp  0 sky130_fd_pr__res_high_po w=1 l=23
@@ -86,7 +84,7 @@ run
 
 * deck parameters again, the control language cannot see them
 let period = 20u
-let start  = 1u
+let start  = 5u
 let lag    = 3n
 let vsupply = v(vdd)[0]
 

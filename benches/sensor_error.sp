@@ -116,19 +116,19 @@ let ta = tw1 - 50n
 meas tran y_az find y at=$&ta
 meas tran d_az find d at=$&ta
 
-* first-stage coupling, over the first window
-let tk1 = tw1 + 5u
-let tk2 = tc1 - 5u
-meas tran yk1 find y at=$&tk1
-meas tran yk2 find y at=$&tk2
-meas tran dk1 find d at=$&tk1
-meas tran dk2 find d at=$&tk2
+* First-stage input just before each compare, while the plates sit on vbnc,
+* and once they hold the second window's integrator, for the coupling.
+let tp1 = start + 7*period - 50n
+let tp2 = start + 14*period - 50n
+let tq2 = start + 14*period + 2u
+meas tran d_p1 find d at=$&tp1
+meas tran d_p2 find d at=$&tp2
+meas tran d_q2 find d at=$&tq2
 
 * held integrator at each compare
 let th1 = tc1 + 5u
 let th2 = tc2 + 5u
 meas tran y0 find y at=$&th1
-meas tran d0 find d at=$&th1
 meas tran y1 find y at=$&th2
 
 * decisions at the end of each reset period
@@ -143,21 +143,25 @@ meas tran ymin min y from=$&tw1 to=$&tc2
 meas tran camin min v(xdut.ca) from=$&tw1 to=$&tc2
 meas tran camax max v(xdut.ca) from=$&tw1 to=$&tc2
 
-* supply, and the idle sensor's pull on the filter
+* supply while integrating and through the reset period after it, and the
+* idle sensor's pull on the filter
+let tr1 = tc1 + period
 meas tran iact avg i(vsup) from=$&tw1 to=$&tc1
+meas tran irst avg i(vsup) from=$&tc1 to=$&tr1
 let ti1 = tidl + 10u
 let ti2 = tidl + period
 meas tran iidl avg i(vsup) from=$&ti1 to=$&ti2
 meas tran kidl1 avg vk from=$&tidl to=$&ti1
 meas tran kidl2 avg vk from=$&ti1 to=$&ti2
 
-* A large coupling change would show a first-stage input span too small to
-* trust, so the deck stops instead of printing a figure.
+* The coupling comes from the second compare, whose held integrator is
+* large. A coupling out of range would give a trip point too far from the
+* first stage's own to trust, so the deck stops instead of printing a figure.
 let dm = m2 - m1
-let k = (dk2 - dk1)/(yk2 - yk1)
+let k = (d_q2 - d_p2)/y1
 let g = (y1 - y0)/dm
-if abs(yk2 - yk1) < 1m | abs(k) < 0.5 | abs(k) > 1.1
-  echo "error: first-stage coupling $&k over a span of $&yk1 to $&yk2"
+if abs(y1) < 1m | abs(k) < 0.5 | abs(k) > 1.1
+  echo "error: first-stage coupling $&k at a held integrator of $&y1"
   quit 1
 end
 if dm < 0.1*step | abs(m1) > 2m | abs(m2) > 2m
@@ -169,10 +173,11 @@ if abs(g) < 10 | abs(g) > 1000
   quit 1
 end
 
-* The first stage trips where its input returns to the auto-zero value. The
+* The first stage trips where its input returns to the auto-zero value,
+* which includes any drift of the stored offset up to the compare. The
 * threshold is referred through the measured window means, so the filter's
 * start transient and the partial step cancel.
-let y_th = y0 - (d0 - d_az)/k
+let y_th = (d_az - d_p1)/k
 let x_th = m1 + (y_th - y0)/g
 let error_uv = 1e6*x_th/gain
 
@@ -187,6 +192,7 @@ let swing_mv = 1e3*max(abs(ymax), abs(ymin))
 let cm_low_mv = 1e3*camin
 let cm_high_mv = 1e3*camax
 let active_ua = -1e6*iact
+let reset_ua = -1e6*irst
 let idle_current_na = -1e9*iidl
 let dec_zero = vdec0/vsupply
 let dec_step = vdec1/vsupply
@@ -223,6 +229,7 @@ echo "dec_step = $&dec_step"
 echo "dec_margin_uv = $&dec_margin_uv"
 echo "dec_agrees = $&dec_agrees"
 echo "active_ua = $&active_ua"
+echo "reset_ua = $&reset_ua"
 echo "idle_current_na = $&idle_current_na"
 .endc
 

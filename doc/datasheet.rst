@@ -78,7 +78,8 @@ the sensor on VOP and VON. The logic's side is open there: the trim code
 SRST, SINT, SSWAP) and its decision DEC are ports, which cal_logic
 (rtl/cal_logic.sv) drives and reads. The benches of sections 5 to 8 hold the
 code at zero, as after RESET_N, and run the channel without the idle
-sensor, which moves VOP - VON by under 0.35 uV. The power figure includes
+sensor, which moves VOP - VON by under 1 uV (0.03 uV at the input). The
+power figure includes
 the idle sensor. A top level that joins the logic's gate netlist to these
 is not built yet.
 
@@ -217,6 +218,22 @@ simulations of the extracted core at the same corner. Figures marked
      - 2.82
      - uV
      - E
+     - sign-off
+   * - Residual offset after the start-up calibration with each sample's
+       own sensor threshold, 10 samples (limit at most 5)
+     - 2.90
+     - 3.20
+     - 3.20
+     - uV
+     - E, S
+     - sign-off
+   * - Calibration sensor's threshold at the input, abs(mean) + 3 sigma of
+       10 samples (limit at most 1)
+     - 0.55
+     - 0.55
+     - 0.64
+     - uV
+     - S
      - sign-off
    * - Channel responsivity at -30 dBm, OUTP - OUTN at 5 us (limit at
        least 23,880)
@@ -548,10 +565,15 @@ channel is the untrimmed channel of section 5. The radio must keep its PA
 off from CAL to CAL_DONE.
 
 The table gives the calibration's figures from the sign-off run of
-section 5. The offsets are abs(mean) + 3 sigma of 30 mismatch samples, each
-calibrated by the offset bench's trim search with a seeded error of each
-decision's noise (calibration notes, section 4), on the extracted core. The
-calibration time is the logic testbench's count of periods (RTL).
+section 5. The offsets are abs(mean) + 3 sigma of mismatch samples on the
+extracted core. The first rows take 30 samples, each calibrated by the
+offset bench's trim search with a seeded error of each decision's noise
+(calibration notes, section 4), deciding against zero as an ideal sensor
+would. The rows marked "with sensor", and the threshold, take seeds 1 to 10, whose searches
+decide against each sample's own sensor threshold, found from the sensor's
+latched decision on its schematic (sensor_threshold bench, sensor notes,
+section 4). The calibration time is the logic testbench's count of periods
+(RTL).
 
 =========================================  ==========  ==========  =======  ======
 Parameter                                  tt          slow        fast     Unit
@@ -563,6 +585,9 @@ Untrimmed offset of the same samples       11.1        13.3        13.9     uV
 Trim step, largest sample (limit 1)        0.344       0.331       0.483    uV
 Trim full scale, smallest sample (min 48)  78.0        75.5        106.8    uV
 Trim step at ff, 1.62 V, 70 C, largest     \-          \-          0.624    uV
+Sensor threshold (limit 1)                 0.55        0.56        0.64     uV
+Calibrated residual with sensor (limit 5)  3.20        2.94        2.90     uV
+Untrimmed offset of those 10 samples       13.7        18.1        16.7     uV
 =========================================  ==========  ==========  =======  ======
 
 With the code found at 27 C and 1.8 V held, the tt samples read as listed
@@ -594,12 +619,12 @@ decisions over 10 ms leave a sigma of at least about 0.65 uV at 73 nV/rtHz,
 so 2 uV is at the noise limit of this calibration time (calibration notes,
 section 3).
 
-The figures above are those of the trim search, which emulates an ideal
-sensor with the channel's noise. The sensor's own error reads 0.91 uV at
-the channel input (abs(mean) + 3 sigma of 30 samples at tt, limit 1 uV,
-sensor_error row, schematic), which adds to them. The whole calibration,
-with the logic's gate netlist driving the transistor channel, the sensor
-and the trim, has not been run yet.
+The sensor's threshold lay within 0.34 uV of zero on every sample of the
+sensor_threshold bench, and the residual after a search against it reads
+2.90 to 3.20 uV on those samples. The sensor's first-stage estimate on 30
+samples at tt reads 0.72 uV (sensor_error row, schematic). The whole
+calibration, with the logic's gate netlist driving the transistor channel,
+the sensor and the trim, has not been run yet.
 
 10. Area and power
 ==================
@@ -610,7 +635,7 @@ footprints, with the MIM arrays at 1.2 times their area and the other devices
 at the drawn core's ratio of routed area to device footprint (4.1). The
 channel with its trim and calibration sensor then comes to about 0.22 mm^2
 without the coil and pads, of which the trim takes 0.015 mm^2 and the
-sensor 0.018 mm^2, and of the rest
+sensor 0.019 mm^2, and of the rest
 the video filter's 50 pF takes 0.055 mm^2 and the bias block, with the
 video shunt's loop, its replica and its 1200 um resistor, 0.038 mm^2. The coil (9.35 nH, Q 15) is
 simulated as an inductor with series resistance and is not part of the

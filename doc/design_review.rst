@@ -8,7 +8,8 @@ cases 14 to 20, and a review of the drawn core, the model and the
 datasheet added cases 21 to 25. A review of the plan for the compensated
 detector and the calibration added cases 26 to 29. A review of the
 compensated detector and of the channel from -40 to 85 C added cases 30 to
-33. Each row gives the failing case, its
+33, and a review of the calibration on mismatch samples added case 34. Each
+row gives the failing case, its
 severity, the fix (or the reason for none) and the row, bench or test that
 covers it.
 
@@ -373,4 +374,10 @@ covers it.
        20030, and the power 111.6 uW at tt (amplifier notes, entry 17).
      - noise_wide row; offset_hot_low_supply row; cascode_step bench at
        ff, 1.62 V and 85 C
-
+   * - 34
+     - At ff, 1.98 V and 70 C the sensor's decision lay up to 83 uV from
+       zero on mismatch samples.
+     - serious
+     - Comparator plates on vbnc through integration; static latch with a
+       keeper; larger pair.
+     - sensor_threshold and offset_calibrated_sensor rows

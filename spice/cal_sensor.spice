@@ -65,8 +65,8 @@ xsidp  outn  sicb  ia    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 a
 xmta   sa    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 1.2 uA a side
 xmtb   sb    vbpl  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrdeg  sa    sb    vss   sky130_fd_pr__res_high_po   w=0.35  l=108                                                 $ 100 kOhm, gm near 4.5 uS behind the video filter
-xm1a   fa    ia    sa    sa    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt and own well, inputs at 0.34 V
-xm1b   fb    ib    sb    sb    sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xm1a   fa    ia    sa    sa    sky130_fd_pr__pfet_01v8_lvt w=8     l=2    nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58    $ lvt and own well, inputs at 0.34 V; area for the swap residual
+xm1b   fb    ib    sb    sb    sky130_fd_pr__pfet_01v8_lvt w=8     l=2    nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * folding sinks and NMOS cascodes
 xmfa   fa    vbnl  vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=4    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ the tail's unit
@@ -144,9 +144,22 @@ xcib   cb    vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * comparator, first stage
 * ----------------------------------------------------------------------------
 
+* The comparator sees the integrator only while it compares and auto-zeroes.
+* Through integration both plates sit on vbnc, so P1, N1 and O1 stay at their
+* auto-zero values and the off switches carry no leakage into the stored
+* offset, however far the integrator swings.
+xpan   ca    sel   xa    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xpap   ca    selb  xa    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xpbn   cb    sel   xb    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xpbp   cb    selb  xb    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  
+xqan   xa    integ  vbnc vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xqap   xa    integb vbnc vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xqbn   xb    integ  vbnc vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xqbp   xb    integb vbnc vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+
 * input offset storage
-xc1p   ca    p1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                         $ 0.5 pF
-xc1n   cb    n1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc1p   xa    p1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                         $ 0.5 pF
+xc1n   xb    n1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xz1pn  p1    az    vbnc  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 xz1pp  p1    azb   vbnc  vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 xz1nn  n1    az    o1    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
@@ -180,26 +193,29 @@ xm2k   o2    enb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 a
 * decision latch
 * ----------------------------------------------------------------------------
 
-* buffer
-xb1n   g1    o2    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
-xb1p   g1    o2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
-xb2n   g2    g1    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
-xb2p   g2    g1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+* The buffer passes O2 only while RST and the delayed clock are high, so it
+* draws no crowbar current while O2 rests near its trip point, and it lets
+* go 15 ns after the latch has closed.
+xb1n   g1    o2    b1    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb2n   b1    rst   b2    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb3n   b2    clkd  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb1p   g1    o2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb2p   g1    rst   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb3p   g1    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb4n   g2    g1    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb4p   g2    g1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xb5n   g3    g2    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xb5p   g3    g2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
 
-* transparent on LE
-xl1n   qb    g2    l1n   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
-xl2n   l1n   le    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
-xl1p   qb    g2    l1p   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
-xl2p   l1p   leb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+* Static latch. The keeper is always on, so QB is held through every edge of
+* LE and LEB whatever their skew, and the gate overdrives it while LE is high.
+xtn    g3    le    qb    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xtp    g3    leb   qb    vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
 
 xqn    q     qb    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 xqp    q     qb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
-
-* hold on LEB
-xh1n   qb    q     h1n   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
-xh2n   h1n   leb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
-xh1p   qb    q     h1p   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
-xh2p   h1p   le    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+xkn    qb    q     vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak keeper
+xkp    qb    q     vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 
 * DEC = Q and EN
 xd1n   dec   qb    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
@@ -247,6 +263,14 @@ xa2p   azb   clkb  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 a
 xa3p   azb   clkdb vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 xa4n   az    azb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
 xa4p   az    azb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
+
+* comparator plates on the integrator while LE or AZ is high
+xp1n   sel   leb   p1s   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xp2n   p1s   azb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xp1p   sel   leb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xp2p   sel   azb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xp3n   selb  sel   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  
+xp3p   selb  sel   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  
 
 * integ and swap complements
 xi1n   integb integ vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  

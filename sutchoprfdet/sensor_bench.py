@@ -19,12 +19,11 @@ GAIN = 31.667
 # threshold so far out that the sensor has failed anyway.
 RESOLUTION_V = 0.2e-6
 RELATIVE_RESOLUTION = 0.02
-MAX_DECISIONS = 16
+MAX_DECISIONS = 20
 
 # held integrator per volt of mean input at the filter, near the corners'
 # own values, for the first estimate only
 NOMINAL_SLOPE = -95.0
-FIRST_STEP_V = 20e-6
 
 DECKS = Path("benches")
 DECISION_KEYS = ("mean_v", "dec", "held_v", "storage_drift_v", "q_span", "swing_v", "o1_span_v")
@@ -107,24 +106,34 @@ def find_threshold(decide, gain=GAIN, max_decisions=MAX_DECISIONS):
             if high.mean_v - low.mean_v <= tolerance:
                 return Bracket(low, high, tuple(decisions))
             middle = (low.mean_v + high.mean_v) / 2
-            if guide is not None and low.mean_v < guide < high.mean_v:
+            if guide is None or len(decisions) > max_decisions // 2:
+                target = middle
+            elif low.mean_v < guide < high.mean_v:
                 # a probe just beyond the guide on the wider side
                 side = 1 if guide - low.mean_v < high.mean_v - guide else -1
                 target = guide + side * 0.45 * tolerance
-                if not low.mean_v < target < high.mean_v or len(decisions) > max_decisions // 2:
-                    target = middle
             else:
+                # The comparator trips off the integrator's zero, so the flip
+                # lies near the end of the bracket nearest the guide: steps
+                # from that end, doubling.
+                near = low if guide <= low.mean_v else high
+                side = 1 if near is low else -1
+                past = [d for d in decisions if (d.mean_v - guide) * side > 0 and d.high == near.high]
+                target = near.mean_v + side * 0.9 * tolerance * 2 ** (len(past) - 1)
+            if not low.mean_v < target < high.mean_v:
                 target = middle
         else:
-            # one side still open: step past the guide, widening each time
+            # One side still open: just past the guide where it lies ahead,
+            # otherwise a step that doubles with each decision on that side.
             known = low or high
             side = 1 if low else -1
-            widened = FIRST_STEP_V * gain * 2 ** (len(decisions) - 1)
-            target = known.mean_v + side * widened
+            tolerance = tolerance_v(known.mean_v, gain)
+            steps = len([d for d in decisions[1:] if d.high == known.high]) or 1
+            target = known.mean_v + side * 0.9 * tolerance * 2 ** (steps - 1)
             if guide is not None:
                 beyond = guide + side * 0.45 * tolerance_v(guide, gain)
-                if (beyond - known.mean_v) * side > 0.1 * tolerance_v(guide, gain):
-                    target = min(target, beyond) if side > 0 else max(target, beyond)
+                if (beyond - known.mean_v) * side > 0.1 * tolerance:
+                    target = beyond
 
         if len(decisions) >= max_decisions:
             raise ValueError(f"no bracket of the threshold within {max_decisions} decisions "

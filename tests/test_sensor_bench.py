@@ -43,9 +43,16 @@ def test_bracket_holds_the_threshold_of_either_sign(threshold_uv):
     assert len(calls) <= 5
 
 
-def test_a_comparator_trip_off_the_integrator_zero_is_still_bracketed():
-    threshold_v = 3e-6 * GAIN
-    decide, _ = sensor(threshold_v, trip_v=0.02)
+@pytest.mark.parametrize("trip_v", [0.7e-3, -0.7e-3])
+def test_a_comparator_trip_off_the_integrator_zero_costs_one_more_run(trip_v):
+    decide, calls = sensor(3e-6 * GAIN, trip_v=trip_v)
+    bracket = sensor_bench.find_threshold(decide)
+    assert bracket.threshold_v / GAIN * 1e6 == pytest.approx(3.0, abs=0.1)
+    assert len(calls) <= 4
+
+
+def test_a_comparator_trip_far_off_the_integrator_zero_is_still_bracketed():
+    decide, _ = sensor(3e-6 * GAIN, trip_v=0.02)
     bracket = sensor_bench.find_threshold(decide)
     assert bracket.threshold_v / GAIN * 1e6 == pytest.approx(3.0, abs=0.1)
 

@@ -156,6 +156,13 @@ at the code found, so the trim's nonlinearity and its interaction with the
 amplifier are in the figure. The bench prints the expected residual of the
 linear channel beside it, and the two agree within 0.3 uV on every sample.
 
+The offset bench's search decides against zero, as an ideal sensor would.
+The sensor_threshold bench first finds each sample's sensor threshold from
+the latched decision (sensor notes, section 4), then runs the same three
+decks and the same seeded search with every decision taken against that
+threshold, so its calibrated residual carries the sensor's own error too.
+It runs seeds 1 to 10 at tt, slow and fast.
+
 At tt, and only at 27 C and 1.8 V, the bench then reruns the calibrated
 window with the code held at -40 and 85 C and at 1.62 and 1.98 V, each from
 a new header with the same seed. The rows at ff, 1.62 V and 85 C and at ss
@@ -193,8 +200,12 @@ ss, -40 C, 1.62 V    14.6       2.44        0.363       82.7
 ff, 85 C, 1.62 V     27.9       3.13        0.957       182.0
 ===================  =========  ==========  ==========  ==========
 
-No search ended at an end code. With the code found at 27 C and 1.8 V held,
-the tt samples read as listed below (limit 10 uV).
+No search ended at an end code. With each sample's own sensor threshold
+(sensor_threshold bench, seeds 1 to 10, sensor schematic) the calibrated
+residual reads 3.20, 2.94 and 2.90 uV at tt, slow and fast, against 13.7,
+18.1 and 16.7 uV untrimmed for the same samples, and no search ended at an
+end code. With the code found at 27 C and 1.8 V held, the tt samples read
+as listed below (limit 10 uV).
 
 ===================  =========================
 Condition            abs(mean) + 3 sigma (uV)

@@ -165,7 +165,10 @@ The rows of the start-up calibration below are the project's own. The
 calibrated offsets come from the offset bench's trim search on each sample
 (doc/notes/calibration.rst, section 4), which emulates an ideal sensor with
 a seeded decision error of the channel's own noise, and the held offsets
-from the same samples calibrated at 27 C and 1.8 V with the code held.
+from the same samples calibrated at 27 C and 1.8 V with the code held. The
+sensor_threshold bench finds each of ten samples' sensor threshold from the
+sensor's latched decision and runs the same search against it
+(doc/notes/cal_sensor.rst, section 4).
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -175,7 +178,9 @@ from the same samples calibrated at 27 C and 1.8 V with the code held.
 | Largest trim step of 30 samples (uV) | <= 1 | 0.344 | 0.331 | 0.483 (0.624 at 1.62 V) | offset | extracted core |
 | Smallest trim full scale of 30 samples (uV) | >= 48 | 78.0 | 75.5 | 106.8 | offset | extracted core |
 | Searches ended at an end code | 0 | 0 | 0 | 0 | offset | extracted core |
-| Sensor's own error, abs(mean) + 3 sigma (uV) | <= 1 | 0.91 | | | sensor_error | schematic |
+| Calibrated residual offset with each sample's sensor threshold, 10 samples (uV) | <= 5 | 3.20 | 2.94 | 2.90 | sensor_threshold | extracted core, sensor schematic |
+| Sensor's threshold from its latched decision, abs(mean) + 3 sigma of 10 (uV) | <= 1 | 0.55 | 0.56 | 0.64 | sensor_threshold | schematic |
+| Sensor's own error, first-stage estimate, abs(mean) + 3 sigma of 30 (uV) | <= 1 | 0.72 | | | sensor_error | schematic |
 | Calibration time, CAL to CAL_DONE (ms) | <= 10 | 9.76 | | | logic | RTL |
 | Failed cases of the logic's testbench, latches | 0, 0 | 0, 0 | | | logic | RTL |
 | Span after calibration, 3 sigma part (dB) | | 34.3 | 33.5 | 35.1 | model | model |
