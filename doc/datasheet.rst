@@ -421,8 +421,8 @@ the video filter's resistors and the amplifier). A resistive load R across
 VOP and VON lowers the gain by the ratio of the two sources to R, so R must
 stay above 350 MOhm for an error below 1 % (0.98 % with 1.71 MOhm a side).
 A capacitance C from each side to ground adds C/2 to the 50 pF across the
-outputs, so at most 10 pF a side keeps the corner within 10 % of its value.
-Larger loads need a buffer.
+outputs, so at most 10 pF a side keeps the corner within 10 % of its value
+from 0 to 70 C. Larger loads need a buffer.
 
 7. Dynamic range
 ================
@@ -645,9 +645,10 @@ The channel draws 111.6 uW from 1.8 V at tt with the chopper running, no
 RF and the calibration idle, from the power bench's transient over whole
 chopper periods of the channel with its sensor, on the extracted core
 (sign-off). The trim's currents and the idle sensor take 0.6 uW of it. While
-it calibrates, the sensor draws a further 11 uA (20 uW, sensor notes). The
-logic's area and power are not known before its run through the digital
-flow.
+it integrates, the sensor draws a further 11 uA (20 uW), and as much in the
+period of compare, reset and auto-zero after each integration (11.1 and
+11.2 uA at tt, sensor notes, section 5). The logic's area and power are not known before its run through
+the digital flow.
 
 11. Curves
 ==========
