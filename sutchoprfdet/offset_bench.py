@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from sutchoprfdet import calibration, drift_bench, measure, model
@@ -93,8 +94,22 @@ def amplifier_density(runner):
     return density
 
 
-def run_offset(runner, temp_c, held):
-    header = runner.header
+@dataclass(frozen=True)
+class Calibrated:
+    offset_v: float
+    positive_v: list
+    negative_v: list
+    r_source_ohm: float
+    density_v_rthz: float
+    result: calibration.Result
+    expected_v: float
+    calibrated_v: float
+
+
+def calibrate_sample(runner, temp_c, threshold_v=0.0):
+    """Untrimmed window, trim weights and decision noise of the run's
+    sample, the seeded search against the sensor's threshold, and the
+    window again at the code found."""
     folder = runner.run("search", DECKS / "offset_search.sp")
     offset_v = window_offset_v(folder)
     positive_v, negative_v = calibration.trim_weights_v(folder / "weights.txt", GAIN)
@@ -102,27 +117,40 @@ def run_offset(runner, temp_c, held):
 
     density = decision_density(amplifier_density(runner), r_source, temp_c)
 
-    seed = calibration.DECISION_NOISE_SEED_BASE + sample_seed(header)
+    seed = calibration.DECISION_NOISE_SEED_BASE + sample_seed(runner.header)
     result, expected_v = calibration.calibrated_residual(offset_v, positive_v, negative_v, density,
-                                                         seed)
-    calibrated_v = calibrated_window(runner, "calibrated", result.code, header)
+                                                         seed, threshold_v)
+    calibrated_v = calibrated_window(runner, "calibrated", result.code, runner.header)
+    return Calibrated(offset_v, positive_v, negative_v, r_source, density, result, expected_v,
+                      calibrated_v)
 
-    print_figure("offset_uv", 1e6 * offset_v)
-    print_figure("offset_calibrated_uv", 1e6 * calibrated_v)
-    print_figure("trim_code", result.code)
-    print_figure("calibration_fail", int(result.fail))
+
+def print_calibrated(sample):
+    print_figure("offset_uv", 1e6 * sample.offset_v)
+    print_figure("offset_calibrated_uv", 1e6 * sample.calibrated_v)
+    print_figure("trim_code", sample.result.code)
+    print_figure("calibration_fail", int(sample.result.fail))
+    print_figure("trim_expected_uv", 1e6 * sample.expected_v)
+
+
+def run_offset(runner, temp_c, held):
+    header = runner.header
+    sample = calibrate_sample(runner, temp_c)
+    positive_v, negative_v = sample.positive_v, sample.negative_v
+
+    print_calibrated(sample)
     print_figure("trim_lsb_uv", 1e6 * calibration.trim_lsb_v(positive_v, negative_v))
     print_figure("trim_range_uv", 1e6 * calibration.trim_range_v(positive_v, negative_v))
-    print_figure("trim_expected_uv", 1e6 * expected_v)
-    print_figure("source_kohm", r_source / 1e3)
-    print_figure("decision_noise_nv_rthz", 1e9 * density)
+    print_figure("source_kohm", sample.r_source_ohm / 1e3)
+    print_figure("decision_noise_nv_rthz", 1e9 * sample.density_v_rthz)
     print_figure("final_decision_sigma_uv",
-                 1e6 * calibration.decision_sigma_v(density, calibration.WALK_PERIODS))
+                 1e6 * calibration.decision_sigma_v(sample.density_v_rthz,
+                                                    calibration.WALK_PERIODS))
 
     if held:
         for tag, change in HELD:
             changed = header_at(header, change.get("temp"), change.get("vdd"))
-            held_v = calibrated_window(runner, f"held_{tag}", result.code, changed)
+            held_v = calibrated_window(runner, f"held_{tag}", sample.result.code, changed)
             print_figure(f"offset_held_{tag}_uv", 1e6 * held_v)
 
 

@@ -180,32 +180,8 @@ def run_sensor(runner, temp_c):
     print_figure("latch_span", max(d.q_span for d in bracket.decisions))
     print_figure("swing_mv", 1e3 * max(d.swing_v for d in bracket.decisions))
 
-    run_channel(runner, temp_c, threshold_v)
-
-
-def run_channel(runner, temp_c, threshold_v):
-    # the offset bench's untrimmed window, weights and noise, then its search
-    # with this sample's threshold, then the window again at the code found
-    header = runner.header
-    folder = runner.run("search", offset_bench.DECKS / "offset_search.sp")
-    offset_v = offset_bench.window_offset_v(folder)
-    positive_v, negative_v = calibration.trim_weights_v(folder / "weights.txt",
-                                                        offset_bench.GAIN)
-    r_source = offset_bench.source_resistance_ohm(folder / "source.txt")
-    noise_density = offset_bench.decision_density(
-        offset_bench.amplifier_density(runner), r_source, temp_c)
-
-    seed = calibration.DECISION_NOISE_SEED_BASE + offset_bench.sample_seed(header)
-    result, expected_v = calibration.calibrated_residual(offset_v, positive_v, negative_v,
-                                                         noise_density, seed,
-                                                         threshold_v=threshold_v)
-    calibrated_v = offset_bench.calibrated_window(runner, "calibrated", result.code, header)
-
-    print_figure("offset_uv", 1e6 * offset_v)
-    print_figure("offset_calibrated_uv", 1e6 * calibrated_v)
-    print_figure("trim_code", result.code)
-    print_figure("calibration_fail", int(result.fail))
-    print_figure("trim_expected_uv", 1e6 * expected_v)
+    # the offset bench's search on the same sample, against this threshold
+    offset_bench.print_calibrated(offset_bench.calibrate_sample(runner, temp_c, threshold_v))
 
 
 def main(argv=None):
