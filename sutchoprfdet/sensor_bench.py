@@ -82,12 +82,13 @@ def held_zero_v(decisions):
 
 def find_threshold(decide, gain=GAIN, max_decisions=MAX_DECISIONS):
     """Bracket the input at which the latched decision changes. decide(dc_v)
-    returns a Decision. The mean is the DC plus a start transient of the
-    filter that is the same in every run, so the probes are placed in mean
-    and commanded in DC. The held integrator's zero guides the probes, and
-    each probe narrows the bracket by bisection where that guide falls
-    outside it, so a sensor whose decision disagrees with its integrator is
-    still bracketed."""
+    returns a Decision. The window mean is the DC plus whatever start
+    transient the filter has, the same in every run, so the probes are
+    placed in mean and commanded in DC. The held integrator's zero guides
+    the probes. Where the decisions disagree with it, the probes step out
+    from the bracket's end nearest it and then bisect, so a sensor whose
+    decision disagrees with its integrator is still bracketed by its own
+    decisions."""
     decisions = [decide(0.0)]
     start_v = decisions[0].mean_v - decisions[0].dc_v
 
@@ -118,7 +119,8 @@ def find_threshold(decide, gain=GAIN, max_decisions=MAX_DECISIONS):
                 # from that end, doubling.
                 near = low if guide <= low.mean_v else high
                 side = 1 if near is low else -1
-                past = [d for d in decisions if (d.mean_v - guide) * side > 0 and d.high == near.high]
+                past = [d for d in decisions
+                        if (d.mean_v - guide) * side > 0 and d.high == near.high]
                 target = near.mean_v + side * 0.9 * tolerance * 2 ** (len(past) - 1)
             if not low.mean_v < target < high.mean_v:
                 target = middle
