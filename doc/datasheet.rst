@@ -78,8 +78,9 @@ the sensor on VOP and VON. The logic's side is open there: the trim code
 SRST, SINT, SSWAP) and its decision DEC are ports, which cal_logic
 (rtl/cal_logic.sv) drives and reads. The benches of sections 5 to 8 hold the
 code at zero, as after RESET_N, and run the channel without the idle
-sensor, which moves VOP - VON by under 1 uV (0.03 uV at the input). The
-power figure includes
+sensor, which moves VOP - VON by under 1 uV (0.03 uV at the input; 30
+samples of the sensor_error bench at tt, schematic). The power figure
+includes
 the idle sensor. A top level that joins the logic's gate netlist to these
 is not built yet.
 
@@ -621,7 +622,8 @@ section 3).
 
 The sensor's threshold lay within 0.34 uV of zero on every sample of the
 sensor_threshold bench, and the residual after a search against it reads
-2.90 to 3.20 uV on those samples. The sensor's first-stage estimate on 30
+2.90 to 3.20 uV on those samples (sign-off run, extracted core with the
+sensor's schematic). The sensor's first-stage estimate on 30
 samples at tt reads 0.72 uV (sensor_error row, schematic). The whole
 calibration, with the logic's gate netlist driving the transistor channel,
 the sensor and the trim, has not been run yet.
@@ -647,7 +649,8 @@ chopper periods of the channel with its sensor, on the extracted core
 (sign-off). The trim's currents and the idle sensor take 0.6 uW of it. While
 it integrates, the sensor draws a further 11 uA (20 uW), and as much in the
 period of compare, reset and auto-zero after each integration (11.1 and
-11.2 uA at tt, sensor notes, section 5). The logic's area and power are not known before its run through
+11.2 uA, sensor_error bench on the schematic at nominal tt, sensor notes,
+section 5). The logic's area and power are not known before its run through
 the digital flow.
 
 11. Curves

@@ -336,3 +336,12 @@ and the row failed.
     their current fell 25 % against the W = 2, L = 4 references, so they
     were left as they were. The pair is now W = 8, L = 2 um instead of 4 by
     1 um, which gives the figures of section 5.
+14. The threshold bench's first search widened from its first probe in
+    steps of 20 uV (channel input) wherever the decision disagreed with the
+    integrator's zero, and the deck's filter started 13 uV off its steady
+    state at fast and slow. At ss, -40 C and 1.62 V, where the comparator
+    trips about 0.7 mV (held integrator) off that zero, three of five
+    samples took 13 runs. The search now steps out from the bracket's end
+    nearest the integrator's zero, doubling from one bracket width, and the
+    wave starts where the filter's steady state crosses its mean. The same
+    samples take two to five runs.
